@@ -1,0 +1,33 @@
+# epoch-sentry
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+WORKERS ?= $(shell nproc)
+export PATH := $(VENV)/bin:$(PATH)
+export WORKERS
+
+.PHONY: install unit sample build-tests library check clean
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+unit: install
+	$(PYTHON) -m pytest -q tests/unit
+
+sample: install
+	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
+
+build-tests: install
+	$(PYTHON) -m pytest -q tests/build
+
+library: install
+	$(PYTHON) -m epoch_sentry run --workers $(WORKERS)
+
+check: install
+	bash scripts/check.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and who worked concrete cases in ngspice 45 with the kit's netlists. Later changes to the architecture got the same review. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row on signoff/pending.
+
+Review of the phase 1 plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 7-stage OAI22xp5_R ring at tt_0p70: the pair state is only 1.2 times slower than the default, per-stage m is 1.14, and sigma_f across samples is 44% above Eq. 2.3.
+     - high
+     - m is defined per stage from sensitivities, Eq. 2.3 is judged against the scan spread within each sample, and the inhomogeneous stage carries an extra load on its input node.
+     - Not built yet (bench:ring_study, bench:ring_gate).
+   * - 2
+     - MAJIxp5_SL from B at 320 ps and 0.36 fF has a delay of -4.1 ps, so sigma interpolated as a ratio to delay changes sign. A device change reverses sign between grid points at 0.50 V.
+     - high
+     - Sensitivities are taken on the full NLDM grid and sigma is never interpolated. A reduced grid needs the grid study first.
+     - LVF runs on the full grid (variation.py). The grid study is not built yet (bench:grid_study).
+   * - 3
+     - MAJIxp5's pair swaps an nMOS and a pMOS device, so Eq. 3.5 with the nMOS k reads 66% high.
+     - medium
+     - MAJIxp5 is left out of the recovery and compared with the two-polarity prediction.
+     - Not built yet (bench:ring_study).
+   * - 4
+     - A polarity swap in a shared lookup scales linear and Monte Carlo sigma alike, so the Monte Carlo gate cannot catch it.
+     - medium
+     - A hand calculation of INVx2_ASAP7_75t_R cell_fall sigma takes device polarities from the model names in the kit's netlist text, and the planted fault shift_wrong_polarity must fail it.
+     - tests/build/test_hand_sigma.py, [[fault]] shift_wrong_polarity (bench sigma falls to 0.699 of the hand value).
+   * - 5
+     - Rebuilding LVF and Monte Carlo in a fault's copy adds 20 to 50 minutes on 2 cores.
+     - high
+     - The polarity fault runs one arc at one grid point.
+     - The fault's command takes about 40 s.
+   * - 6
+     - CI took 65 to 93 minutes on 2 cores when every cell was costed as INVx2.
+     - high
+     - Costs are measured per cell and corner, and make check prints its time.
+     - build/report/costs.csv, the timed make check in reports/skeleton_sample.md.
+   * - 7
+     - A sigma from 50 samples fails a 15% gate by noise one time in seven.
+     - medium
+     - Any sigma taken across samples uses 200 samples.
+     - Not built yet (bench:lvf_monte_carlo).
+   * - 8
+     - A locked signoff folder without a pending file could lock an empty pending list.
+     - not confirmed
+     - None needed. The lock carries no pending file, and signoff's lock check passes with the project's own rows.
+     - The lock check of every signoff run.
+   * - 9
+     - A load on the output of the inhomogeneous stage cannot give m of 10 (AOI21xp5_SL, m stays near 1.6).
+     - high
+     - The extra load sits on the stage's input node, and the period is measured at a node that swings fully.
+     - Not built yet (bench:ring_study).
+   * - 10
+     - Eq. 3.5 as written reads about 34% high on AOI21xp5's pair, because devices outside the pair carry much of the variance.
+     - high
+     - Eq. 3.5 is also applied to the pair part, and a pair whose pair part is under half is not separable.
+     - Not built yet (bench:ring_gate).
+   * - 11
+     - The load search cannot reach m of 15 (AOI21xp5_SL saturates near 13).
+     - high
+     - The doubling stops when the loaded stage's sigma grows by less than 5%, and a study fails only under m of 8.
+     - Not built yet (bench:ring_study).
+   * - 12
+     - An Eq. 2.3 gate at 15% fails a correct bench 27% of the time at m of 13.
+     - high
+     - The scan spread uses divisor N - 1, and the gates hold the exact prediction and the shared-device form.
+     - Not built yet (bench:ring_gate).
+   * - 13
+     - m depended on which far stage was the reference (12.1 to 15.2 at ss_0p50).
+     - medium
+     - sigma_x is the root mean square of the stage sigmas 2 to 5 positions after the load.
+     - Not built yet (bench:ring_study).
+   * - 14
+     - The CI recovery gate at tt_0p70 sits on the separability limit (pair part 0.51).
+     - high
+     - The CI ring gate runs at ss_0p50 (pair part 0.73).
+     - Not built yet (bench:ring_gate).
+
+Review of the changes made with the first cells
+-----------------------------------------------
+
+These changes were reviewed before they were built: job reuse keyed by a hash, a longer slew index at the lowered supply, the stop time of each transient, and three rules for parts not built yet. The reviewer ran ngspice on the kit's netlists at the corners named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The slew-range check also reads the kit corners, whose index stopped at 320 ps. INVx2_ASAP7_75t_R at 92.16 fF gives a 433 ps rise slew at tt_0p70 and 686 ps at ss_0p63.
+     - high
+     - Every corner's slew index keeps doubling until it passes the longest output slew of its library, at the kit corners too. The kit's 320 ps points are all still in the index, and signoff's reference check passed with the longer tables.
+     - The slew-range check of every run (bench.check_slew_range, tests/unit/test_bench.py).
+   * - 16
+     - Transients abort with "timestep too small" at the stack node of NAND2xp5 and XNOR2xp5 (for example XNOR2xp5_L at tt_0p70, A with B=0, 10 ps and 23.04 fF). The abort depends on the step sequence.
+     - high
+     - A transient that stops short is run again in the same session with its largest step divided by 8, at most twice, and the number of retries is recorded. A transient that is still short fails the job. Gear integration is used.
+     - tests/unit/test_runs.py (a case short after every retry fails the job). In the first full run, 5 of 3,465 transients needed one retry.
+   * - 17
+     - A Monte Carlo group has about two strongly correlated points, so an exactly linear cell fails a group 0.25% of the time, the CI sample 7.6% and the library 93%, and a fixed seed keeps a false miss.
+     - medium
+     - To be settled when the Monte Carlo gate is built. The reviewer proposes judging each group against the linear model evaluated on the same draws.
+     - Not built yet (bench:lvf_monte_carlo).
+   * - 18
+     - The longer slew index at ss_0p50 raises the CI transient count, and the plan's per-corner cost ratio of up to 2.2 takes CI past 50 minutes.
+     - medium
+     - make check prints its time on every CI run, and the LVF cells and corners of the sample are set in config/sample.toml.
+     - The timed make check in reports/skeleton_sample.md.
+   * - 19
+     - The job hash left out the ngspice executable and its start-up script. A copied spinit with one more line moved a NAND2xp5_L slew from 77.79 to 77.92 ps with every hashed input unchanged.
+     - low
+     - The stamp also covers the bytes of the ngspice executable and its spinit, and runs go without SPICE_* and NGSPICE_* settings.
+     - tests/unit/test_runs.py (a changed start-up script changes the stamp).
+   * - 20
+     - A slew index set per flavour would stop the L and SL libraries at 640 ps at tt_0p50 while R cells reach 836 ps.
+     - low
+     - One slew index per corner, checked against the tables of every flavour at that corner.
+     - The slew-range check reads every written library of a corner.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Pooling the Monte Carlo gate over all cells lets a cell whose sigma is half the true value pass (13.9% over 117 points).
+     - high
+     - The 15% bound applies to each cell, pin, arc class and corner.
+     - Not built yet (bench:lvf_monte_carlo).
+   * - 22
+     - Resuming finished jobs after a change of model file reuses old measurements, so the drift report sees nothing.
+     - high
+     - A job is reused only when its stamp matches a hash of the deck, netlist, model file, OSDI binary, .spiceinit, ngspice executable and start-up script.
+     - tests/unit/test_runs.py (one byte added to a copied model file runs the job again).
+   * - 23
+     - Rows missing from a run join the rows outside the sample as "not compared", so a lost table passes the drift check.
+     - high
+     - The expected rows come from the run's configured cells, corners and studies, and a missing expected figure fails.
+     - Not built yet (bench:baseline_drift).
+   * - 24
+     - At ss_0p50 the outputs at the largest load are far slower than the kit's last slew index of 320 ps (INVx2_ASAP7_75t_R rises in 1,025 ps at 92.16 fF from a 320 ps input).
+     - high
+     - The slew index of each corner keeps doubling past the longest output slew (ss_0p50 ends at 2,560 ps), and a run fails when an output slew lies beyond it. A timed path with a stage driving the largest table load is still to come.
+     - The slew-range check of every run. The timed path is not built yet (bench:timed_paths).

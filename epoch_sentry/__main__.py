@@ -1,0 +1,6 @@
+# Module entry point
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,198 @@
+# Kit netlist access
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FLAVOURS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+KIT_NAME = "asap7"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    polarity: str
+    nfin: int
+    length: float
+
+
+@dataclass
+class CellNetlist:
+    cell: str
+    flavour: str
+    ports: list
+    devices: list
+    text: str
+    source: Path
+    parasitic_subckts: list = field(default_factory=list)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KitError(f"{self.source}: {self.cell} has no device {name}")
+
+    @property
+    def param_names(self):
+        return [f"dvt_{device.name}" for device in self.devices]
+
+
+def kit_root(kit=KIT_NAME):
+    if kit != KIT_NAME:
+        raise KitError(f"unknown kit '{kit}': only {KIT_NAME} is supported")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit folder {path} does not exist")
+    return path
+
+
+def netlist_path(flavour, kit=KIT_NAME):
+    if flavour not in FLAVOURS:
+        raise KitError(f"unknown flavour '{flavour}'")
+    return kit_root(kit) / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+
+
+def model_path(process, kit=KIT_NAME):
+    path = kit_root(kit) / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
+    if not path.is_file():
+        raise KitError(f"model file {path} does not exist")
+    return path
+
+
+def osdi_path(kit=KIT_NAME):
+    path = kit_root(kit) / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise KitError(f"OSDI file {path} does not exist")
+    return path
+
+
+def flavour_of(cell):
+    match = re.search(r"_ASAP7_75t_(R|L|SL)$", cell)
+    if not match:
+        raise KitError(f"cell name '{cell}' carries no ASAP7 flavour")
+    return match.group(1)
+
+
+def _joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise KitError("continuation line before any statement")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def _subckt_blocks(lines, source):
+    blocks = {}
+    current = None
+    body = []
+    for line in lines:
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            if current is not None:
+                raise KitError(f"{source}: subcircuit {current} has no .ends")
+            current = line.split()[1]
+            body = [line]
+        elif lowered.startswith(".ends"):
+            if current is None:
+                raise KitError(f"{source}: .ends without .subckt")
+            body.append(".ends")
+            blocks[current] = body
+            current = None
+        elif current is not None:
+            body.append(line)
+    if current is not None:
+        raise KitError(f"{source}: subcircuit {current} has no .ends")
+    return blocks
+
+
+def _strip_coordinates(line):
+    return re.sub(r"\s+\$\S+", "", line)
+
+
+def _parse_device(line, source, cell):
+    tokens = _strip_coordinates(line).split()
+    if len(tokens) < 6:
+        raise KitError(f"{source}: {cell}: garbled device line '{line}'")
+    name, drain, gate, src, bulk, model = tokens[:6]
+    params = {}
+    for token in tokens[6:]:
+        if "=" not in token:
+            raise KitError(f"{source}: {cell}: garbled device parameter '{token}'")
+        key, value = token.split("=", 1)
+        params[key.lower()] = value
+    if model.startswith("nmos"):
+        polarity = "n"
+    elif model.startswith("pmos"):
+        polarity = "p"
+    else:
+        raise KitError(f"{source}: {cell}: device {name} has unknown model '{model}'")
+    try:
+        nfin = int(params["nfin"])
+        length = float(params["l"])
+    except (KeyError, ValueError):
+        raise KitError(f"{source}: {cell}: device {name} lacks a valid nfin or L") from None
+    return Device(name, drain, gate, src, bulk, model, polarity, nfin, length)
+
+
+def read_cell(cell, kit=KIT_NAME, path=None):
+    source = Path(path) if path else netlist_path(flavour_of(cell), kit)
+    if not source.is_file():
+        raise KitError(f"netlist {source} does not exist (cell {cell})")
+    blocks = _subckt_blocks(_joined_lines(source.read_text()), source)
+    if cell not in blocks:
+        raise KitError(f"{source}: cell {cell} not found")
+
+    # cell body: devices renamed, W and coordinates dropped, threshold shift added
+    header = blocks[cell][0].split()
+    ports = header[2:]
+    if not ports:
+        raise KitError(f"{source}: {cell}: subcircuit has no ports")
+    devices = []
+    body = []
+    for line in blocks[cell][1:-1]:
+        if not line or line.startswith("*"):
+            continue
+        if line[0] in "mM":
+            device = _parse_device(line, source, cell)
+            devices.append(device)
+            body.append(
+                f"N{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+                f"{device.model} l={device.length:g} nfin={device.nfin} delvtrand={{dvt_{device.name}}}"
+            )
+        else:
+            body.append(_strip_coordinates(line))
+    if not devices:
+        raise KitError(f"{source}: {cell}: subcircuit has no transistors")
+
+    # parasitic subcircuits of this cell only
+    prefix = f"PM_{cell}%"
+    parasitic = [name for name in blocks if name.startswith(prefix)]
+    used = {line.split()[-1] for line in body if line[0] in "xX"}
+    missing = used - set(parasitic)
+    if missing:
+        raise KitError(f"{source}: {cell}: calls unknown subcircuits {sorted(missing)}")
+    lines = []
+    for name in parasitic:
+        lines.extend(_strip_coordinates(line) for line in blocks[name] if line and not line.startswith("*"))
+        lines.append("")
+    params = " ".join(f"dvt_{device.name}=0" for device in devices)
+    lines.append(f".subckt {cell} {' '.join(ports)} {params}")
+    lines.extend(body)
+    lines.append(".ends")
+    return CellNetlist(cell, flavour_of(cell), ports, devices, "\n".join(lines) + "\n", source, parasitic)

@@ -1,0 +1,125 @@
+# INVx2_ASAP7_75t_R cell_fall sigma against a hand calculation
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from epoch_sentry import cells, config, jobs, kit, variation
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "INVx2_ASAP7_75t_R"
+CORNER = "ss_0p50"
+SLEW_INDEX, LOAD_INDEX = 3, 2
+TOLERANCE = 0.05
+
+
+def corner():
+    for entry in tomllib.loads((ROOT / "signoff" / "phase1_sample.limits.toml").read_text())["corner"]:
+        if entry["name"] == CORNER:
+            return entry
+    raise AssertionError(f"no corner {CORNER}")
+
+
+def grid_point():
+    library = tomllib.loads((ROOT / "config" / "library.toml").read_text())
+    return library["grid"]["slew_ps"][CORNER][SLEW_INDEX], library["grid"]["load_ff"]["x2"][LOAD_INDEX]
+
+
+def devices_from_kit_text():
+    """Device name, polarity from the model name, and fin count, read from the kit's netlist text."""
+    text = (Path(os.environ["PDK_ROOT"]) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp").read_text()
+    body = re.search(rf"^\.subckt {CELL} .*?^\.ends", text, re.M | re.S).group(0)
+    found = []
+    for line in body.splitlines():
+        match = re.match(r"^(M\d+) \S+ \S+ \S+ \S+ (nmos|pmos)_rvt .*nfin=(\d+)", line)
+        if match:
+            found.append((match.group(1), "n" if match.group(2) == "nmos" else "p", int(match.group(3))))
+    assert found, "no devices read"
+    return found
+
+
+def hand_sigma(tmp_path):
+    """Two runs per device, threshold raised and lowered by its sigma, in a plain deck of this test."""
+    entry = corner()
+    vdd = entry["vdd"]
+    slew, load = grid_point()
+    one_fin = tomllib.loads((ROOT / "config" / "library.toml").read_text())["sigma_vt_mv"]["R"]
+    netlist = kit.read_cell(CELL)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
+    (tmp_path / "cell.sp").write_text(netlist.text)
+    model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / "7nm_SS.pm"
+    ramp = slew / 0.8
+
+    def fall_delay(name, threshold_shift):
+        params = " ".join(f"dvt_{device}={(-threshold_shift if device == name else 0.0):g}"
+                          for device, _, _ in devices_from_kit_text())
+        deck = tmp_path / f"hand_{name}_{threshold_shift:+.4f}.sp"
+        deck.write_text(
+            f"* hand check {CELL}\n.include \"{model}\"\n.include \"cell.sp\"\n"
+            f"vdd vdd 0 {vdd}\nvin a 0 pwl(0 0 20p 0 {20 + ramp}p {vdd})\n"
+            f"x1 0 vdd a y {CELL} {params}\ncl y 0 {load}f\n.temp {entry['temp']}\n"
+            f".tran 0.1p {20 + ramp + 600}p\n"
+            f".meas tran fall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                                env={**os.environ, "HOME": str(tmp_path)})
+        match = re.search(r"^fall\s+=\s+(\S+)", result.stdout, re.M)
+        assert match, f"no fall delay in the run of {deck.name}"
+        return float(match.group(1)) * 1e12
+
+    total = 0.0
+    for name, polarity, nfin in devices_from_kit_text():
+        sigma = one_fin[polarity] * 1e-3 / math.sqrt(nfin)
+        change = 0.5 * (fall_delay(name, sigma) - fall_delay(name, -sigma))
+        print(f"{name} ({polarity}MOS, {nfin} fins, sigma {sigma * 1e3:.2f} mV): {change:+.4f} ps")
+        total += change ** 2
+    return math.sqrt(total)
+
+
+def bench_sigma(tmp_path):
+    """The bench's own LVF sigma at the same point, from its variation code and decks."""
+    library = config.Library()
+    corners = {entry.name: entry for entry in config.read_corners(ROOT / "signoff" / "phase1_sample.limits.toml")}
+    netlist = kit.read_cell(CELL)
+    arc = cells.arcs_of(cells.Function("!A"))[0]
+    slew, load = grid_point()
+    results, changes = {}, {}
+    for device, job in variation.device_jobs(library, netlist, arc, "Y", corners[CORNER], [slew], [load]):
+        _, stored = jobs.run_job(job, tmp_path / "bench")
+        changes[device.name] = variation.device_changes(job.key, stored, arc.sense, corners[CORNER].vdd,
+                                                        [slew], [load], library.transient["settle_fraction"])
+    return variation.sigma_tables(changes)["ocv_sigma_cell_fall"][0][0]
+
+
+def liberty_sigma():
+    path = ROOT / "build" / "sample" / "lib" / CORNER / f"epoch_asap7_R_{CORNER}.lib"
+    assert path.is_file(), f"{path} is missing: characterise the sample first"
+    text = path.read_text()
+    cell = re.search(rf"cell \({CELL}\) \{{(.*?)\n  \}}", text, re.S)
+    assert cell, f"{CELL} is not in {path}"
+    table = re.search(r"ocv_sigma_cell_fall \(\S+\) \{.*?values \((.*?)\);", cell.group(1), re.S)
+    assert table, f"{CELL} has no ocv_sigma_cell_fall in {path}"
+    rows = re.findall(r'"([^"]+)"', table.group(1))
+    return float(rows[SLEW_INDEX].split(",")[LOAD_INDEX])
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    value = hand_sigma(tmp_path_factory.mktemp("hand"))
+    print(f"hand sigma of {CELL} cell_fall at {CORNER}, point {grid_point()}: {value:.4f} ps")
+    return value
+
+
+def test_bench_sigma_matches_hand(hand, tmp_path):
+    bench = bench_sigma(tmp_path)
+    print(f"bench sigma {bench:.4f} ps, ratio {bench / hand:.3f}")
+    assert abs(bench / hand - 1) <= TOLERANCE
+
+
+def test_liberty_sigma_matches_hand(hand):
+    written = liberty_sigma()
+    print(f"Liberty sigma {written:.4f} ps, ratio {written / hand:.3f}")
+    assert abs(written / hand - 1) <= TOLERANCE

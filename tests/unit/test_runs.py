@@ -1,0 +1,99 @@
+# Simulated unit tests: threshold-shift sign and job reuse
+import shutil
+
+from epoch_sentry import cells, config, decks, jobs, kit, nldm, variation
+
+LIBRARY = config.Library()
+CORNERS = {corner.name: corner for corner in config.read_corners(config.ROOT / "signoff" / "phase1.limits.toml")}
+
+
+def inverter_job(key, cases, shift_params=()):
+    netlist = kit.read_cell("INVx2_ASAP7_75t_R")
+    arc = cells.arcs_of(cells.Function("!A"))[0]
+    slews = sorted({case["slew_ps"] for case in cases})
+    loads = sorted({case["load_ff"] for case in cases})
+    return decks.arc_job(key, netlist, arc, "Y", CORNERS["tt_0p70"], slews, loads, cases,
+                         LIBRARY.transient, shift_params)
+
+
+def test_raised_threshold_slows_the_fall(tmp_path):
+    shift = 0.03
+    cases = [{"slew_ps": 20, "load_ff": 5.76, "shifts": {}},
+             {"slew_ps": 20, "load_ff": 5.76, "shifts": {"dvt_M0": variation.delvtrand(shift),
+                                                         "dvt_M1": variation.delvtrand(shift)}},
+             {"slew_ps": 20, "load_ff": 5.76, "shifts": {"dvt_M0": variation.delvtrand(-shift),
+                                                         "dvt_M1": variation.delvtrand(-shift)}}]
+    assert variation.delvtrand(shift) == -shift
+    job = inverter_job("sign", cases, ["dvt_M0", "dvt_M1"])
+    _, stored = jobs.run_job(job, tmp_path)
+    fall = [row["d1"] for row in stored["results"]]
+    print(f"cell_fall nominal {fall[0] * 1e12:.3f} ps, +30 mV {fall[1] * 1e12:.3f} ps, -30 mV {fall[2] * 1e12:.3f} ps")
+    assert fall[1] > fall[0] * 1.02
+    assert fall[2] < fall[0] * 0.98
+
+
+def test_changed_model_file_runs_the_job_again(tmp_path, monkeypatch):
+    real = kit.kit_root()
+    fake = tmp_path / "pdk" / "asap7"
+    (fake / "models" / "ngspice").mkdir(parents=True)
+    (fake / "netlist").symlink_to(real / "netlist")
+    (fake / "models" / "osdi").symlink_to(real / "models" / "osdi")
+    model = fake / "models" / "ngspice" / "7nm_TT.pm"
+    shutil.copy(real / "models" / "ngspice" / "7nm_TT.pm", model)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    runs = tmp_path / "runs"
+    job = inverter_job("reuse", [{"slew_ps": 10, "load_ff": 1.44, "shifts": {}}])
+    assert job.model == model
+
+    _, first = jobs.run_job(job, runs)
+    _, second = jobs.run_job(job, runs)
+    assert not first["reused"] and second["reused"]
+
+    # one byte more in the model file
+    with open(model, "a") as handle:
+        handle.write("*\n")
+    _, third = jobs.run_job(job, runs)
+    print("runs: fresh, reused, after the model change:", first["reused"], second["reused"], third["reused"])
+    assert not third["reused"]
+
+
+def test_settle_check_limits():
+    vdd = 0.7
+    case = {"slew_ps": 5, "load_ff": 1.0}
+    good = {"v_end1": 0.0199 * vdd, "v_end2": vdd * (1 - 0.0199)}
+    nldm.check_settled("k", case, good, "negative_unate", vdd, 0.02)
+    for row in ({"v_end1": 0.0201 * vdd, "v_end2": vdd}, {"v_end1": 0.0, "v_end2": vdd * (1 - 0.0201)}):
+        try:
+            nldm.check_settled("k", case, row, "negative_unate", vdd, 0.02)
+        except nldm.MeasurementError:
+            continue
+        raise AssertionError(f"{row} passed the settle check")
+
+
+def test_negative_vector_entries_are_bracketed():
+    assert decks.vector_entry(-0.03) == "(-0.03)"
+    assert decks.vector_entry(0.03) == "0.03"
+    assert decks.vector_entry(0.0) == "0"
+
+
+def test_transient_short_after_every_retry_fails_the_job():
+    calibration = {"span": 1e-10, "short": 0}
+    jobs.check_complete("k", calibration, {0: {"short": 0, "tries": 2}})
+    for bad_calibration, rows in (({"span": 1e-10, "short": 1}, {0: {"short": 0}}),
+                                  ({"short": 0}, {0: {"short": 0}}),
+                                  (calibration, {0: {"short": 0}, 1: {"short": 1, "tries": 2}}),
+                                  (calibration, {0: {"tries": 0}})):
+        try:
+            jobs.check_complete("k", bad_calibration, rows)
+        except jobs.JobError:
+            continue
+        raise AssertionError(f"{bad_calibration} {rows} passed")
+
+
+def test_changed_start_up_script_changes_the_stamp(monkeypatch):
+    from epoch_sentry import spice
+    before = spice.ngspice_identity()
+    spice.ngspice_identity.cache_clear()
+    monkeypatch.setattr(spice, "spinit_path", lambda: config.ROOT / "pyproject.toml")
+    assert spice.ngspice_identity() != before
+    spice.ngspice_identity.cache_clear()

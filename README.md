@@ -1,0 +1,70 @@
+# epoch-sentry
+
+epoch-sentry is a regression bench for ASAP7 timing and variation at low supply. It characterises standard cells in ngspice through the kit's BSIM-CMG model (bsimcmg.osdi), and writes Liberty with NLDM tables and LVF sigma tables. When the model files, the ngspice options or the corner set change, you rerun the bench and it tells you which arcs moved.
+
+Every figure comes from the bench's own ngspice runs on the kit's extracted cell netlists. Each job is one SPICE deck in its own run folder under build/runs, and its `.control` block loops over every grid point in one ngspice session with `alterparam` and `reset`. A job is reused only while a hash of its deck, netlist, model file, OSDI binary, .spiceinit, ngspice executable and start-up script is unchanged.
+
+## Set-up
+
+You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 platform under `$FLOW_HOME` (its LEF gives the cell areas, and signoff compares with its Liberty), Python 3.11 and the sign-off tool described below. Two commands cover normal work:
+
+```
+make library    # characterise the library and write build/lib/CORNER/*.lib
+make check      # unit tests, the CI sample, signoff and the pending list
+```
+
+Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
+
+`make library` builds only the cell kinds that exist so far (INVx2 and NAND2xp5, in R, L and SL, at all six corners, with LVF). The remaining kinds stand on signoff/pending.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command installed on the machine (read `signoff help`). The bench needs it. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending with its reason, and a release needs that list empty.
+
+| file | contents |
+|---|---|
+| signoff/phase1_sample.toml | the CI sample's cells and planted faults |
+| signoff/*.limits.toml | corners and limits, locked copies that are never edited |
+| signoff/pending | every unmet figure and every part not built yet |
+
+`make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
+
+## Corners and grid
+
+The corners come from the locked limits files. The kit corners (tt_0p70, ss_0p63, ff_0p77) run at the kit's own supply and temperature, so signoff can compare their tables with the kit's. The lowered supply is 0.50 V at each model file.
+
+The slew index starts with the kit's 5 to 320 ps and keeps doubling at each corner until it passes the longest output slew that the corner's library gives at its largest load. A run fails when any written output slew lies beyond the last slew index, because a downstream cell would then be timed by extrapolation. The load index is the kit's (0.36 to 23.04 fF for xp5 cells, 1.44 to 92.16 fF for INVx2).
+
+## Measurements
+
+| figure | definition |
+|---|---|
+| delay | 50% of the input to 50% of the output |
+| slew | 10% to 90%, with `slew_derate_from_library : 1` |
+| input waveform | a straight ramp whose 10% to 90% time is the table slew |
+| pin capacitance | charge drawn through the input source over a settled edge, divided by the supply |
+| LVF sigma | root sum square over the devices of half the change between a +1 sigma and a -1 sigma threshold shift |
+
+Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place.
+
+The threshold sigma of a one-fin device is an input (config/library.toml) and is scaled by 1/sqrt(nfin):
+
+| flavour | nMOS (mV) | pMOS (mV) |
+|---|---|---|
+| R | 30 | 21 |
+| L | 28 | 20 |
+| SL | 26 | 18 |
+
+BSIM-CMG subtracts DELVTRAND from the threshold of either polarity, so a threshold raised by dV is written as `delvtrand = -dV`. A unit test holds this sign with a simulation.
+
+## Layout
+
+| path | contents |
+|---|---|
+| epoch_sentry/ | the bench (kit access, arcs, decks, runner, tables, Liberty) |
+| epoch_sentry/decks/ | SPICE deck templates |
+| config/ | cells, grid, sigma inputs, CI sample, accuracy gates |
+| tests/unit, tests/build | tests before and after the sample is built |
+| tests/cases, tests/faults | inputs written for the tests, planted faults |
+| doc/design_review.rst | the design review table |
+| reports/ | short reports of named runs |
