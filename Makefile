@@ -15,13 +15,13 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 unit: install
-	$(PYTHON) -m pytest -q tests/unit
+	$(PYTHON) -m pytest -v tests/unit
 
 sample: install
 	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
 
 build-tests: install
-	$(PYTHON) -m pytest -q tests/build
+	$(PYTHON) -m pytest -v -s tests/build
 
 library: install
 	$(PYTHON) -m epoch_sentry run --workers $(WORKERS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and who worked concrete cases in ngspice 45 with the kit's netlists. Later changes to the architecture got the same review. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row on signoff/pending.
+Before any design work the plan went to reviewers who saw only the specification and the plan, and who worked concrete cases in ngspice 45 with the kit's netlists. Later changes to the architecture go through the same step. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row on signoff/pending.
 
 Review of the phase 1 plan
 --------------------------
@@ -89,7 +89,7 @@ Review of the phase 1 plan
 Review of the changes made with the first cells
 -----------------------------------------------
 
-These changes were reviewed before they were built: job reuse keyed by a hash, a longer slew index at the lowered supply, the stop time of each transient, and three rules for parts not built yet. The reviewer ran ngspice on the kit's netlists at the corners named below.
+While the first cells were being built, one reviewer who saw only the specification, the plan and a note of the changes worked cases through them: job reuse keyed by a hash, a longer slew index at the lowered supply, the stop time of each transient, and three rules for parts not built yet. The reviewer ran ngspice on the kit's netlists at the corners named below, and ran neither signoff nor the bench's own code.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ These changes were reviewed before they were built: job reuse keyed by a hash, a
      - Transients abort with "timestep too small" at the stack node of NAND2xp5 and XNOR2xp5 (for example XNOR2xp5_L at tt_0p70, A with B=0, 10 ps and 23.04 fF). The abort depends on the step sequence.
      - high
      - A transient that stops short is run again in the same session with its largest step divided by 8, at most twice, and the number of retries is recorded. A transient that is still short fails the job. Gear integration is used.
-     - tests/unit/test_runs.py (a case short after every retry fails the job). In the first full run, 5 of 3,465 transients needed one retry.
+     - tests/unit/test_runs.py (a case short after every retry fails the job). In the make check run of reports/skeleton_sample.md, 5 of 3,402 transients needed one retry.
    * - 17
      - A Monte Carlo group has about two strongly correlated points, so an exactly linear cell fails a group 0.25% of the time, the CI sample 7.6% and the library 93%, and a fixed seed keeps a false miss.
      - medium

@@ -27,7 +27,7 @@ def run(args):
         lvf_cells, lvf_corners = sample.lvf_cells, sample.lvf_corners
     else:
         cells = args.cells or library.cell_names(library.built)
-        corners = _corners(config.ROOT / "signoff" / "phase1.limits.toml", args.corners)
+        corners = _corners(library.corners_file, args.corners)
         lib_dir = config.ROOT / "build" / "lib"
         lvf_cells = cells
         lvf_corners = [corner.name for corner in corners]

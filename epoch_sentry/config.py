@@ -59,6 +59,7 @@ class Library:
             self.kinds = data["cells"]
             self.built = data["built"]
             self.flavours = data["flavours"]
+            self.corners_file = ROOT / data["corners"]
             self.grid = data["grid"]
             self.sigma_vt_mv = data["sigma_vt_mv"]
             self.transient = data["transient"]

@@ -17,9 +17,9 @@ step() {
 }
 
 # run every step, then report all that failed
-step "unit tests" "$python" -m pytest -q tests/unit
+step "unit tests" "$python" -m pytest -v tests/unit
 step "sample characterisation" "$python" -m epoch_sentry run --sample --workers "${WORKERS:-$(nproc)}"
-step "tests on the built sample" "$python" -m pytest -q tests/build
+step "tests on the built sample" "$python" -m pytest -v -s tests/build
 step "signoff" signoff run signoff/phase1_sample.toml
 step "pending list" "$python" -m epoch_sentry pending signoff/pending
 

@@ -4,7 +4,7 @@ import shutil
 from epoch_sentry import cells, config, decks, jobs, kit, nldm, variation
 
 LIBRARY = config.Library()
-CORNERS = {corner.name: corner for corner in config.read_corners(config.ROOT / "signoff" / "phase1.limits.toml")}
+CORNERS = {corner.name: corner for corner in config.read_corners(LIBRARY.corners_file)}
 
 
 def inverter_job(key, cases, shift_params=()):
