@@ -21,7 +21,7 @@ These costs are two to three times the plan's figures for INVx2 and NAND2xp5. Th
 
 ## Sign-off
 
-The verdict was SIGNOFF OPEN. The arcs check passed all 54 items. Its largest error was 3.6% (15.3 ps) on the INVx2_ASAP7_75t_R fall slew at ss_0p50 between grid points (1,920 ps input, 8.64 fF). The kit median error at tt_0p70 was 2.5% against the plain-netlist bound of 25%. ss_0p50 was not compared with the kit, because the kit ships no tables at 0.50 V. The eight open items are the four sample cells that are not built yet, which stand on signoff/pending. The lock check had no ../shared/lock beside the clone, so it compared nothing in this run.
+The verdict was SIGNOFF OPEN. The arcs check passed all 54 items. Its largest error was 3.6% (15.3 ps) on the INVx2_ASAP7_75t_R fall slew at ss_0p50 between grid points (1,920 ps input, 8.64 fF). The kit median error at tt_0p70 was 2.5% against the plain-netlist bound of 25%. ss_0p50 was not compared with the kit, because the kit ships no tables at 0.50 V. The eight open items are the four sample cells that are not built yet, which stand on signoff/pending. The lock check found no locked folder beside the clone, so it compared nothing in this run.
 
 signoff simulates no LVF table. The bench's own checks of figures that signoff does not re-simulate gave these results.
 
