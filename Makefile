@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample build-tests library check clean
+.PHONY: install unit sample build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -22,6 +22,9 @@ sample: install
 
 build-tests: install
 	$(PYTHON) -m pytest -v -s tests/build
+
+pending: install
+	$(PYTHON) -m epoch_sentry pending signoff/pending
 
 library: install
 	$(PYTHON) -m epoch_sentry run --workers $(WORKERS)

@@ -81,11 +81,11 @@ def assemble(library, plan, results):
     timing = []
     for arc in plan.arcs:
         if len(arc.states) == 1:
-            label = cellfn.Arc(arc.pin, arc.sense, arc.states[0], True, arc.states).label
+            label = arc.label
             tables = {name: measured[label][name] for name in nldm.TABLES}
             sigma = sigmas.get(label, {})
         else:
-            labels = [cellfn.Arc(arc.pin, arc.sense, state, True, [state]).label for state in arc.states]
+            labels = [cellfn.state_label(arc.pin, state) for state in arc.states]
             tables, sigma = {}, {}
             for name in nldm.TABLES:
                 table, chosen = cellfn.slowest({label: measured[label][name] for label in labels})

@@ -167,8 +167,12 @@ class Arc:
     def label(self):
         if not self.conditional and len(self.states) > 1:
             return f"{self.pin}_slowest"
-        state = "_".join(f"{name}{level}" for name, level in self.side.items())
-        return f"{self.pin}_{state}" if state else self.pin
+        return state_label(self.pin, self.side)
+
+
+def state_label(pin, side):
+    state = "_".join(f"{name}{level}" for name, level in side.items())
+    return f"{pin}_{state}" if state else pin
 
 
 def side_states(function, pin):

@@ -48,7 +48,7 @@ def forbidden(rows, signoff_checks, built_gates):
             bad.append((number, key, f"signoff's {check} check is an accuracy gate"))
             continue
         for gate in built_gates:
-            if fnmatch.fnmatchcase(gate, key) or key == gate or key.startswith(gate + ":"):
+            if fnmatch.fnmatchcase(gate, key) or key.startswith(gate + ":"):
                 bad.append((number, key, f"{gate} is a built accuracy gate"))
                 break
     return bad

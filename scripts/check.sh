@@ -2,7 +2,6 @@
 # CI check of the sample
 set -u
 cd "$(dirname "$0")/.."
-python=.venv/bin/python
 started=$(date +%s)
 failed=()
 
@@ -17,11 +16,11 @@ step() {
 }
 
 # run every step, then report all that failed
-step "unit tests" "$python" -m pytest -v tests/unit
-step "sample characterisation" "$python" -m epoch_sentry run --sample --workers "${WORKERS:-$(nproc)}"
-step "tests on the built sample" "$python" -m pytest -v -s tests/build
+step "unit tests" make --no-print-directory unit
+step "sample characterisation" make --no-print-directory sample
+step "tests on the built sample" make --no-print-directory build-tests
 step "signoff" signoff run signoff/phase1_sample.toml
-step "pending list" "$python" -m epoch_sentry pending signoff/pending
+step "pending list" make --no-print-directory pending
 
 elapsed=$(( $(date +%s) - started ))
 echo "make check took $((elapsed / 60)) min $((elapsed % 60)) s with WORKERS=${WORKERS:-$(nproc)}"

@@ -2,15 +2,14 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+from plain_runs import ROOT, measure, model_file, run, sample_cell
 
 from epoch_sentry import cells, config, jobs, kit, variation
 
-ROOT = Path(__file__).resolve().parents[2]
 CELL = "INVx2_ASAP7_75t_R"
 CORNER = "ss_0p50"
 SLEW_INDEX, LOAD_INDEX = 3, 2
@@ -48,27 +47,19 @@ def hand_sigma(tmp_path):
     vdd = entry["vdd"]
     slew, load = grid_point()
     one_fin = tomllib.loads((ROOT / "config" / "library.toml").read_text())["sigma_vt_mv"]["R"]
-    netlist = kit.read_cell(CELL)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
-    (tmp_path / "cell.sp").write_text(netlist.text)
-    model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / "7nm_SS.pm"
     ramp = slew / 0.8
 
     def fall_delay(name, threshold_shift):
         params = " ".join(f"dvt_{device}={(-threshold_shift if device == name else 0.0):g}"
                           for device, _, _ in devices_from_kit_text())
-        deck = tmp_path / f"hand_{name}_{threshold_shift:+.4f}.sp"
-        deck.write_text(
-            f"* hand check {CELL}\n.include \"{model}\"\n.include \"cell.sp\"\n"
-            f"vdd vdd 0 {vdd}\nvin a 0 pwl(0 0 20p 0 {20 + ramp}p {vdd})\n"
-            f"x1 0 vdd a y {CELL} {params}\ncl y 0 {load}f\n.temp {entry['temp']}\n"
-            f".tran 0.1p {20 + ramp + 600}p\n"
-            f".meas tran fall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                                env={**os.environ, "HOME": str(tmp_path)})
-        match = re.search(r"^fall\s+=\s+(\S+)", result.stdout, re.M)
-        assert match, f"no fall delay in the run of {deck.name}"
-        return float(match.group(1)) * 1e12
+        deck = f"hand_{name}_{threshold_shift:+.4f}.sp"
+        values = run(tmp_path, CELL, deck,
+                     f".include \"{model_file(entry['process'])}\"\n"
+                     f"vdd vdd 0 {vdd}\nvin a 0 pwl(0 0 20p 0 {20 + ramp}p {vdd})\n"
+                     f"x1 0 vdd a y {CELL} {params}\ncl y 0 {load}f\n.temp {entry['temp']}\n"
+                     f".tran 0.1p {20 + ramp + 600}p\n"
+                     f".meas tran fall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1\n")
+        return measure(values, "fall", deck) * 1e12
 
     total = 0.0
     for name, polarity, nfin in devices_from_kit_text():
@@ -86,7 +77,7 @@ def bench_sigma(tmp_path):
     netlist = kit.read_cell(CELL)
     arc = cells.arcs_of(cells.Function("!A"))[0]
     slew, load = grid_point()
-    results, changes = {}, {}
+    changes = {}
     for device, job in variation.device_jobs(library, netlist, arc, "Y", corners[CORNER], [slew], [load]):
         _, stored = jobs.run_job(job, tmp_path / "bench")
         changes[device.name] = variation.device_changes(job.key, stored, arc.sense, corners[CORNER].vdd,
@@ -95,13 +86,8 @@ def bench_sigma(tmp_path):
 
 
 def liberty_sigma():
-    path = ROOT / "build" / "sample" / "lib" / CORNER / f"epoch_asap7_R_{CORNER}.lib"
-    assert path.is_file(), f"{path} is missing: characterise the sample first"
-    text = path.read_text()
-    cell = re.search(rf"cell \({CELL}\) \{{(.*?)\n  \}}", text, re.S)
-    assert cell, f"{CELL} is not in {path}"
-    table = re.search(r"ocv_sigma_cell_fall \(\S+\) \{.*?values \((.*?)\);", cell.group(1), re.S)
-    assert table, f"{CELL} has no ocv_sigma_cell_fall in {path}"
+    table = re.search(r"ocv_sigma_cell_fall \(\S+\) \{.*?values \((.*?)\);", sample_cell(CELL, CORNER), re.S)
+    assert table, f"{CELL} has no ocv_sigma_cell_fall at {CORNER}"
     rows = re.findall(r'"([^"]+)"', table.group(1))
     return float(rows[SLEW_INDEX].split(",")[LOAD_INDEX])
 
