@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample build-tests pending library check clean
+.PHONY: install unit sample steps step-study build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -19,6 +19,12 @@ unit: install
 
 sample: install
 	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
+
+steps: install
+	$(PYTHON) -m epoch_sentry steps --workers $(WORKERS)
+
+step-study: install
+	$(PYTHON) -m epoch_sentry steps --study --workers $(WORKERS)
 
 build-tests: install
 	$(PYTHON) -m pytest -v -s tests/build

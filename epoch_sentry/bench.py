@@ -44,20 +44,30 @@ def plan_cell(library, cell, corner, lvf):
 
 
 def build_jobs(library, plans):
-    job_list = []
+    """Nominal jobs of every arc, and a follower that makes an arc's shifted jobs from its nominal results."""
+    job_list, lvf_arcs = [], {}
     for plan in plans:
         slews = library.slews_ps(plan.corner)
         loads = library.loads_ff(plan.cell)
         for arc in cellfn.measured_arcs(plan.arcs):
-            job = nldm.nominal_job(plan.netlist, arc, plan.output, plan.corner, slews, loads, library.transient)
+            job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
             plan.nominal[arc.label] = job.key
             job_list.append(job)
             if plan.lvf:
-                for device, lvf_job in variation.device_jobs(library, plan.netlist, arc, plan.output,
-                                                             plan.corner, slews, loads):
-                    plan.shifted.setdefault(arc.label, {})[device.name] = lvf_job.key
-                    job_list.append(lvf_job)
-    return job_list
+                lvf_arcs[job.key] = (plan, arc, slews, loads)
+
+    def followers(key, stored):
+        if key not in lvf_arcs:
+            return []
+        plan, arc, slews, loads = lvf_arcs[key]
+        made = []
+        for device, job in variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner,
+                                                 slews, loads, stored):
+            plan.shifted.setdefault(arc.label, {})[device.name] = job.key
+            made.append(job)
+        return made
+
+    return job_list, followers
 
 
 def assemble(library, plan, results):
@@ -125,23 +135,31 @@ def check_slew_range(models, slews_ps, corner):
 
 
 def write_costs(path, plans, results):
+    """Transients, accepted points and seconds of the jobs run here, per cell, corner and step rule."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    totals = defaultdict(lambda: [0.0, 0, 0])
+    totals = defaultdict(lambda: [0, 0, 0, 0.0])
     for plan in plans:
-        keys = list(plan.nominal.values()) + [key for devices in plan.shifted.values() for key in devices.values()]
-        for key in keys:
-            stored = results[key]
-            if stored.get("reused"):
-                continue
-            entry = totals[(plan.cell, plan.corner.name)]
-            entry[0] += stored["elapsed_s"]
-            entry[1] += stored["transients"]
-            entry[2] += 1
+        groups = [("nominal", list(plan.nominal.values())),
+                  ("shifted", [key for devices in plan.shifted.values() for key in devices.values()])]
+        for rule, keys in groups:
+            for key in keys:
+                stored = results[key]
+                if stored.get("reused"):
+                    continue
+                entry = totals[(plan.cell, plan.corner.name, rule)]
+                entry[0] += 1
+                entry[1] += stored["transients"]
+                entry[2] += stored["points"]
+                entry[3] += stored["elapsed_s"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "corner", "jobs", "transients", "seconds", "seconds_per_transient"])
-        for (cell, corner), (seconds, transients, count) in sorted(totals.items()):
-            writer.writerow([cell, corner, count, transients, f"{seconds:.1f}", f"{seconds / transients:.4f}"])
+        writer.writerow(["cell", "corner", "rule", "jobs", "transients", "points", "seconds",
+                         "points_per_transient", "seconds_per_transient", "microseconds_per_point"])
+        for (cell, corner, rule), (count, transients, points, seconds) in sorted(totals.items()):
+            writer.writerow([cell, corner, rule, count, transients, points, f"{seconds:.1f}",
+                             f"{points / transients:.0f}", f"{seconds / transients:.4f}",
+                             f"{seconds / points * 1e6:.1f}"])
+    return totals
 
 
 def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=None,
@@ -151,9 +169,9 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
         raise BenchError(f"cells {unknown} are not of a built kind ({library.built})")
     plans = [plan_cell(library, cell, corner, cell in lvf_cells and corner.name in lvf_corners)
              for corner in corners for cell in cells]
-    job_list = build_jobs(library, plans)
-    print(f"{len(plans)} cell corners, {len(job_list)} jobs", file=log, flush=True)
-    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log)
+    job_list, followers = build_jobs(library, plans)
+    print(f"{len(plans)} cell corners, {len(job_list)} nominal jobs", file=log, flush=True)
+    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
 
     written = []
     for corner in corners:

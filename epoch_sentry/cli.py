@@ -3,7 +3,7 @@ import argparse
 import sys
 import time
 
-from . import bench, config, jobs, kit, liberty, nldm, pending
+from . import bench, config, decks, jobs, kit, liberty, nldm, pending, steps
 
 
 def _corners(limits, names):
@@ -38,6 +38,17 @@ def run(args):
     print(f"characterisation took {time.perf_counter() - started:.0f} s")
 
 
+def step_command(args):
+    library = config.Library()
+    started = time.perf_counter()
+    if args.study:
+        rows = steps.run_study(library, workers=args.workers)
+        print(f"step study took {time.perf_counter() - started:.0f} s, {len(rows)} rows in build/report/step_study.csv")
+        return
+    steps.run_check(library, config.Sample(), workers=args.workers)
+    print(f"step check took {time.perf_counter() - started:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="epoch-sentry")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +58,10 @@ def main(argv=None):
     run_parser.add_argument("--corners", nargs="+")
     run_parser.add_argument("--workers", type=int)
     run_parser.add_argument("--no-lvf", action="store_true")
+    step_parser = commands.add_parser("steps", help="check the sample's values against a finer step")
+    step_parser.add_argument("--study", action="store_true",
+                             help="compare every step rule with a reference on whole grids, with costs")
+    step_parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: WORKERS or the cores)")
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
     pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"))
     args = parser.parse_args(argv)
@@ -54,9 +69,13 @@ def main(argv=None):
         if args.command == "run":
             run(args)
             return 0
+        if args.command == "steps":
+            step_command(args)
+            return 0
         return pending.main(args.path)
     except (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
-            nldm.MeasurementError, pending.PendingError) as error:
+            nldm.MeasurementError, pending.PendingError, steps.StepError,
+            decks.DeckError) as error:
         print(f"epoch-sentry: {error}", file=sys.stderr)
         return 1
 

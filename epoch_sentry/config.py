@@ -63,11 +63,20 @@ class Library:
             self.grid = data["grid"]
             self.sigma_vt_mv = data["sigma_vt_mv"]
             self.transient = data["transient"]
+            self.rules = {name: {**rule, "name": name} for name, rule in data["rules"].items()}
+            self.step_check = data["step_check"]
+            self.step_study = data["step_study"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:
             if name not in self.kinds:
                 raise ConfigError(f"{self.path}: built kind {name} has no [cells.{name}]")
+
+    def rule(self, name):
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise ConfigError(f"{self.path}: no step rule [rules.{name}]") from None
 
     def kind_of(self, cell):
         base = cell.rsplit("_ASAP7_75t_", 1)[0]

@@ -2,16 +2,17 @@
 import hashlib
 import json
 import os
+import resource
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, spice
 
-FIELDS = ["d1", "d2", "s1", "s2", "v_end1", "v_end2", "q_in1", "q_in2", "q_dd1", "q_dd2", "window", "tries", "short"]
+CALIBRATION_FIELDS = ["span", "points", "tries", "short"]
 
 
 class JobError(Exception):
@@ -25,7 +26,9 @@ class Job:
     netlist: str
     model: Path
     cases: list
-    fields: list = field(default_factory=lambda: list(FIELDS))
+    fields: list
+    calibrated: bool
+    points: int
 
     def folder(self, root):
         return Path(root) / self.key
@@ -35,14 +38,14 @@ def job_hash(job, osdi, init_text, version):
     digest = hashlib.sha256()
     for part in (job.deck.encode(), job.netlist.encode(), Path(job.model).read_bytes(),
                  Path(osdi).read_bytes(), init_text.encode(), version.encode(),
-                 json.dumps(job.fields).encode()):
+                 json.dumps([job.fields, job.calibrated, job.points]).encode()):
         digest.update(hashlib.sha256(part).digest())
     return digest.hexdigest()
 
 
 def check_complete(key, calibration, results):
     """Every transient, the calibration one too, must have reached its stop time."""
-    if calibration.get("short", 1) != 0 or "span" not in calibration:
+    if calibration is not None and (calibration.get("short", 1) != 0 or "span" not in calibration):
         raise JobError(f"{key}: the calibration transient did not finish")
     incomplete = [index for index, row in results.items() if row.get("short", 1) != 0]
     if incomplete:
@@ -69,10 +72,13 @@ def run_job(job, root):
     (folder / "cell.sp").write_text(job.netlist)
     (folder / "deck.sp").write_text(job.deck)
     start = time.perf_counter()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = spice.run_ngspice(folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     elapsed = time.perf_counter() - start
     try:
-        results, calibration = spice.parse_output(output, list(range(len(job.cases))), job.fields)
+        results, calibration = spice.parse_output(output, list(range(len(job.cases))), job.fields,
+                                                  CALIBRATION_FIELDS if job.calibrated else None)
     except spice.SpiceError as error:
         raise JobError(f"{job.key}: {error} (see {folder}/stdout.log)") from None
     check_complete(job.key, calibration, results)
@@ -82,7 +88,9 @@ def run_job(job, root):
         "results": [results[index] for index in range(len(job.cases))],
         "calibration": calibration,
         "elapsed_s": elapsed,
-        "transients": len(job.cases) + 1,
+        "cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        "transients": len(job.cases) + (1 if job.calibrated else 0),
+        "points": sum(row["points"] for row in results.values()) + (calibration["points"] if calibration else 0),
     }
     results_file.write_text(json.dumps(stored))
     (folder / "stamp").write_text(stamp)
@@ -103,33 +111,49 @@ def default_workers():
     return os.cpu_count() or 1
 
 
-def run_all(jobs, root, workers=None, executor=None, log=sys.stdout):
-    """Run every job; any failure stops the run after the others finish."""
-    keys = [job.key for job in jobs]
-    if len(set(keys)) != len(keys):
-        raise JobError("two jobs share one run folder")
+def run_all(jobs, root, workers=None, executor=None, log=sys.stdout, followers=None):
+    """Run every job, and the jobs that followers(key, stored) makes from each finished one.
+
+    A follower starts only after the job it was made from has finished, so it can
+    take its settings from that job's results. Any failure stops the run after the
+    others finish.
+    """
     workers = workers or default_workers()
     own = executor is None
     executor = executor or ProcessPoolExecutor(max_workers=workers)
-    results, failures = {}, []
+    results, failures, running, seen = {}, [], {}, set()
     started = time.perf_counter()
+
+    def submit(batch):
+        for job in batch:
+            if job.key in seen:
+                raise JobError(f"two jobs share one run folder ({job.key})")
+            seen.add(job.key)
+            running[executor.submit(run_job, job, str(root))] = job
+
+    done = 0
     try:
-        futures = {executor.submit(run_job, job, str(root)): job for job in jobs}
-        for done, future in enumerate(as_completed(futures), 1):
-            job = futures[future]
-            try:
-                key, stored = future.result()
-            except Exception as error:
-                failures.append(f"{job.key}: {error}")
-                print(f"[{done}/{len(jobs)}] FAILED {job.key}: {error}", file=log, flush=True)
-                continue
-            results[key] = stored
-            how = "reused" if stored["reused"] else f"{stored['elapsed_s']:.1f} s"
-            print(f"[{done}/{len(jobs)}] {key} ({stored['transients']} transients, {how})", file=log, flush=True)
+        submit(jobs)
+        while running:
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job = running.pop(future)
+                done += 1
+                try:
+                    key, stored = future.result()
+                    results[key] = stored
+                    how = "reused" if stored["reused"] else f"{stored['elapsed_s']:.1f} s"
+                    print(f"[{done}/{len(seen)}] {key} ({stored['transients']} transients, {how})",
+                          file=log, flush=True)
+                    if followers:
+                        submit(followers(key, stored))
+                except Exception as error:
+                    failures.append(f"{job.key}: {error}")
+                    print(f"[{done}/{len(seen)}] FAILED {job.key}: {error}", file=log, flush=True)
     finally:
         if own:
             executor.shutdown()
-    print(f"{len(jobs)} jobs in {time.perf_counter() - started:.0f} s with {workers} workers", file=log, flush=True)
+    print(f"{len(seen)} jobs in {time.perf_counter() - started:.0f} s with {workers} workers", file=log, flush=True)
     if failures:
-        raise JobError(f"{len(failures)} of {len(jobs)} jobs failed:\n  " + "\n  ".join(failures[:20]))
+        raise JobError(f"{len(failures)} of {len(seen)} jobs failed:\n  " + "\n  ".join(failures[:20]))
     return results

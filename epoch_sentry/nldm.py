@@ -17,10 +17,10 @@ def job_key(kind, corner, cell, arc, extra=""):
     return f"{key}/{extra}" if extra else key
 
 
-def nominal_job(netlist, arc, output, corner, slews_ps, loads_ff, transient):
+def nominal_job(library, netlist, arc, output, corner, slews_ps, loads_ff):
     key = job_key("nldm", corner, netlist.cell, arc)
-    return decks.arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff,
-                         grid_cases(slews_ps, loads_ff), transient)
+    return decks.arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, grid_cases(slews_ps, loads_ff),
+                         library.rule("nominal"), calibration=library.transient)
 
 
 def edge_names(sense):
@@ -49,10 +49,11 @@ def figures(key, stored, sense, vdd, fraction):
         for field in ("s1", "s2"):
             if row[field] <= 0:
                 raise MeasurementError(f"{key}: non-positive slew {row[field]:g} s at {case}")
-        entry["q_in_rise"] = -row["q_in1"]
-        entry["q_in_fall"] = row["q_in2"]
-        entry["q_dd1"] = -row["q_dd1"]
-        entry["q_dd2"] = -row["q_dd2"]
+        if "q_in1" in row:
+            entry["q_in_rise"] = -row["q_in1"]
+            entry["q_in_fall"] = row["q_in2"]
+            entry["q_dd1"] = -row["q_dd1"]
+            entry["q_dd2"] = -row["q_dd2"]
         rows.append(entry)
     return rows
 

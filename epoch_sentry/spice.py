@@ -12,7 +12,6 @@ class SpiceError(Exception):
     pass
 
 
-_VALUE_LINE = re.compile(r"^@ (\S+) (\S+) = (\S+)$")
 # an aborted transient is retried inside the deck with a finer step, so it is
 # judged by the completeness flag of its case, not by its message
 _ERROR = re.compile(r"\berror\b|\bfailed\b|\bfatal\b", re.I)
@@ -60,43 +59,87 @@ def spiceinit_text(osdi):
     return f"set num_threads=1\nosdi {osdi}\n"
 
 
-def parse_output(text, cases, fields):
-    """Read '@ CASE FIELD = VALUE' lines; every expected value must be there, once, and numeric."""
-    values = {}
+_BLOCK = re.compile(r"^@ (case|end) (\w+)$")
+_DONE = re.compile(r"^@ done cases (\d+)$")
+# print names a vector of another plot by its plot (tran1.d1)
+_PRINTED = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
+
+
+def _number(raw, where):
+    try:
+        value = float(raw)
+    except ValueError:
+        raise SpiceError(f"{where}: '{raw}' is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SpiceError(f"{where}: {raw} is not finite")
+    return value
+
+
+def parse_output(text, cases, fields, calibration_fields=None):
+    """Read the printed blocks of a deck: '@ case N', 'NAME = VALUE' lines, '@ end N'.
+
+    Every case, and the calibration when calibration_fields is given, must print
+    each of its fields exactly once as a finite number.
+    """
+    blocks = {}
+    current = None
+    done = None
     for number, line in enumerate(text.splitlines(), 1):
-        if _ERROR.search(line):
-            raise SpiceError(f"line {number}: ngspice reported '{line.strip()}'")
-        if not line.startswith("@"):
+        stripped = line.strip()
+        if _ERROR.search(stripped):
+            raise SpiceError(f"line {number}: ngspice reported '{stripped}'")
+        if current is not None:
+            block = _BLOCK.match(stripped)
+            if block:
+                if block.groups() != ("end", current):
+                    raise SpiceError(f"line {number}: '{stripped}' inside the block of case {current}")
+                current = None
+                continue
+            printed = _PRINTED.match(stripped)
+            if not printed:
+                raise SpiceError(f"line {number}: cannot parse '{stripped}' (case {current})")
+            name, raw = printed.groups()
+            if name in blocks[current]:
+                raise SpiceError(f"line {number}: case {current} {name} printed twice")
+            blocks[current][name] = _number(raw, f"line {number}, case {current} {name}")
             continue
-        match = _VALUE_LINE.match(line.strip())
-        if not match:
-            raise SpiceError(f"line {number}: cannot parse '{line.strip()}'")
-        case, field, raw = match.groups()
-        try:
-            value = float(raw)
-        except ValueError:
-            raise SpiceError(f"line {number}: '{raw}' is not a number ({case} {field})") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise SpiceError(f"line {number}: {case} {field} is not finite")
-        if (case, field) in values:
-            raise SpiceError(f"line {number}: {case} {field} printed twice")
-        values[(case, field)] = value
-    if ("done", "cases") not in values:
+        if not stripped.startswith("@"):
+            continue
+        block = _BLOCK.match(stripped)
+        finished = _DONE.match(stripped)
+        if block and block.group(1) == "case":
+            current = block.group(2)
+            if current in blocks:
+                raise SpiceError(f"line {number}: case {current} printed twice")
+            blocks[current] = {}
+        elif finished:
+            done = int(finished.group(1))
+        else:
+            raise SpiceError(f"line {number}: cannot parse '{stripped}'")
+    if current is not None:
+        raise SpiceError(f"the block of case {current} has no end")
+    if done is None:
         raise SpiceError("the deck did not reach its end")
-    if int(values[("done", "cases")]) != len(cases):
-        raise SpiceError(f"the deck ran {values[('done', 'cases')]:g} cases, {len(cases)} expected")
-    results = {}
-    for case in cases:
-        row = {}
-        for field in fields:
-            if (str(case), field) not in values:
-                raise SpiceError(f"case {case}: no '{field}' value")
-            row[field] = values[(str(case), field)]
-        results[case] = row
-    extra = {key for key in values if key[0] not in {str(case) for case in cases} | {"done", "cal"}}
-    if extra:
-        raise SpiceError(f"unexpected values {sorted(extra)[:3]}")
-    return results, {field: value for (case, field), value in values.items() if case == "cal"}
+    if done != len(cases):
+        raise SpiceError(f"the deck ran {done} cases, {len(cases)} expected")
+
+    expected = {str(case): fields for case in cases}
+    if calibration_fields is not None:
+        expected["cal"] = calibration_fields
+    unexpected = sorted(set(blocks) - set(expected))
+    if unexpected:
+        raise SpiceError(f"unexpected cases {unexpected[:3]}")
+    for name, wanted in expected.items():
+        if name not in blocks:
+            raise SpiceError(f"case {name}: no values")
+        missing = [field for field in wanted if field not in blocks[name]]
+        if missing:
+            raise SpiceError(f"case {name}: no '{missing[0]}' value")
+        extra = sorted(set(blocks[name]) - set(wanted))
+        if extra:
+            raise SpiceError(f"case {name}: unexpected values {extra[:3]}")
+    results = {case: blocks[str(case)] for case in cases}
+    return results, blocks.get("cal")
 
 
 def run_ngspice(folder, deck="deck.sp"):

@@ -22,24 +22,37 @@ def delvtrand(threshold_shift):
     return -threshold_shift
 
 
-def shift_cases(slews_ps, loads_ff, param, sigma):
+def point_settings(nominal, rule):
+    """Settle time and marker windows of every grid point, from the nominal job's own runs."""
+    settings = {}
+    for case, row in zip(nominal["cases"], nominal["results"]):
+        point = (case["slew_ps"], case["load_ff"])
+        settings[point] = {"settle_s": row["settle"], "window": decks.windows(case, row, rule)}
+    return settings
+
+
+def shift_cases(slews_ps, loads_ff, param, sigma, settings):
     cases = []
     for slew in slews_ps:
         for load in loads_ff:
             for shift in (sigma, -sigma):
-                cases.append({"slew_ps": slew, "load_ff": load, "shifts": {param: delvtrand(shift)}})
+                cases.append({"slew_ps": slew, "load_ff": load, "shifts": {param: delvtrand(shift)},
+                              **settings[(slew, load)]})
     return cases
 
 
-def device_jobs(library, netlist, arc, output, corner, slews_ps, loads_ff):
+def device_jobs(library, netlist, arc, output, corner, slews_ps, loads_ff, nominal):
+    """One job per device, +sigma and -sigma at every point, windowed from the nominal job."""
+    rule = library.rule("shifted")
+    settings = point_settings(nominal, rule)
     jobs = []
     for device in netlist.devices:
         param = f"dvt_{device.name}"
         sigma = device_sigma(library, netlist, device)
         key = nldm.job_key("lvf", corner, netlist.cell, arc, device.name)
         jobs.append((device, decks.arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff,
-                                           shift_cases(slews_ps, loads_ff, param, sigma),
-                                           library.transient, shift_params=[param])))
+                                           shift_cases(slews_ps, loads_ff, param, sigma, settings),
+                                           rule, shift_params=[param])))
     return jobs
 
 

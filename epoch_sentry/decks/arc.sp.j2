@@ -1,7 +1,7 @@
 {%- macro transient(indent) -%}
-{{ indent }}let tmax = tstep
+{{ indent }}let tmax = tstop/{{ points }}
 {{ indent }}set tries = 0
-{{ indent }}tran $&tstep $&tstop 0 $&tmax
+{{ indent }}tran $&tmax $&tstop 0 $&tmax
 {{ indent }}let short = time[length(time)-1] lt 0.9999*tstop
 {{ indent }}while short
 {{ indent }}  if $tries ge {{ retries }}
@@ -12,17 +12,36 @@
 {{ indent }}  destroy
 {{ indent }}  setplot const
 {{ indent }}  let tmax = tmax/{{ retry_divisor }}
-{{ indent }}  tran $&tstep $&tstop 0 $&tmax
+{{ indent }}  tran $&tmax $&tstop 0 $&tmax
 {{ indent }}  let short = time[length(time)-1] lt 0.9999*tstop
 {{ indent }}end
+{{ indent }}let points = length(time)
 {%- endmacro -%}
-* epoch-sentry arc deck {{ cell }} {{ arc_label }} {{ corner.name }}
+{%- macro edges(prefix, indent) -%}
+{{ indent }}meas tran {{ prefix }}d1 trig v({{ pin | lower }}) val=$&vhalf rise=1 targ v({{ output | lower }}) val=$&vhalf {{ out_first }}=1
+{{ indent }}meas tran {{ prefix }}d2 trig v({{ pin | lower }}) val=$&vhalf fall=1 targ v({{ output | lower }}) val=$&vhalf {{ out_second }}=1
+{%- if out_first == 'fall' %}
+{{ indent }}meas tran {{ prefix }}s1 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
+{{ indent }}meas tran {{ prefix }}s2 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
+{%- else %}
+{{ indent }}meas tran {{ prefix }}s1 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
+{{ indent }}meas tran {{ prefix }}s2 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
+{%- endif %}
+{%- endmacro -%}
+{%- macro marker(name, start, spacing, count) -%}
+v{{ name }} {{ name }} 0 pwl({% for k in range(count) %}{{ ' ' if k else '' }}{ {{- start }}+{{ k }}*{{ spacing -}} } {{ k % 2 }}{% endfor %})
+r{{ name }} {{ name }} 0 1meg
+{%- endmacro -%}
+* epoch-sentry arc deck {{ cell }} {{ arc_label }} {{ corner.name }} ({{ rule }})
 .include "{{ model }}"
 .include "cell.sp"
 
-.param vdd={{ corner.vdd }} slew={{ calibration.slew }} cl={{ calibration.load }} settle={{ calibration.settle }}
+.param vdd={{ corner.vdd }} slew={{ initial.slew }} cl={{ initial.load }} settle={{ initial.settle }}
 .param lead={{ lead }}
 .param ramp={slew/0.8}
+{%- if windowed %}
+.param w1s={{ initial.w1s }} w1d={{ initial.w1d }} w2s={{ initial.w2s }} w2d={{ initial.w2d }}
+{%- endif %}
 {%- for name in shift_params %}
 .param {{ name }}=0
 {%- endfor %}
@@ -38,13 +57,23 @@ vin {{ pin | lower }} 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd} {lead+ramp+settle} {v
 
 xdut {{ nodes | join(' ') }} {{ cell }}{% for name in shift_params %} {{ name }}={ {{- name -}} }{% endfor %}
 cload {{ output | lower }} 0 {cl}
+{%- if windowed %}
+
+* step markers: unconnected sources whose corners are breakpoints, dense
+* over each input ramp and around each output crossing of the nominal run
+{{ marker("mark_in1", "lead", "ramp/" ~ (ramp_corners - 1), ramp_corners) }}
+{{ marker("mark_out1", "w1s", "w1d", window_corners) }}
+{{ marker("mark_in2", "lead+ramp+settle", "ramp/" ~ (ramp_corners - 1), ramp_corners) }}
+{{ marker("mark_out2", "w2s", "w2d", window_corners) }}
+{%- endif %}
 
 .temp {{ corner.temp }}
 .option noinit method={{ method }}
-.save v({{ pin | lower }}) v({{ output | lower }}) i(vin) i(vdd)
+.save v({{ pin | lower }}) v({{ output | lower }}){% if charges %} i(vin) i(vdd){% endif %}
 
 .control
 set noaskquit
+set numdgt=12
 setplot const
 let vhalf = {{ corner.vdd }}/2
 let vlow = {{ corner.vdd }}*0.1
@@ -54,78 +83,60 @@ let vhigh = {{ corner.vdd }}*0.9
 {%- for name, values in case_vectors.items() %}
 compose c_{{ name }} values {{ values | join(' ') }}
 {%- endfor %}
+{%- if calibrate %}
 
 * calibration transient at the largest slew and load
-let tstop = {{ lead }} + 2*({{ calibration.slew }}/0.8 + {{ calibration.settle }})
-let tstep = tstop/{{ points }}
+let tstop = {{ lead }} + 2*({{ initial.slew }}/0.8 + {{ initial.settle }})
 {{ transient("") }}
-meas tran cal_d1 trig v({{ pin | lower }}) val=$&vhalf rise=1 targ v({{ output | lower }}) val=$&vhalf {{ out_first }}=1
-meas tran cal_d2 trig v({{ pin | lower }}) val=$&vhalf fall=1 targ v({{ output | lower }}) val=$&vhalf {{ out_second }}=1
-{%- if out_first == 'fall' %}
-meas tran cal_s1 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-meas tran cal_s2 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-{%- else %}
-meas tran cal_s1 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-meas tran cal_s2 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-{%- endif %}
+{{ edges("cal_", "") }}
 let span = abs(cal_d1) + abs(cal_d2) + cal_s1 + cal_s2
-echo "@ cal span = $&span"
-echo "@ cal tries = $tries"
-echo "@ cal short = $&short"
+let tries = $tries
+echo "@ case cal"
+print span points tries short
+echo "@ end cal"
 set span = "$&span"
 destroy all
+{%- endif %}
 
 * grid loop: every case in this session
 foreach case {{ case_indices | join(' ') }}
   setplot const
   let ramp_v = c_slew[$case]/0.8
-  let settle_v = {{ slot_ramps }}*ramp_v + {{ slot_spans }}*$span*(c_load[$case] + {{ load_min }})/({{ load_max }} + {{ load_min }})
-  let end1 = {{ lead }} + ramp_v + settle_v
-  let tstop = {{ lead }} + 2*(ramp_v + settle_v)
-  let tstep = tstop/{{ points }}
-  let end2 = tstop - tstep
+{%- if calibrate %}
+  let settle = {{ slot_ramps }}*ramp_v + {{ slot_spans }}*$span*(c_load[$case] + {{ load_min }})/({{ load_max }} + {{ load_min }})
+{%- else %}
+  let settle = c_settle[$case]
+{%- endif %}
+  let end1 = {{ lead }} + ramp_v + settle
+  let tstop = {{ lead }} + 2*(ramp_v + settle)
+  let end2 = tstop - tstop/{{ points }}
   let cur = c_slew[$case]
   alterparam slew = $&cur
   let cur = c_load[$case]
   alterparam cl = $&cur
-  alterparam settle = $&settle_v
-{%- for name in shift_params %}
+  alterparam settle = $&settle
+{%- for name in window_params + shift_params %}
   let cur = c_{{ name }}[$case]
   alterparam {{ name }} = $&cur
 {%- endfor %}
   reset
 {{ transient("  ") }}
-  meas tran d1 trig v({{ pin | lower }}) val=$&vhalf rise=1 targ v({{ output | lower }}) val=$&vhalf {{ out_first }}=1
-  meas tran d2 trig v({{ pin | lower }}) val=$&vhalf fall=1 targ v({{ output | lower }}) val=$&vhalf {{ out_second }}=1
-{%- if out_first == 'fall' %}
-  meas tran s1 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-  meas tran s2 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-{%- else %}
-  meas tran s1 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-  meas tran s2 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-{%- endif %}
+{{ edges("", "  ") }}
   meas tran v_end1 find v({{ output | lower }}) at=$&end1
   meas tran v_end2 find v({{ output | lower }}) at=$&end2
+{%- if charges %}
   meas tran q_in1 integ i(vin) from={{ lead }} to=$&end1
   meas tran q_in2 integ i(vin) from=$&end1 to=$&tstop
   meas tran q_dd1 integ i(vdd) from={{ lead }} to=$&end1
   meas tran q_dd2 integ i(vdd) from=$&end1 to=$&tstop
-  echo "@ $case d1 = $&d1"
-  echo "@ $case d2 = $&d2"
-  echo "@ $case s1 = $&s1"
-  echo "@ $case s2 = $&s2"
-  echo "@ $case v_end1 = $&v_end1"
-  echo "@ $case v_end2 = $&v_end2"
-  echo "@ $case q_in1 = $&q_in1"
-  echo "@ $case q_in2 = $&q_in2"
-  echo "@ $case q_dd1 = $&q_dd1"
-  echo "@ $case q_dd2 = $&q_dd2"
-  echo "@ $case window = $&end1"
-  echo "@ $case tries = $tries"
-  echo "@ $case short = $&short"
+{%- endif %}
+  let tries = $tries
+  echo "@ case $case"
+  print {{ fields | join(' ') }}
+  echo "@ end $case"
   destroy all
 end
-echo "@ done cases = {{ case_indices | length }}"
+echo "@ done cases {{ case_indices | length }}"
 quit
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from plain_runs import ROOT, measure, model_file, run, sample_cell
 
-from epoch_sentry import cells, config, jobs, kit, variation
+from epoch_sentry import cells, config, jobs, kit, nldm, variation
 
 CELL = "INVx2_ASAP7_75t_R"
 CORNER = "ss_0p50"
@@ -77,8 +77,11 @@ def bench_sigma(tmp_path):
     netlist = kit.read_cell(CELL)
     arc = cells.arcs_of(cells.Function("!A"))[0]
     slew, load = grid_point()
+    nominal = nldm.nominal_job(library, netlist, arc, "Y", corners[CORNER], [slew], [load])
+    _, nominal_stored = jobs.run_job(nominal, tmp_path / "bench")
     changes = {}
-    for device, job in variation.device_jobs(library, netlist, arc, "Y", corners[CORNER], [slew], [load]):
+    for device, job in variation.device_jobs(library, netlist, arc, "Y", corners[CORNER], [slew], [load],
+                                             nominal_stored):
         _, stored = jobs.run_job(job, tmp_path / "bench")
         changes[device.name] = variation.device_changes(job.key, stored, arc.sense, corners[CORNER].vdd,
                                                         [slew], [load], library.transient["settle_fraction"])

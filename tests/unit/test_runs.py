@@ -13,7 +13,7 @@ def inverter_job(key, cases, shift_params=()):
     slews = sorted({case["slew_ps"] for case in cases})
     loads = sorted({case["load_ff"] for case in cases})
     return decks.arc_job(key, netlist, arc, "Y", CORNERS["tt_0p70"], slews, loads, cases,
-                         LIBRARY.transient, shift_params)
+                         LIBRARY.rule("nominal"), shift_params, calibration=LIBRARY.transient)
 
 
 def test_raised_threshold_slows_the_fall(tmp_path):

@@ -15,9 +15,11 @@ def test_device_sigma_scales_with_fin_count():
 
 
 def test_shift_cases_alternate_raised_then_lowered():
-    cases = variation.shift_cases([5, 10], [1.0], "dvt_M0", 0.01)
+    settings = {(5, 1.0): {"settle_s": 1e-10, "window": {}}, (10, 1.0): {"settle_s": 2e-10, "window": {}}}
+    cases = variation.shift_cases([5, 10], [1.0], "dvt_M0", 0.01, settings)
     assert [case["shifts"]["dvt_M0"] for case in cases] == [-0.01, 0.01, -0.01, 0.01]
     assert [case["slew_ps"] for case in cases] == [5, 5, 10, 10]
+    assert [case["settle_s"] for case in cases] == [1e-10, 1e-10, 2e-10, 2e-10]
 
 
 def test_root_sum_square_by_hand():

@@ -1,0 +1,371 @@
+# Step check and step study
+import csv
+import math
+import shutil
+import statistics
+import sys
+from pathlib import Path
+
+from . import bench, config, decks, jobs, nldm, variation
+from . import cells as cellfn
+from .config import ROOT
+
+FIGURES = {"d1": "delay", "d2": "delay", "s1": "slew", "s2": "slew"}
+
+
+class StepError(Exception):
+    pass
+
+
+def allowed_ps(reference_ps, bound_pct, floor_ps):
+    return max(abs(reference_ps) * bound_pct / 100.0, floor_ps)
+
+
+def _finite(label, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StepError(f"{label}: the {name} value {value!r} is not a finite number")
+
+
+def compare(items, bound_pct, floor_ps):
+    """Error of each (label, value_ps, fine_ps) against its bound, and the worst by error over bound."""
+    rows = []
+    for label, value, fine in items:
+        _finite(label, "bench", value)
+        _finite(label, "fine-step", fine)
+        error = value - fine
+        bound = allowed_ps(fine, bound_pct, floor_ps)
+        rows.append({"label": label, "value_ps": value, "fine_ps": fine, "error_ps": error,
+                     "error_pct": 100.0 * error / fine if fine else math.inf,
+                     "bound_ps": bound, "ratio": abs(error) / bound, "passed": abs(error) <= bound})
+    if not rows:
+        raise StepError("no values to compare")
+    worst = max(rows, key=lambda row: row["ratio"])
+    return rows, worst
+
+
+def grid_points(slews_ps, loads_ff):
+    """The first, a middle and the last point of a grid."""
+    return [(slews_ps[0], loads_ff[0]), (slews_ps[len(slews_ps) // 2], loads_ff[len(loads_ff) // 2]),
+            (slews_ps[-1], loads_ff[-1])]
+
+
+def finer(rule, refine):
+    return {**rule, "points": rule["points"] * refine, "name": f"{rule['name']} at 1/{refine} of its step"}
+
+
+def row_at(stored, point):
+    for case, row in zip(stored["cases"], stored["results"]):
+        if (case["slew_ps"], case["load_ff"]) == point and not case["shifts"]:
+            return case, row
+    raise StepError(f"{stored['key']}: no run at slew {point[0]} ps, load {point[1]} fF")
+
+
+def fixed_cases(stored, points):
+    """Cases of the given points with the stop times of a stored nominal job."""
+    cases = []
+    for point in points:
+        case, row = row_at(stored, point)
+        cases.append({"slew_ps": case["slew_ps"], "load_ff": case["load_ff"], "shifts": {}, "settle_s": row["settle"]})
+    return cases
+
+
+def largest_device(shifted, point):
+    """The device whose +sigma and -sigma delays differ most at a point, with its job's results."""
+    best = None
+    for device, stored in shifted.items():
+        pair = [row for case, row in zip(stored["cases"], stored["results"])
+                if (case["slew_ps"], case["load_ff"]) == point]
+        if len(pair) != 2:
+            raise StepError(f"{stored['key']}: {len(pair)} runs at {point}, a +sigma and a -sigma run expected")
+        change = abs(pair[0]["d1"] - pair[1]["d1"])
+        if best is None or change > best[0]:
+            best = (change, device, stored)
+    if best is None:
+        raise StepError("no shifted runs to check")
+    return best[1], best[2]
+
+
+def sample_plans(library, sample):
+    corners = config.read_corners(sample.limits)
+    cells = [cell for cell in sample.cells if library.is_built(cell)]
+    return [bench.plan_cell(library, cell, corner, cell in sample.lvf_cells and corner.name in sample.lvf_corners)
+            for corner in corners for cell in cells]
+
+
+def first_arc(plan):
+    return cellfn.measured_arcs(plan.arcs)[0]
+
+
+def bench_runs(library, plans, runs_dir, workers, log):
+    """The bench's own jobs of the checked arc of every plan: reused when built, run otherwise."""
+    nominal, shifted = {}, {}
+    job_list, followers = [], {}
+    for plan in plans:
+        arc = first_arc(plan)
+        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+        job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
+        nominal[id(plan)] = job.key
+        job_list.append(job)
+        if plan.lvf:
+            followers[job.key] = (plan, arc, slews, loads)
+
+    def follow(key, stored):
+        if key not in followers:
+            return []
+        plan, arc, slews, loads = followers[key]
+        made = variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
+        shifted[id(plan)] = {device.name: job.key for device, job in made}
+        return [job for _, job in made]
+
+    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=follow)
+    return ({plan_id: results[key] for plan_id, key in nominal.items()},
+            {plan_id: {device: results[key] for device, key in keys.items()} for plan_id, keys in shifted.items()})
+
+
+def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
+              report_dir=ROOT / "build" / "report", log=sys.stdout):
+    """Values of the bench's runs at fixed points against the same decks at a finer step."""
+    settings = library.step_check
+    plans = sample_plans(library, sample)
+    nominal, shifted = bench_runs(library, plans, runs_dir, workers, log)
+
+    fine_jobs, expected = [], []
+    for plan in plans:
+        arc = first_arc(plan)
+        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+        stored = nominal[id(plan)]
+        points = grid_points(slews, loads)
+        key = f"steps/{plan.corner.name}/{plan.cell}/{arc.label}/nominal"
+        fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                                       fixed_cases(stored, points), finer(library.rule("nominal"), settings["refine"])))
+        for index, point in enumerate(points):
+            expected.append((plan, arc, "nominal", key, index, row_at(stored, point)[1]))
+        if plan.lvf:
+            middle = points[1]
+            device, device_stored = largest_device(shifted[id(plan)], middle)
+            pair = [(case, row) for case, row in zip(device_stored["cases"], device_stored["results"])
+                    if (case["slew_ps"], case["load_ff"]) == middle]
+            key = f"steps/{plan.corner.name}/{plan.cell}/{arc.label}/{device}"
+            fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                                           [case for case, _ in pair],
+                                           finer(library.rule("shifted"), settings["refine"]),
+                                           shift_params=[f"dvt_{device}"]))
+            for index, (case, row) in enumerate(pair):
+                sign = "+" if index == 0 else "-"
+                expected.append((plan, arc, f"{device} {sign}sigma", key, index, row))
+
+    print(f"step check: {len(fine_jobs)} fine-step jobs", file=log, flush=True)
+    fine = jobs.run_all(fine_jobs, runs_dir, workers=workers, log=log)
+
+    items, context = [], {}
+    for plan, arc, run, key, index, row in expected:
+        case = fine[key]["cases"][index]
+        for field, kind in FIGURES.items():
+            label = (f"{plan.cell} {plan.corner.name} {arc.label} {run} {case['slew_ps']:g} ps "
+                     f"{case['load_ff']:g} fF {field}")
+            items.append((label, row[field] * 1e12, fine[key]["results"][index][field] * 1e12))
+            context[label] = (plan.cell, plan.corner.name, arc.label, run, case["slew_ps"], case["load_ff"],
+                              field, kind)
+    rows, worst = compare(items, settings["bound_pct"], settings["floor_ps"])
+    write_check(report_dir / "steps.csv", rows, context)
+    print_check(rows, worst, settings, log)
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        raise StepError(f"{len(misses)} of {len(rows)} values are off the fine-step run by more than "
+                        f"{settings['bound_pct']}% or {settings['floor_ps']} ps; worst {worst['label']}")
+    return rows, worst
+
+
+def write_check(path, rows, context):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "arc", "run", "slew_ps", "load_ff", "field", "figure",
+                         "bench_ps", "fine_ps", "error_ps", "bound_ps", "passed"])
+        for row in rows:
+            writer.writerow([*context[row["label"]], f"{row['value_ps']:.4f}", f"{row['fine_ps']:.4f}",
+                             f"{row['error_ps']:.4f}", f"{row['bound_ps']:.4f}", int(row["passed"])])
+
+
+def print_check(rows, worst, settings, log):
+    by_cell = {}
+    for row in rows:
+        name = " ".join(row["label"].split()[:2])
+        by_cell.setdefault(name, []).append(row)
+    print(f"step check, bound {settings['bound_pct']}% or {settings['floor_ps']} ps, step 1/{settings['refine']}:",
+          file=log)
+    print(f"  {'cell and corner':40s} {'values':>6s} {'misses':>6s} {'worst error':>12s} {'of bound':>8s}", file=log)
+    for name, group in by_cell.items():
+        top = max(group, key=lambda row: row["ratio"])
+        misses = sum(not row["passed"] for row in group)
+        print(f"  {name:40s} {len(group):6d} {misses:6d} {top['error_ps']:+9.3f} ps {top['ratio']:8.2f}", file=log)
+    print(f"  worst: {worst['label']}, {worst['value_ps']:.3f} ps against {worst['fine_ps']:.3f} ps "
+          f"({worst['ratio']:.2f} of its bound)", file=log, flush=True)
+
+
+# Step study
+def _median(values):
+    return statistics.median(values) if values else math.nan
+
+
+def study_cases(stored, rule, devices, points, sigma_of):
+    """Zero-shift cases on the whole grid, then a +sigma and a -sigma case per device at the points."""
+    settings = variation.point_settings(stored, rule) if rule.get("window_corners") else None
+    cases = []
+    for case, row in zip(stored["cases"], stored["results"]):
+        entry = {"slew_ps": case["slew_ps"], "load_ff": case["load_ff"], "shifts": {}, "settle_s": row["settle"]}
+        if settings:
+            entry["window"] = settings[(case["slew_ps"], case["load_ff"])]["window"]
+        cases.append(entry)
+    grid_count = len(cases)
+    for point in points:
+        base = next(case for case in cases[:grid_count] if (case["slew_ps"], case["load_ff"]) == point)
+        for device in devices:
+            for sign in (1, -1):
+                cases.append({**base, "shifts": {f"dvt_{device.name}": variation.delvtrand(sign * sigma_of(device))},
+                              "device": device.name, "sign": sign})
+    return cases
+
+
+def run_study(library, workers=None, runs_dir=ROOT / "build" / "runs" / "study",
+              report_dir=ROOT / "build" / "report", log=sys.stdout):
+    """Each step rule against a reference on whole grids, with its cost measured in the same run."""
+    study = library.step_study
+    corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
+    rules = [library.rule(name) for name in study["rules"]]
+    reference = {**library.rule("nominal"), "points": study["reference_points"], "charges": False,
+                 "name": "reference"}
+    if runs_dir.exists():
+        shutil.rmtree(runs_dir)
+
+    # nominal runs of the bench set the stop times and windows of every rule
+    plans = [bench.plan_cell(library, cell, corners[corner], lvf=False)
+             for corner in study["corners"] for cell in study["cells"]]
+    base_jobs = []
+    for plan in plans:
+        arc = first_arc(plan)
+        base_jobs.append(nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner,
+                                          library.slews_ps(plan.corner), library.loads_ff(plan.cell)))
+    base = jobs.run_all(base_jobs, runs_dir, workers=workers, log=log)
+
+    study_jobs, layout = [], []
+    for plan, base_job in zip(plans, base_jobs):
+        arc = first_arc(plan)
+        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+        stored = base[base_job.key]
+        points = grid_points(slews, loads)
+        params = plan.netlist.param_names
+
+        def sigma_of(device, plan=plan):
+            return variation.device_sigma(library, plan.netlist, device)
+
+        for rule in rules + [reference]:
+            cases = study_cases(stored, rule, plan.netlist.devices, points, sigma_of)
+            repeats = 1 if rule is reference else study["repeats"]
+            for repeat in range(repeats):
+                key = f"{plan.corner.name}/{plan.cell}/{arc.label}/{rule['name']}/{repeat}"
+                study_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                                                cases, rule, shift_params=params))
+                layout.append((plan, arc, rule["name"], repeat, key))
+    print(f"step study: {len(study_jobs)} jobs", file=log, flush=True)
+    results = jobs.run_all(study_jobs, runs_dir, workers=workers, log=log)
+    rows = study_rows(layout, results, [rule["name"] for rule in rules], library.step_check)
+    write_study(report_dir, rows, study, library)
+    return rows
+
+
+def study_rows(layout, results, rule_names, bound):
+    """Per cell, corner and rule: points, cost against the first rule, errors against the reference."""
+    grouped = {}
+    for plan, arc, rule, repeat, key in layout:
+        grouped.setdefault((plan.cell, plan.corner.name, arc.label), {}).setdefault(rule, []).append(results[key])
+    rows = []
+    for (cell, corner, arc), runs in grouped.items():
+        reference = runs["reference"][0]
+        grid = [index for index, case in enumerate(reference["cases"]) if not case["shifts"]]
+        baseline_cost = _median([run["cpu_s"] for run in runs[rule_names[0]]])
+        for rule in rule_names:
+            first = runs[rule][0]
+            delays, slews, over = [], [], 0
+            for index in grid:
+                for field, kind in FIGURES.items():
+                    value = first["results"][index][field] * 1e12
+                    fine = reference["results"][index][field] * 1e12
+                    error = 100.0 * (value - fine) / fine
+                    (delays if kind == "delay" else slews).append((abs(error), error, value - fine))
+                    if abs(value - fine) > allowed_ps(fine, bound["bound_pct"], bound["floor_ps"]):
+                        over += 1
+            pair_errors = half_difference_errors(first, reference)
+            cost = _median([run["cpu_s"] for run in runs[rule]])
+            transients = len(first["cases"])
+            worst_delay = max(delays)
+            worst_slew = max(slews)
+            rows.append({
+                "cell": cell, "corner": corner, "arc": arc, "rule": rule, "values": 4 * len(grid), "over": over,
+                "points_per_transient": first["points"] / transients,
+                "cost_ratio": cost / baseline_cost,
+                "seconds_per_transient": cost / transients,
+                "worst_delay_pct": worst_delay[1], "worst_delay_ps": worst_delay[2],
+                "median_delay_pct": _median([entry[0] for entry in delays]),
+                "worst_slew_pct": worst_slew[1], "worst_slew_ps": worst_slew[2],
+                "median_slew_pct": _median([entry[0] for entry in slews]),
+                "worst_half_difference_fs": pair_errors[0],
+                "worst_half_difference_of_sigma_pct": pair_errors[1],
+            })
+    return rows
+
+
+def half_difference_errors(run, reference):
+    """Worst error of the +sigma/-sigma half-differences of delay, in fs and in percent of the point's sigma."""
+    pairs = {}
+    for which, stored in (("run", run), ("reference", reference)):
+        for case, row in zip(stored["cases"], stored["results"]):
+            if not case["shifts"]:
+                continue
+            point = (case["slew_ps"], case["load_ff"], case["device"])
+            pairs.setdefault(point, {}).setdefault(which, {})[case["sign"]] = row
+    worst_fs, worst_pct = 0.0, 0.0
+    sigma = {}
+    for (slew, load, device), sides in pairs.items():
+        for field in ("d1", "d2"):
+            halves = {which: 0.5 * (rows[1][field] - rows[-1][field]) for which, rows in sides.items()}
+            sigma.setdefault((slew, load, field), []).append(halves["reference"])
+    for (slew, load, device), sides in pairs.items():
+        for field in ("d1", "d2"):
+            halves = {which: 0.5 * (rows[1][field] - rows[-1][field]) for which, rows in sides.items()}
+            error = abs(halves["run"] - halves["reference"])
+            total = math.sqrt(sum(value ** 2 for value in sigma[(slew, load, field)]))
+            worst_fs = max(worst_fs, error * 1e15)
+            worst_pct = max(worst_pct, 100.0 * error / total if total else math.inf)
+    return worst_fs, worst_pct
+
+
+def write_study(report_dir, rows, study, library):
+    report_dir.mkdir(parents=True, exist_ok=True)
+    names = list(rows[0])
+    with open(report_dir / "step_study.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: (f"{value:.4g}" if isinstance(value, float) else value)
+                             for name, value in row.items()})
+
+    # summary per rule over every cell and corner
+    lines = ["| rule | values over the bound | accepted points per transient | cost against "
+             f"{study['rules'][0]} | worst delay error | worst slew error | worst half-difference error |",
+             "|---|---|---|---|---|---|---|"]
+    for rule in study["rules"]:
+        group = [row for row in rows if row["rule"] == rule]
+        delay = max(group, key=lambda row: abs(row["worst_delay_pct"]))
+        slew = max(group, key=lambda row: abs(row["worst_slew_pct"]))
+        half = max(group, key=lambda row: row["worst_half_difference_of_sigma_pct"])
+        lines.append(
+            f"| {rule} | {sum(row['over'] for row in group)} of {sum(row['values'] for row in group)} "
+            f"| {min(row['points_per_transient'] for row in group):.0f} to "
+            f"{max(row['points_per_transient'] for row in group):.0f} "
+            f"| {min(row['cost_ratio'] for row in group):.2f} to {max(row['cost_ratio'] for row in group):.2f} "
+            f"| {delay['worst_delay_pct']:+.2f}% ({delay['worst_delay_ps']:+.2f} ps, {delay['cell']} {delay['corner']}) "
+            f"| {slew['worst_slew_pct']:+.2f}% ({slew['worst_slew_ps']:+.2f} ps, {slew['cell']} {slew['corner']}) "
+            f"| {half['worst_half_difference_fs']:.0f} fs, {half['worst_half_difference_of_sigma_pct']:.2f}% "
+            f"of sigma ({half['cell']} {half['corner']}) |")
+    (report_dir / "step_study.md").write_text("\n".join(lines) + "\n")

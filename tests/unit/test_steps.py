@@ -1,0 +1,123 @@
+# Step check comparison and marker windows
+import math
+
+import pytest
+
+from epoch_sentry import cells, config, decks, jobs, kit, nldm, steps, variation
+
+LIBRARY = config.Library()
+CORNERS = {corner.name: corner for corner in config.read_corners(LIBRARY.corners_file)}
+
+
+def check(items):
+    return steps.compare(items, 0.5, 0.5)
+
+
+def test_just_inside_half_a_percent_passes_and_just_past_fails():
+    rows, _ = check([("in", 200.0 * 1.00499, 200.0), ("out", 200.0 * 1.00501, 200.0),
+                     ("low", 200.0 * 0.99501, 200.0), ("below", 200.0 * 0.99499, 200.0)])
+    assert [row["passed"] for row in rows] == [True, False, True, False]
+
+
+def test_floor_of_half_a_picosecond_below_100_ps():
+    rows, _ = check([("in", 40.499, 40.0), ("out", 40.501, 40.0), ("neg", -3.0 - 0.499, -3.0),
+                     ("negout", -3.0 - 0.501, -3.0)])
+    assert [row["passed"] for row in rows] == [True, False, True, False]
+    assert rows[0]["bound_ps"] == 0.5
+
+
+def test_worst_is_picked_in_both_orders():
+    small, large = ("small", 100.2, 100.0), ("large", 300.0 * 1.004, 300.0)
+    assert check([small, large])[1]["label"] == "large"
+    assert check([large, small])[1]["label"] == "large"
+
+
+@pytest.mark.parametrize("value, fine", [(None, 10.0), (10.0, None), ("1.2.3", 10.0), (10.0, math.nan),
+                                         (math.inf, 10.0)])
+def test_missing_or_garbled_value_fails(value, fine):
+    with pytest.raises(steps.StepError, match="not a finite number"):
+        check([("x", value, fine)])
+
+
+def test_nothing_to_compare_fails():
+    with pytest.raises(steps.StepError, match="no values"):
+        check([])
+
+
+def test_grid_points_are_first_middle_last():
+    assert steps.grid_points([5, 10, 20, 40], [1, 2, 3]) == [(5, 1), (20, 2), (40, 3)]
+
+
+RULE = LIBRARY.rule("shifted")
+
+
+def nominal_row(d1=20e-12, d2=25e-12, s1=30e-12, s2=40e-12, settle=400e-12):
+    return {"d1": d1, "d2": d2, "s1": s1, "s2": s2, "settle": settle}
+
+
+def test_windows_sit_around_the_nominal_crossings():
+    case = {"slew_ps": 40, "load_ff": 5.76}
+    row = nominal_row()
+    window = decks.windows(case, row, RULE)
+    ramp = 40e-12 / 0.8
+    first = decks.LEAD_S + ramp / 2 + row["d1"]
+    second = decks.LEAD_S + ramp + row["settle"] + ramp / 2 + row["d2"]
+    assert window["w1s"] == pytest.approx(first - 1.5 * row["s1"])
+    assert window["w1s"] + 29 * window["w1d"] == pytest.approx(first + 2 * row["s1"])
+    assert window["w2s"] == pytest.approx(second - 1.5 * row["s2"])
+    assert window["w2s"] + 29 * window["w2d"] == pytest.approx(second + 2 * row["s2"])
+
+
+def test_window_is_clipped_at_time_zero():
+    window = decks.windows({"slew_ps": 5, "load_ff": 5.76}, nominal_row(d1=3e-12, s1=400e-12), RULE)
+    assert window["w1s"] == 0.0 and window["w1d"] > 0
+
+
+def shifted_case(settle, row=None):
+    case = {"slew_ps": 40, "load_ff": 5.76, "shifts": {}, "settle_s": settle}
+    case["window"] = decks.windows(case, row or nominal_row(settle=settle), RULE)
+    return case
+
+
+def inverter(cases, rule):
+    netlist = kit.read_cell("INVx2_ASAP7_75t_R")
+    arc = cells.arcs_of(cells.Function("!A"))[0]
+    return decks.arc_job("w", netlist, arc, "Y", CORNERS["tt_0p70"], [40], [5.76], cases, rule,
+                         shift_params=netlist.param_names)
+
+
+def test_window_past_the_stop_time_fails_the_job():
+    inverter([shifted_case(400e-12)], RULE)
+    # the nominal run's second edge came late, so its window ends after this case's stop time
+    late = nominal_row(settle=400e-12, d2=380e-12)
+    with pytest.raises(decks.DeckError, match="window w2 ends at .* after the stop time"):
+        inverter([shifted_case(400e-12, late)], RULE)
+
+
+def test_case_without_settle_time_fails_without_calibration():
+    case = shifted_case(400e-12)
+    del case["settle_s"]
+    with pytest.raises(decks.DeckError, match="no settle time"):
+        inverter([case], RULE)
+
+
+def test_windowed_run_places_its_steps_at_the_nominal_crossings(tmp_path):
+    netlist = kit.read_cell("INVx2_ASAP7_75t_R")
+    arc = cells.arcs_of(cells.Function("!A"))[0]
+    nominal = nldm.nominal_job(LIBRARY, netlist, arc, "Y", CORNERS["tt_0p70"], [40], [5.76])
+    _, stored = jobs.run_job(nominal, tmp_path)
+    settings = variation.point_settings(stored, RULE)[(40, 5.76)]
+    case = {"slew_ps": 40, "load_ff": 5.76, "shifts": {}, **settings}
+    _, windowed = jobs.run_job(inverter([case], RULE), tmp_path)
+    row, fine = stored["results"][0], windowed["results"][0]
+    for index, (crossing, name) in enumerate(zip(decks.crossing_times(stored["cases"][0], row), ("w1", "w2"))):
+        start = settings["window"][f"{name}s"]
+        end = start + 29 * settings["window"][f"{name}d"]
+        shifted_crossing = decks.crossing_times(case, fine)[index]
+        print(f"{name}: window {start * 1e12:.1f} to {end * 1e12:.1f} ps, nominal crossing {crossing * 1e12:.2f} ps, "
+              f"windowed run {shifted_crossing * 1e12:.2f} ps")
+        assert start < crossing < end
+        assert start < shifted_crossing < end
+    print(f"accepted points: nominal {row['points']:.0f}, windowed {fine['points']:.0f}")
+    assert fine["points"] < row["points"] / 3
+    assert fine["settle"] == pytest.approx(row["settle"], rel=1e-11)

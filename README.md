@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, signoff and the pending list
+make check      # unit tests, the CI sample, the step check, signoff and the pending list
 ```
 
 Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
@@ -45,7 +45,20 @@ The slew index starts with the kit's 5 to 320 ps and keeps doubling at each corn
 | pin capacitance | charge drawn through the input source over a settled edge, divided by the supply |
 | LVF sigma | root sum square over the devices of half the change between a +1 sigma and a -1 sigma threshold shift |
 
-Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place.
+Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place. Values are printed with 12 significant digits (`set numdgt=12` and `print`). Note that ngspice's `meas` command stores its own result with seven significant digits, so a delay of 500 ps is known to about 0.05 fs.
+
+## Step rules
+
+ngspice's truncation-error control does not limit the time step with the OSDI devices, so the accuracy of a transient comes from its largest step and from breakpoints. The rules are set in config/library.toml.
+
+| runs | integration | largest step | breakpoints |
+|---|---|---|---|
+| nominal tables, pin capacitance | trapezoidal | stop time / 1500 | the input's own corners |
+| one device shifted (LVF) | trapezoidal | stop time / 50 | 20 corners over each input ramp, 30 corners from 1.5 output slews before to 2 after each output crossing of the nominal run at the same point |
+
+The breakpoints of a shifted run come from an unconnected marker source (a PWL through 1 Mohm), whose corners are parameters set with `alterparam` before each `reset`. A shifted job therefore starts only after the nominal job of its arc has finished, and a window that would end after the stop time fails the job. Charges are less accurate under the windows, so capacitance and energy come from the nominal runs only.
+
+`make steps` is the step check of CI. At the first, a middle and the last grid point of one arc of every sample cell at both sample corners, and at one +sigma and -sigma pair of each LVF cell, every delay and slew must lie within 0.5% (or 0.5 ps below 100 ps) of the same deck run with a largest step twenty times finer. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
 
 The threshold sigma of a one-fin device is an input (config/library.toml) and is scaled by 1/sqrt(nfin):
 
