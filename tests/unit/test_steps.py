@@ -119,5 +119,7 @@ def test_windowed_run_places_its_steps_at_the_nominal_crossings(tmp_path):
         assert start < crossing < end
         assert start < shifted_crossing < end
     print(f"accepted points: nominal {row['points']:.0f}, windowed {fine['points']:.0f}")
-    assert fine["points"] < row["points"] / 3
+    # the marker corners add steps to the fifty of the largest step, and the run stays far cheaper
+    corners = 2 * (RULE["window_corners"] + RULE["ramp_corners"])
+    assert RULE["points"] + corners < fine["points"] < row["points"] / 2
     assert fine["settle"] == pytest.approx(row["settle"], rel=1e-11)
