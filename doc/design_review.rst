@@ -163,3 +163,48 @@ Cases from a second review of the plan
      - high
      - The slew index of each corner keeps doubling past the longest output slew (ss_0p50 ends at 2,560 ps), and a run fails when an output slew lies beyond it. A timed path with a stage driving the largest table load is still to come.
      - The slew-range check of every run. The timed path is not built yet (bench:timed_paths).
+
+Review of the second-turn changes
+---------------------------------
+
+The plan changed after the first cells were measured: step rules and a step check, second-order LVF with moment tables, a Monte Carlo gate per cell, pin and class with whitened draws, LVF at ss_0p50 only in CI, and the hazards of a fault probe. One reviewer who saw only the specification and the plan worked cases through the changes with short ngspice runs of INVx2_ASAP7_75t_R at ss_0p50.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The CI budget was costed on the Gear rule at a thousandth of the stop time, which fails the plan's own step check. At the trapezoidal rule that passes (1.37 times the cost) the total came to 59.8 min against the 50 min cap.
+     - high
+     - Nominal runs take the trapezoidal rule at a fifteen-hundredth of the stop time, the runs that shift one device take a fiftieth with marker windows from the nominal run, and LVF runs in CI at ss_0p50 only.
+     - reports/step_study.md (0 of 2,016 values over the bound for both rules, 46 for the Gear rule), reports/costs.md (make check in 3 min 1 s with two workers), the step check of every make check.
+   * - 26
+     - A watchdog of ten times a job's expected time times out a fine-step job, because a job of 9 transients at a twentieth of the normal step takes 21 times the points.
+     - high
+     - Each job's limit comes from its own expected accepted points times a committed cost per point of its cell kind.
+     - Not built yet (the repair of runs that survive faults and bad input).
+   * - 27
+     - A path sigma check would compare a partly varied STA path with a fully varied Monte Carlo. Two of six stages without LVF give about sqrt(4/6) = 0.82 of the Monte Carlo sigma.
+     - high
+     - The CI path sigma check uses a path at ss_0p50 made only of cells whose LVF CI writes, and an arc with no sigma table fails it.
+     - Not built yet (bench:timed_paths).
+   * - 28
+     - The gate holds the second-order sigma while the specification names the linear-sensitivity sigma. INVx2_ASAP7_75t_R fall_transition at a slow input and a light load has linear / Monte Carlo = 0.730.
+     - medium
+     - The written sigma is held by the gate, and the linear figure is reported for every class, with each class where it alone misses 15% named.
+     - Not built yet (bench:lvf_monte_carlo).
+   * - 29
+     - The unconditional arc's moments taken from the nominally slowest state do not bound the late side. A state 0.2 ps slower with 16% less sigma gives a late value 1.7 ps under the other state's.
+     - medium
+     - Every table of the unconditional arc comes at each point from the state with the largest T0 + mean shift + 3 sigma.
+     - Not built yet (bench:lvf_monte_carlo).
+   * - 30
+     - `echo "$&d1"` keeps six significant digits, about 1 fs of rounding at 100 to 999 ps.
+     - low
+     - Results are printed with `print` under `set numdgt=12`. ngspice's `meas` command itself stores its result with seven significant digits, so a measured delay carries about 0.05 fs of rounding at 500 ps, and values that the deck computes (stop times, windows) carry twelve.
+     - tests/unit/test_spice_parse.py (a parsed value keeps 12 digits), tests/unit/test_steps.py (a shifted run's settle time equals the nominal run's to 1e-11).
