@@ -186,8 +186,8 @@ The plan changed after the first cells were measured: step rules and a step chec
    * - 26
      - A watchdog of ten times a job's expected time times out a fine-step job, because a job of 9 transients at a twentieth of the normal step takes 21 times the points.
      - high
-     - Each job's limit comes from its own expected accepted points times a committed cost per point of its cell kind.
-     - Not built yet (the repair of runs that survive faults and bad input).
+     - Each job's limit comes from its own expected accepted points times a committed cost per point of its cell kind, with a margin of ten, so a job at a twentieth of the step gets twenty times the limit.
+     - tests/unit/test_survival.py (a fine-step job finishes in 6.7 s against a limit of 102 s, and a stand-in ngspice that never returns is ended by a limit of 0.00045 s).
    * - 27
      - A path sigma check would compare a partly varied STA path with a fully varied Monte Carlo. Two of six stages without LVF give about sqrt(4/6) = 0.82 of the Monte Carlo sigma.
      - high

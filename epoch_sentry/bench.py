@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import jobs, kit, liberty, nldm, variation
+from . import jobs, kit, liberty, nldm, spice, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -27,6 +27,22 @@ class CellPlan:
     lvf: bool
     nominal: dict = field(default_factory=dict)
     shifted: dict = field(default_factory=dict)
+
+
+def preflight(cells, corners):
+    """Every tool, variable and file that the jobs need, checked before the first job."""
+    try:
+        spice.ngspice_binary()
+        kit.osdi_path()
+        for process in sorted({corner.process for corner in corners}):
+            kit.scan_model(kit.model_path(process))
+        for flavour in sorted({kit.flavour_of(cell) for cell in cells}):
+            if not kit.netlist_path(flavour).is_file():
+                raise BenchError(f"kit netlist {kit.netlist_path(flavour)} does not exist")
+        for cell in cells:
+            liberty.cell_area(cell)
+    except (spice.SpiceError, kit.KitError, liberty.LibertyError) as error:
+        raise BenchError(f"before any job: {error}") from None
 
 
 def plan_cell(library, cell, corner, lvf):
@@ -167,6 +183,7 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     unknown = [cell for cell in cells if not library.is_built(cell)]
     if unknown:
         raise BenchError(f"cells {unknown} are not of a built kind ({library.built})")
+    preflight(cells, corners)
     plans = [plan_cell(library, cell, corner, cell in lvf_cells and corner.name in lvf_corners)
              for corner in corners for cell in cells]
     job_list, followers = build_jobs(library, plans)

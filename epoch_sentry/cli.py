@@ -3,7 +3,11 @@ import argparse
 import sys
 import time
 
-from . import bench, config, decks, jobs, kit, liberty, nldm, pending, steps
+from . import bench, config, decks, jobs, kit, liberty, nldm, pending, spice, steps
+
+BUILD = config.ROOT / "build"
+ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
+          nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError)
 
 
 def _corners(limits, names):
@@ -17,6 +21,12 @@ def _corners(limits, names):
     return [known[name] for name in names]
 
 
+def stale_libraries(lib_dir, corners, since):
+    """Liberty files of these corners that this run did not write."""
+    return sorted(path for corner in corners for path in (lib_dir / corner.name).glob("*.lib")
+                  if path.stat().st_mtime < since)
+
+
 def run(args):
     library = config.Library()
     if args.sample:
@@ -28,14 +38,19 @@ def run(args):
     else:
         cells = args.cells or library.cell_names(library.built)
         corners = _corners(library.corners_file, args.corners)
-        lib_dir = config.ROOT / "build" / "lib"
+        lib_dir = BUILD / "lib"
         lvf_cells = cells
         lvf_corners = [corner.name for corner in corners]
     if args.no_lvf:
         lvf_cells = []
-    started = time.perf_counter()
-    bench.characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=args.workers)
-    print(f"characterisation took {time.perf_counter() - started:.0f} s")
+    started = time.time()
+    try:
+        bench.characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=args.workers)
+    except BaseException:
+        for path in stale_libraries(lib_dir, corners, started):
+            print(f"epoch-sentry: {path} was not rewritten by this run and is stale", file=sys.stderr)
+        raise
+    print(f"characterisation took {time.time() - started:.0f} s")
 
 
 def step_command(args):
@@ -49,34 +64,66 @@ def step_command(args):
     print(f"step check took {time.perf_counter() - started:.0f} s")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="epoch-sentry")
-    commands = parser.add_subparsers(dest="command", required=True)
+def workers_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers: at least 1 is needed")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="epoch-sentry",
+                                  description="ASAP7 timing and variation regression bench at low supply")
+    commands = top.add_subparsers(dest="command", required=True)
+    workers_help = "parallel ngspice runs, each with one thread (default: WORKERS, else the core count)"
+
     run_parser = commands.add_parser("run", help="characterise cells and write Liberty")
-    run_parser.add_argument("--sample", action="store_true", help="the CI sample of config/sample.toml")
-    run_parser.add_argument("--cells", nargs="+")
-    run_parser.add_argument("--corners", nargs="+")
-    run_parser.add_argument("--workers", type=int)
-    run_parser.add_argument("--no-lvf", action="store_true")
+    run_parser.add_argument("--sample", action="store_true",
+                            help="the CI sample of config/sample.toml, written under build/sample/lib")
+    run_parser.add_argument("--cells", nargs="+", metavar="CELL",
+                            help="full cell names, such as INVx2_ASAP7_75t_R (default: every built cell)")
+    run_parser.add_argument("--corners", nargs="+", metavar="CORNER",
+                            help="corner names of the limits file, such as tt_0p70 (default: all of them)")
+    run_parser.add_argument("--workers", type=workers_count, help=workers_help)
+    run_parser.add_argument("--no-lvf", action="store_true", help="nominal tables only, no LVF sigma tables")
+
     step_parser = commands.add_parser("steps", help="check the sample's values against a finer step")
     step_parser.add_argument("--study", action="store_true",
                              help="compare every step rule with a reference on whole grids, with costs")
-    step_parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: WORKERS or the cores)")
+    step_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
-    pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"))
-    args = parser.parse_args(argv)
+    pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"),
+                                help="the pending list (default: signoff/pending)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
-        if args.command == "run":
-            run(args)
-            return 0
-        if args.command == "steps":
-            step_command(args)
-            return 0
-        return pending.main(args.path)
-    except (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
-            nldm.MeasurementError, pending.PendingError, steps.StepError,
-            decks.DeckError) as error:
+        if args.command == "pending":
+            return pending.main(args.path)
+        with jobs.build_lock(BUILD):
+            if args.command == "run":
+                run(args)
+            else:
+                step_command(args)
+        return 0
+    except jobs.Interrupted as error:
         print(f"epoch-sentry: {error}", file=sys.stderr)
+        return 128 + error.signum
+    except KeyboardInterrupt:
+        print("epoch-sentry: stopped by SIGINT", file=sys.stderr)
+        return 130
+    except ERRORS as error:
+        print(f"epoch-sentry: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f" {error.filename}" if error.filename else ""
+        print(f"epoch-sentry: cannot use{where}: {error.strerror or error}", file=sys.stderr)
         return 1
 
 

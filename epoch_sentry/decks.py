@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import jobs
+from . import jobs, kit
 
 _ENV = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
@@ -130,8 +130,10 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         out_first=out_first,
         out_second="rise" if out_first == "fall" else "fall",
     )
+    markers = 2 * (rule["window_corners"] + rule["ramp_corners"]) if windowed else 0
     return jobs.Job(key=key, deck=deck, netlist=netlist.text, model=corner.model, cases=cases, fields=fields,
-                    calibrated=calibration is not None, points=rule["points"])
+                    calibrated=calibration is not None, points=rule["points"], kind=kit.kind_of(netlist.cell),
+                    marker_corners=markers)
 
 
 def crossing_times(case, row):

@@ -78,11 +78,61 @@ def osdi_path(kit=KIT_NAME):
     return path
 
 
+# a SPICE number with an optional known scale factor and nothing after it
+_SPICE_NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|mil|[tgkmunpfa])?$", re.I)
+_PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def scan_model(path):
+    """Every parameter value of a model file must be a SPICE number.
+
+    ngspice reads a garbled value such as 4.3r2 as some other number without a
+    warning, so the run stops here with the file, line and text instead.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"model file {path} cannot be read ({error})") from None
+    models = 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.lower().startswith(".model"):
+            parts = line.split(None, 3)
+            if len(parts) < 3:
+                raise KitError(f"{path}:{number}: garbled model card '{line}'")
+            body = parts[3] if len(parts) == 4 else ""
+            models += 1
+        elif line.startswith("+") and models:
+            body = line[1:]
+        else:
+            raise KitError(f"{path}:{number}: unexpected line '{line}'")
+        for name, value in _PARAMETER.findall(body):
+            if not _SPICE_NUMBER.match(value):
+                raise KitError(f"{path}:{number}: {name} = {value} is not a SPICE number")
+        leftover = _PARAMETER.sub("", body).strip()
+        if leftover:
+            raise KitError(f"{path}:{number}: cannot read '{leftover}' as name = value")
+    if not models:
+        raise KitError(f"{path}: no .model card")
+    return models
+
+
 def flavour_of(cell):
     match = re.search(r"_ASAP7_75t_(R|L|SL)$", cell)
     if not match:
         raise KitError(f"cell name '{cell}' carries no ASAP7 flavour")
     return match.group(1)
+
+
+def kind_of(cell):
+    """Cell kind without the library suffix (INVx2 of INVx2_ASAP7_75t_R)."""
+    kind, _, flavour = cell.rpartition("_ASAP7_75t_")
+    if not kind or flavour not in FLAVOURS:
+        raise KitError(f"cell name '{cell}' carries no ASAP7 flavour")
+    return kind
 
 
 def _joined_lines(text):

@@ -4,7 +4,9 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 
@@ -142,18 +144,83 @@ def parse_output(text, cases, fields, calibration_fields=None):
     return results, blocks.get("cal")
 
 
-def run_ngspice(folder, deck="deck.sp"):
+class Running:
+    """ngspice processes of a run, so that an interrupt or a watchdog can end them by their ids."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._live = set()
+        self.stopping = False
+
+    def start(self, pid):
+        with self._lock:
+            self._live.add(pid)
+            stop = self.stopping
+        if stop:
+            self.end(pid)
+
+    def finish(self, pid):
+        with self._lock:
+            self._live.discard(pid)
+
+    def end(self, pid):
+        # only a process that has not been reaped yet is signalled, so a reused id is never hit
+        with self._lock:
+            if pid in self._live:
+                os.kill(pid, signal.SIGKILL)
+
+    def end_all(self):
+        with self._lock:
+            self.stopping = True
+            live = list(self._live)
+        for pid in live:
+            self.end(pid)
+        return live
+
+
+class WatchdogError(SpiceError):
+    pass
+
+
+class Interrupted(SpiceError):
+    pass
+
+
+def run_ngspice(folder, deck="deck.sp", limit_s=None, running=None):
+    """Run ngspice in batch mode; return its output and CPU seconds.
+
+    A run past limit_s is ended and fails. Output goes to files in the folder,
+    and the process is reaped with wait4, which also gives its own CPU time.
+    """
     folder = Path(folder)
-    result = subprocess.run(
-        [ngspice_binary(), "-b", deck],
-        cwd=folder,
-        capture_output=True,
-        text=True,
-        env=run_environment(folder),
-    )
-    (folder / "stdout.log").write_text(result.stdout)
-    (folder / "stderr.log").write_text(result.stderr)
-    if result.returncode != 0:
-        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}: {' | '.join(tail)}")
-    return result.stdout + "\n" + result.stderr
+    running = running or Running()
+    with open(folder / "stdout.log", "w") as out, open(folder / "stderr.log", "w") as err:
+        process = subprocess.Popen([ngspice_binary(), "-b", deck], cwd=folder, stdout=out, stderr=err,
+                                   env=run_environment(folder))
+    running.start(process.pid)
+    fired = threading.Event()
+
+    def expire():
+        fired.set()
+        running.end(process.pid)
+
+    timer = threading.Timer(limit_s, expire) if limit_s else None
+    try:
+        if timer:
+            timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        running.finish(process.pid)
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if fired.is_set():
+        raise WatchdogError(f"ngspice ran past its watchdog limit of {limit_s:.0f} s and was ended")
+    if running.stopping:
+        raise Interrupted("ngspice was ended by an interrupt")
+    stdout = (folder / "stdout.log").read_text(errors="replace")
+    stderr = (folder / "stderr.log").read_text(errors="replace")
+    if process.returncode != 0:
+        tail = (stderr or stdout).strip().splitlines()[-3:]
+        raise SpiceError(f"ngspice exited with {process.returncode} in {folder}: {' | '.join(tail)}")
+    return stdout + "\n" + stderr, usage.ru_utime + usage.ru_stime

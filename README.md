@@ -15,6 +15,15 @@ make check      # unit tests, the CI sample, the step check, signoff and the pen
 
 Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
 
+A first small run characterises one cell at one corner with nominal tables only, which took 12 s on two cores:
+
+```
+make install
+.venv/bin/epoch-sentry run --cells INVx2_ASAP7_75t_R --corners tt_0p70 --no-lvf
+```
+
+It writes build/lib/tt_0p70/epoch_asap7_R_tt_0p70.lib and keeps each job's deck, log and results under build/runs. Run it again and every job is reused. `epoch-sentry run --help` lists the options.
+
 `make library` builds only the cell kinds that exist so far (INVx2 and NAND2xp5, in R, L and SL, at all six corners, with LVF). The remaining kinds stand on signoff/pending.
 
 ## Sign-off
@@ -28,6 +37,20 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/pending | every unmet figure and every part not built yet |
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
+
+## Runs that fail
+
+A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT and FLOW_HOME, the model files, the OSDI file, the kit netlists and the LEF. Every parameter of a model file must be a SPICE number with a known scale factor, because ngspice reads a garbled value such as `4.3r2` as some other number without a warning.
+
+| event | what the bench does |
+|---|---|
+| a job's stored results were edited or cut after its run | the job runs again and the log says so (the stamp holds a digest of the results) |
+| ngspice does not return | the job's watchdog ends it and the job fails, naming its limit |
+| SIGINT or SIGTERM | queued jobs are cancelled, running ngspice processes are ended, finished jobs are kept, and the run exits with one line |
+| a second run into the same build folder | it stops at once, because build/.lock is held |
+| a run fails | it names every Liberty file of its corners that it did not rewrite, so a stale file is not taken for fresh |
+
+Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a shifted run, so a job at a twentieth of the normal step gets a limit twenty times longer.
 
 ## Corners and grid
 
