@@ -50,7 +50,10 @@ def run_environment(folder):
 
 @functools.lru_cache(maxsize=None)
 def ngspice_version():
-    result = subprocess.run([ngspice_binary(), "-v"], capture_output=True, text=True)
+    try:
+        result = subprocess.run([ngspice_binary(), "-v"], capture_output=True, text=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        raise SpiceError("ngspice -v did not return within 60 s") from None
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip(" *")
