@@ -53,11 +53,27 @@ def stand_in(tmp_path, body):
     folder = tmp_path / "bin"
     folder.mkdir(exist_ok=True)
     script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
+    script.write_text("#!/bin/bash\n"
                       "if [ \"$1\" = -v ]; then echo '** ngspice-45 : stand-in'; exit 0; fi\n"
                       f"echo $$ >> {tmp_path}/pids\n{body}\n")
     script.chmod(0o755)
     return {"PATH": f"{folder}:{os.environ['PATH']}"}
+
+
+def marker(tmp_path):
+    return f"stand-in-{tmp_path.name}"
+
+
+def alive(name):
+    """Processes whose first argument is this name."""
+    found = []
+    for folder in Path("/proc").iterdir():
+        try:
+            if (folder / "cmdline").read_bytes().split(b"\0")[0].decode() == name:
+                found.append(folder.name)
+        except (OSError, ValueError):
+            continue
+    return found
 
 
 def no_traceback(result_text):
@@ -121,7 +137,7 @@ def test_watchdog_ends_a_job_that_never_returns(project, tmp_path):
     costs = project / "config" / "costs.toml"
     costs.write_text(costs.read_text().replace("INVx2 = 170", "INVx2 = 0.01"))
     started = time.monotonic()
-    result = bench(project, *RUN, env=stand_in(tmp_path, "exec sleep 600"))
+    result = bench(project, *RUN, env=stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600"))
     print(f"stopped after {time.monotonic() - started:.1f} s")
     assert result.returncode == 1
     # three transients (calibration and two points) of 1500 points, at 0.01 us a point, times ten
@@ -129,8 +145,8 @@ def test_watchdog_ends_a_job_that_never_returns(project, tmp_path):
             "at 0.01 us per point of INVx2, margin 10); the job failed") in result.stderr
     assert time.monotonic() - started < 60
     assert not libraries(project)
-    for pid in (tmp_path / "pids").read_text().split():
-        assert not Path(f"/proc/{pid}").exists()
+    # the limit is short enough to end the stand-in before it has written its id, so it is found by name
+    assert not alive(marker(tmp_path))
 
 
 def test_fine_step_job_finishes_inside_its_watchdog(tmp_path):
@@ -150,7 +166,7 @@ def test_kind_without_committed_cost_fails():
 
 
 def interrupted_run(project, tmp_path, number):
-    environment = stand_in(tmp_path, "exec sleep 600")
+    environment = stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600")
     process = bench(project, "run", "--cells", CELL, "--corners", "tt_0p70", "ss_0p50", "--workers", "1",
                     env=environment, wait=False)
     pids = tmp_path / "pids"
@@ -174,8 +190,7 @@ def test_signal_cancels_queued_jobs_and_ends_ngspice(project, tmp_path, number, 
     no_traceback(out + err)
     assert seconds < 10
     assert len(pids) == 1
-    for pid in pids:
-        assert not Path(f"/proc/{pid}").exists()
+    assert not alive(marker(tmp_path))
     assert not libraries(project)
 
 
@@ -273,3 +288,16 @@ def test_every_option_has_help_text():
 def test_readme_shows_a_first_small_run():
     text = (ROOT / "README.md").read_text()
     assert re.search(r"epoch-sentry run --cells \S+ --corners \S+", text)
+
+
+def test_a_running_stand_in_is_found_by_name(tmp_path):
+    process = subprocess.Popen(["bash", "-c", f"exec -a {marker(tmp_path)} sleep 30"])
+    try:
+        deadline = time.monotonic() + 10
+        while not alive(marker(tmp_path)) and time.monotonic() < deadline:
+            time.sleep(0.05)
+        assert alive(marker(tmp_path)) == [str(process.pid)]
+    finally:
+        process.kill()
+        process.wait()
+    assert not alive(marker(tmp_path))
