@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample steps step-study build-tests pending library check clean
+.PHONY: install unit sample steps step-study mc build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -25,6 +25,9 @@ steps: install
 
 step-study: install
 	$(PYTHON) -m epoch_sentry steps --study --workers $(WORKERS)
+
+mc: install
+	$(PYTHON) -m epoch_sentry mc --workers $(WORKERS)
 
 build-tests: install
 	$(PYTHON) -m pytest -v -s tests/build

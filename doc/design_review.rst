@@ -49,7 +49,7 @@ Review of the phase 1 plan
      - A sigma from 50 samples fails a 15% gate by noise one time in seven.
      - medium
      - Any sigma taken across samples uses 200 samples.
-     - Not built yet (bench:lvf_monte_carlo).
+     - The Monte Carlo gate (epoch-sentry mc, 200 samples per checked point). The ring study is not built yet (bench:ring_study).
    * - 8
      - A locked signoff folder without a pending file could lock an empty pending list.
      - not confirmed
@@ -113,8 +113,8 @@ While the first cells were being built, one reviewer who saw only the specificat
    * - 17
      - A Monte Carlo group has about two strongly correlated points, so an exactly linear cell fails a group 0.25% of the time, the CI sample 7.6% and the library 93%, and a fixed seed keeps a false miss.
      - medium
-     - To be settled when the Monte Carlo gate is built. The reviewer proposes judging each group against the linear model evaluated on the same draws.
-     - Not built yet (bench:lvf_monte_carlo).
+     - The draws are whitened: each device's 200 draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity, so the linear part of the model is reproduced exactly and the gate measures the curvature, the interactions and the higher orders.
+     - tests/unit/test_montecarlo.py (means within 1e-12 of zero and covariance within 1e-12 of the identity), the Monte Carlo gate of every make check.
    * - 18
      - The longer slew index at ss_0p50 raises the CI transient count, and the plan's per-corner cost ratio of up to 2.2 takes CI past 50 minutes.
      - medium
@@ -147,7 +147,7 @@ Cases from a second review of the plan
      - Pooling the Monte Carlo gate over all cells lets a cell whose sigma is half the true value pass (13.9% over 117 points).
      - high
      - The 15% bound applies to each cell, pin, arc class and corner.
-     - Not built yet (bench:lvf_monte_carlo).
+     - The Monte Carlo gate (one figure per cell, pin, table and corner), tests/unit/test_montecarlo.py.
    * - 22
      - Resuming finished jobs after a change of model file reuses old measurements, so the drift report sees nothing.
      - high
@@ -197,12 +197,12 @@ The plan changed after the first cells were measured: step rules and a step chec
      - The gate holds the second-order sigma while the specification names the linear-sensitivity sigma. INVx2_ASAP7_75t_R fall_transition at a slow input and a light load has linear / Monte Carlo = 0.730.
      - medium
      - The written sigma is held by the gate, and the linear figure is reported for every class, with each class where it alone misses 15% named.
-     - Not built yet (bench:lvf_monte_carlo).
+     - The Monte Carlo gate table (NAND2xp5_ASAP7_75t_L A rise_transition at ss_0p50 is named, linear 17.0% against 8.6% for the written sigma).
    * - 29
      - The unconditional arc's moments taken from the nominally slowest state do not bound the late side. A state 0.2 ps slower with 16% less sigma gives a late value 1.7 ps under the other state's.
      - medium
      - Every table of the unconditional arc comes at each point from the state with the largest T0 + mean shift + 3 sigma.
-     - Not built yet (bench:lvf_monte_carlo).
+     - tests/unit/test_cells.py (the case of this row in both orders). The Monte Carlo of both states at a point where the choice changes comes with the first multi-state cell (bench:lvf_state_choice).
    * - 30
      - `echo "$&d1"` keeps six significant digits, about 1 fs of rounding at 100 to 999 ps.
      - low

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import jobs, kit, liberty, nldm, spice, variation
+from . import config, jobs, kit, liberty, nldm, spice, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -27,6 +27,7 @@ class CellPlan:
     lvf: bool
     nominal: dict = field(default_factory=dict)
     shifted: dict = field(default_factory=dict)
+    zero: dict = field(default_factory=dict)
 
 
 def preflight(cells, corners):
@@ -76,7 +77,9 @@ def build_jobs(library, plans):
         if key not in lvf_arcs:
             return []
         plan, arc, slews, loads = lvf_arcs[key]
-        made = []
+        zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
+        plan.zero[arc.label] = zero.key
+        made = [zero]
         for device, job in variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner,
                                                  slews, loads, stored):
             plan.shifted.setdefault(arc.label, {})[device.name] = job.key
@@ -86,43 +89,68 @@ def build_jobs(library, plans):
     return job_list, followers
 
 
-def assemble(library, plan, results):
-    """Cell model with every arc, the slowest-state arcs built pointwise from the conditional ones."""
+def lvf_moments(library, plan, arc, results):
+    """Moment tables of one measured arc from its device runs and its zero-shift run."""
+    corner = plan.corner
+    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
+    fraction = library.transient["settle_fraction"]
+    zero_key = plan.zero[arc.label]
+    zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
+    terms = {device: variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
+                                            fraction)
+             for device, key in plan.shifted[arc.label].items()}
+    return variation.moment_tables(terms)
+
+
+def late_values(nominal, moments):
+    """T0 + mean shift + 3 sigma at every point, or T0 where there is no LVF."""
+    if moments is None:
+        return nominal
+    return [[value + moments["mean_shift"][i][j] + 3 * moments["std_dev"][i][j] for j, value in enumerate(row)]
+            for i, row in enumerate(nominal)]
+
+
+def pick(chosen, tables_by_state):
+    return [[tables_by_state[state][i][j] for j, state in enumerate(row)] for i, row in enumerate(chosen)]
+
+
+def assemble(library, plan, results, exclusions=()):
+    """Cell model with every arc; an unconditional arc of several side states takes, at each point and for
+    each table, every figure from the state that is latest at three sigma.
+
+    exclusions: (pin, table) pairs whose LVF groups are left out of the model.
+    """
     corner = plan.corner
     slews = library.slews_ps(corner)
     loads = library.loads_ff(plan.cell)
     fraction = library.transient["settle_fraction"]
-    measured, sigmas, capacitance = {}, {}, defaultdict(list)
+    measured, moments, capacitance = {}, {}, defaultdict(list)
     for arc in cellfn.measured_arcs(plan.arcs):
         key = plan.nominal[arc.label]
         tables = nldm.nominal_tables(key, results[key], arc.sense, corner.vdd, slews, loads, fraction)
         measured[arc.label] = tables
         capacitance[arc.pin].append(nldm.pin_capacitance(tables["_rows"], corner.vdd))
         if plan.lvf:
-            changes = {device: variation.device_changes(lvf_key, results[lvf_key], arc.sense, corner.vdd,
-                                                        slews, loads, fraction)
-                       for device, lvf_key in plan.shifted[arc.label].items()}
-            sigmas[arc.label] = variation.sigma_tables(changes)
+            moments[arc.label] = lvf_moments(library, plan, arc, results)
 
     timing = []
     for arc in plan.arcs:
-        if len(arc.states) == 1:
-            label = arc.label
-            tables = {name: measured[label][name] for name in nldm.TABLES}
-            sigma = sigmas.get(label, {})
-        else:
-            labels = [cellfn.state_label(arc.pin, state) for state in arc.states]
-            tables, sigma = {}, {}
-            for name in nldm.TABLES:
-                table, chosen = cellfn.slowest({label: measured[label][name] for label in labels})
-                tables[name] = table
-                if plan.lvf:
-                    group = variation.LVF_TABLES[name]
-                    sigma[group] = [[sigmas[chosen[i][j]][group][i][j] for j in range(len(loads))]
-                                    for i in range(len(slews))]
+        labels = [cellfn.state_label(arc.pin, state) for state in arc.states] if len(arc.states) > 1 else [arc.label]
+        tables, groups, picked = {}, {}, {}
+        for name in nldm.TABLES:
+            late = {label: late_values(measured[label][name], moments[label][name] if plan.lvf else None)
+                    for label in labels}
+            chosen = cellfn.choose_states(late)
+            tables[name] = pick(chosen, {label: measured[label][name] for label in labels})
+            picked[name] = {"chosen": chosen, "nominal": tables[name]}
+            if plan.lvf:
+                for moment in variation.MOMENTS:
+                    picked[name][moment] = pick(chosen, {label: moments[label][name][moment] for label in labels})
+                if (arc.pin, name) not in exclusions:
+                    groups.update(variation.liberty_groups(name, picked[name]))
         timing.append(liberty.TimingArc(arc.pin, arc.sense,
                                         arc.when if arc.conditional else "",
-                                        arc.sdf_cond if arc.conditional else "", tables, sigma))
+                                        arc.sdf_cond if arc.conditional else "", tables, groups, picked))
 
     # worst state per pin for capacitance
     pin_caps = {pin: (max(rise for rise, _ in values), max(fall for _, fall in values))
@@ -156,7 +184,8 @@ def write_costs(path, plans, results):
     totals = defaultdict(lambda: [0, 0, 0, 0.0])
     for plan in plans:
         groups = [("nominal", list(plan.nominal.values())),
-                  ("shifted", [key for devices in plan.shifted.values() for key in devices.values()])]
+                  ("shifted", [key for devices in plan.shifted.values() for key in devices.values()]
+                   + list(plan.zero.values()))]
         for rule, keys in groups:
             for key in keys:
                 stored = results[key]
@@ -178,8 +207,27 @@ def write_costs(path, plans, results):
     return totals
 
 
+def sample_selection(library, sample, corner_names=None):
+    """Cells, corners, Liberty folder and LVF settings of the CI sample, as characterise takes them."""
+    corners = config.read_corners(sample.limits)
+    if corner_names:
+        known = {corner.name: corner for corner in corners}
+        missing = [name for name in corner_names if name not in known]
+        if missing:
+            raise config.ConfigError(f"corners {missing} are not in {sample.limits}")
+        corners = [known[name] for name in corner_names]
+    return {"cells": [cell for cell in sample.cells if library.is_built(cell)], "corners": corners,
+            "lib_dir": ROOT / sample.lib_dir, "lvf_cells": sample.lvf_cells, "lvf_corners": sample.lvf_corners}
+
+
 def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=None,
-                 runs_dir=ROOT / "build" / "runs", report_dir=ROOT / "build" / "report", log=sys.stdout):
+                 runs_dir=ROOT / "build" / "runs", report_dir=ROOT / "build" / "report", log=sys.stdout,
+                 exclusions=None):
+    """Run or reuse every job and write one Liberty file per flavour and corner.
+
+    exclusions: {(cell, corner name): {(pin, table)}} whose LVF groups are left out.
+    Returns the files written, the plans, the job results and the models by corner name.
+    """
     unknown = [cell for cell in cells if not library.is_built(cell)]
     if unknown:
         raise BenchError(f"cells {unknown} are not of a built kind ({library.built})")
@@ -190,9 +238,11 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     print(f"{len(plans)} cell corners, {len(job_list)} nominal jobs", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
 
-    written = []
+    written, models_by_corner = [], {}
     for corner in corners:
-        models = [assemble(library, plan, results) for plan in plans if plan.corner == corner]
+        models = [assemble(library, plan, results, (exclusions or {}).get((plan.cell, corner.name), ()))
+                  for plan in plans if plan.corner == corner]
+        models_by_corner[corner.name] = models
         slews = library.slews_ps(corner)
         worst = check_slew_range(models, slews, corner)
         print(f"{corner.name}: longest output slew {worst[0]:.1f} ps ({worst[1]} {worst[3]}), "
@@ -206,4 +256,4 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
             written.append(liberty.write_library(path, name, corner, slews, group, GENERATOR))
             print(f"wrote {path}", file=log, flush=True)
     write_costs(Path(report_dir) / "costs.csv", plans, results)
-    return written, plans, results
+    return written, plans, results, models_by_corner

@@ -211,20 +211,12 @@ def measured_arcs(arcs):
     return [arc for arc in arcs if len(arc.states) == 1]
 
 
-def slowest(values_by_state):
-    # pointwise worst (largest) value over side states, with the state that gave it
+def choose_states(values_by_state):
+    """State with the largest value at each point; the first listed wins a tie."""
     states = list(values_by_state)
     if not states:
         raise ValueError("no side state to choose from")
     rows = len(values_by_state[states[0]])
     columns = len(values_by_state[states[0]][0])
-    table, chosen = [], []
-    for row in range(rows):
-        table_row, chosen_row = [], []
-        for column in range(columns):
-            best = max(states, key=lambda state: values_by_state[state][row][column])
-            table_row.append(values_by_state[best][row][column])
-            chosen_row.append(best)
-        table.append(table_row)
-        chosen.append(chosen_row)
-    return table, chosen
+    return [[max(states, key=lambda state: values_by_state[state][row][column]) for column in range(columns)]
+            for row in range(rows)]

@@ -3,11 +3,12 @@ import argparse
 import sys
 import time
 
-from . import bench, config, decks, jobs, kit, liberty, nldm, pending, spice, steps
+from . import bench, config, decks, jobs, kit, liberty, montecarlo, nldm, pending, spice, steps, variation
 
 BUILD = config.ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
-          nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError)
+          nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
+          montecarlo.MonteCarloError, variation.VariationError)
 
 
 def _corners(limits, names):
@@ -30,24 +31,19 @@ def stale_libraries(lib_dir, corners, since):
 def run(args):
     library = config.Library()
     if args.sample:
-        sample = config.Sample()
-        cells = [cell for cell in sample.cells if library.is_built(cell)]
-        corners = _corners(sample.limits, args.corners)
-        lib_dir = config.ROOT / sample.lib_dir
-        lvf_cells, lvf_corners = sample.lvf_cells, sample.lvf_corners
+        selection = bench.sample_selection(library, config.Sample(), args.corners)
     else:
         cells = args.cells or library.cell_names(library.built)
         corners = _corners(library.corners_file, args.corners)
-        lib_dir = BUILD / "lib"
-        lvf_cells = cells
-        lvf_corners = [corner.name for corner in corners]
+        selection = {"cells": cells, "corners": corners, "lib_dir": BUILD / "lib", "lvf_cells": cells,
+                     "lvf_corners": [corner.name for corner in corners]}
     if args.no_lvf:
-        lvf_cells = []
+        selection["lvf_cells"] = []
     started = time.time()
     try:
-        bench.characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=args.workers)
+        bench.characterise(library, **selection, workers=args.workers)
     except BaseException:
-        for path in stale_libraries(lib_dir, corners, started):
+        for path in stale_libraries(selection["lib_dir"], selection["corners"], started):
             print(f"epoch-sentry: {path} was not rewritten by this run and is stale", file=sys.stderr)
         raise
     print(f"characterisation took {time.time() - started:.0f} s")
@@ -62,6 +58,12 @@ def step_command(args):
         return
     steps.run_check(library, config.Sample(), workers=args.workers)
     print(f"step check took {time.perf_counter() - started:.0f} s")
+
+
+def monte_carlo_command(args):
+    started = time.perf_counter()
+    montecarlo.run_gate(config.Library(), config.Sample(), workers=args.workers)
+    print(f"Monte Carlo gate took {time.perf_counter() - started:.0f} s")
 
 
 def workers_count(text):
@@ -95,6 +97,9 @@ def parser():
                              help="compare every step rule with a reference on whole grids, with costs")
     step_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    mc_parser = commands.add_parser("mc", help="hold the sample's LVF against a fixed-seed Monte Carlo")
+    mc_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
     pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"),
                                 help="the pending list (default: signoff/pending)")
@@ -109,6 +114,8 @@ def main(argv=None):
         with jobs.build_lock(BUILD):
             if args.command == "run":
                 run(args)
+            elif args.command == "mc":
+                monte_carlo_command(args)
             else:
                 step_command(args)
         return 0

@@ -66,6 +66,7 @@ class Library:
             self.rules = {name: {**rule, "name": name} for name, rule in data["rules"].items()}
             self.step_check = data["step_check"]
             self.step_study = data["step_study"]
+            self.monte_carlo = data["monte_carlo"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:

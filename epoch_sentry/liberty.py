@@ -19,6 +19,7 @@ class TimingArc:
     sdf_cond: str = ""
     tables: dict = field(default_factory=dict)
     sigma: dict = field(default_factory=dict)
+    moments: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -164,7 +165,8 @@ def write_library(path, name, corner, slews_ps, cells, generator):
             for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 _table(lines, 8, group, template, slews_ps, cell.loads_ff, arc.tables[group])
             for group in sorted(arc.sigma):
-                _table(lines, 8, group, template, slews_ps, cell.loads_ff, arc.sigma[group], "early_and_late")
+                sigma_type = "early_and_late" if group.startswith("ocv_sigma_") else None
+                _table(lines, 8, group, template, slews_ps, cell.loads_ff, arc.sigma[group], sigma_type)
             lines.append("      }")
         lines.append("    }")
         lines.append("  }")

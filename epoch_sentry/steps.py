@@ -27,13 +27,20 @@ def _finite(label, name, value):
 
 
 def compare(items, bound_pct, floor_ps):
-    """Error of each (label, value_ps, fine_ps) against its bound, and the worst by error over bound."""
+    """Error of each (label, value_ps, fine_ps) against its bound, and the worst by error over bound.
+
+    An item may carry a fourth entry, a tighter bound in ps of its own, which applies
+    where it is smaller than the one of bound_pct and floor_ps.
+    """
     rows = []
-    for label, value, fine in items:
+    for label, value, fine, *own in items:
         _finite(label, "bench", value)
         _finite(label, "fine-step", fine)
         error = value - fine
         bound = allowed_ps(fine, bound_pct, floor_ps)
+        if own:
+            _finite(label, "bound", own[0])
+            bound = min(bound, own[0])
         rows.append({"label": label, "value_ps": value, "fine_ps": fine, "error_ps": error,
                      "error_pct": 100.0 * error / fine if fine else math.inf,
                      "bound_ps": bound, "ratio": abs(error) / bound, "passed": abs(error) <= bound})
@@ -44,9 +51,15 @@ def compare(items, bound_pct, floor_ps):
 
 
 def grid_points(slews_ps, loads_ff):
-    """The first, a middle and the last point of a grid."""
+    """The first, a middle and the last point of a grid, and the largest slew at the lightest load."""
     return [(slews_ps[0], loads_ff[0]), (slews_ps[len(slews_ps) // 2], loads_ff[len(loads_ff) // 2]),
-            (slews_ps[-1], loads_ff[-1])]
+            (slews_ps[-1], loads_ff[-1]), (slews_ps[-1], loads_ff[0])]
+
+
+def moment_points(slews_ps, loads_ff):
+    """Points of the LVF moment check: a middle point, and the largest slew at the lightest load."""
+    points = grid_points(slews_ps, loads_ff)
+    return [points[1], points[3]]
 
 
 def finer(rule, refine):
@@ -69,20 +82,20 @@ def fixed_cases(stored, points):
     return cases
 
 
-def largest_device(shifted, point):
-    """The device whose +sigma and -sigma delays differ most at a point, with its job's results."""
-    best = None
-    for device, stored in shifted.items():
-        pair = [row for case, row in zip(stored["cases"], stored["results"])
-                if (case["slew_ps"], case["load_ff"]) == point]
-        if len(pair) != 2:
-            raise StepError(f"{stored['key']}: {len(pair)} runs at {point}, a +sigma and a -sigma run expected")
-        change = abs(pair[0]["d1"] - pair[1]["d1"])
-        if best is None or change > best[0]:
-            best = (change, device, stored)
-    if best is None:
-        raise StepError("no shifted runs to check")
-    return best[1], best[2]
+def rows_at(stored, point):
+    return [row for case, row in zip(stored["cases"], stored["results"]) if (case["slew_ps"], case["load_ff"]) == point]
+
+
+def cases_at(stored, point):
+    return [case for case in stored["cases"] if (case["slew_ps"], case["load_ff"]) == point]
+
+
+def moments_of(zero, pairs, field):
+    """Standard deviation and mean shift of one figure, in ps, from a zero-shift run and (+, -) runs per device."""
+    terms = [(0.5 * (plus[field] - minus[field]) * 1e12, 0.5 * (plus[field] + minus[field] - 2 * zero[field]) * 1e12)
+             for plus, minus in pairs]
+    moments = variation.point_moments(terms)
+    return moments["std_dev"], moments["mean_shift"]
 
 
 def sample_plans(library, sample):
@@ -98,7 +111,7 @@ def first_arc(plan):
 
 def bench_runs(library, plans, runs_dir, workers, log):
     """The bench's own jobs of the checked arc of every plan: reused when built, run otherwise."""
-    nominal, shifted = {}, {}
+    nominal, shifted, zeros = {}, {}, {}
     job_list, followers = [], {}
     for plan in plans:
         arc = first_arc(plan)
@@ -113,13 +126,16 @@ def bench_runs(library, plans, runs_dir, workers, log):
         if key not in followers:
             return []
         plan, arc, slews, loads = followers[key]
+        zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
         made = variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
+        zeros[id(plan)] = zero.key
         shifted[id(plan)] = {device.name: job.key for device, job in made}
-        return [job for _, job in made]
+        return [zero] + [job for _, job in made]
 
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=follow)
     return ({plan_id: results[key] for plan_id, key in nominal.items()},
-            {plan_id: {device: results[key] for device, key in keys.items()} for plan_id, keys in shifted.items()})
+            {plan_id: {device: results[key] for device, key in keys.items()} for plan_id, keys in shifted.items()},
+            {plan_id: results[key] for plan_id, key in zeros.items()})
 
 
 def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
@@ -127,9 +143,9 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
     """Values of the bench's runs at fixed points against the same decks at a finer step."""
     settings = library.step_check
     plans = sample_plans(library, sample)
-    nominal, shifted = bench_runs(library, plans, runs_dir, workers, log)
+    nominal, shifted, zeros = bench_runs(library, plans, runs_dir, workers, log)
 
-    fine_jobs, expected = [], []
+    fine_jobs, expected, lvf_points = [], [], []
     for plan in plans:
         arc = first_arc(plan)
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
@@ -140,19 +156,30 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
                                        fixed_cases(stored, points), finer(library.rule("nominal"), settings["refine"])))
         for index, point in enumerate(points):
             expected.append((plan, arc, "nominal", key, index, row_at(stored, point)[1]))
-        if plan.lvf:
-            middle = points[1]
-            device, device_stored = largest_device(shifted[id(plan)], middle)
-            pair = [(case, row) for case, row in zip(device_stored["cases"], device_stored["results"])
-                    if (case["slew_ps"], case["load_ff"]) == middle]
-            key = f"steps/{plan.corner.name}/{plan.cell}/{arc.label}/{device}"
-            fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads,
-                                           [case for case, _ in pair],
+        if not plan.lvf:
+            continue
+
+        # every run that the LVF moments at the checked points are made of
+        for point in moment_points(slews, loads):
+            zero_case, zero_row = cases_at(zeros[id(plan)], point), rows_at(zeros[id(plan)], point)
+            if len(zero_row) != 1:
+                raise StepError(f"{plan.cell} {plan.corner.name}: {len(zero_row)} zero-shift runs at {point}")
+            cases, bench_rows, labels = list(zero_case), list(zero_row), ["zero shift"]
+            for device, device_stored in shifted[id(plan)].items():
+                pair_cases, pair_rows = cases_at(device_stored, point), rows_at(device_stored, point)
+                if len(pair_rows) != 2:
+                    raise StepError(f"{device_stored['key']}: {len(pair_rows)} runs at {point}, a +sigma and a "
+                                    f"-sigma run expected")
+                cases += pair_cases
+                bench_rows += pair_rows
+                labels += [f"{device} +sigma", f"{device} -sigma"]
+            key = f"steps/{plan.corner.name}/{plan.cell}/{arc.label}/lvf_{point[0]:g}_{point[1]:g}"
+            fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads, cases,
                                            finer(library.rule("shifted"), settings["refine"]),
-                                           shift_params=[f"dvt_{device}"]))
-            for index, (case, row) in enumerate(pair):
-                sign = "+" if index == 0 else "-"
-                expected.append((plan, arc, f"{device} {sign}sigma", key, index, row))
+                                           shift_params=plan.netlist.param_names))
+            for index, (label, row) in enumerate(zip(labels, bench_rows)):
+                expected.append((plan, arc, label, key, index, row))
+            lvf_points.append((plan, arc, key, point, bench_rows))
 
     print(f"step check: {len(fine_jobs)} fine-step jobs", file=log, flush=True)
     fine = jobs.run_all(fine_jobs, runs_dir, workers=workers, log=log)
@@ -166,6 +193,23 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
             items.append((label, row[field] * 1e12, fine[key]["results"][index][field] * 1e12))
             context[label] = (plan.cell, plan.corner.name, arc.label, run, case["slew_ps"], case["load_ff"],
                               field, kind)
+
+    # the written moments at the checked points
+    for plan, arc, key, point, bench_rows in lvf_points:
+        fine_rows = fine[key]["results"]
+        names = nldm.edge_names(arc.sense)
+        for field in FIGURES:
+            values = []
+            for rows in (bench_rows, fine_rows):
+                pairs = list(zip(rows[1::2], rows[2::2]))
+                values.append(moments_of(rows[0], pairs, field))
+            own = settings["moment_of_sigma"] * values[1][0]
+            for position, moment in enumerate(("std_dev", "mean_shift")):
+                label = (f"{plan.cell} {plan.corner.name} {arc.label} {moment} of {names[field]} "
+                         f"{point[0]:g} ps {point[1]:g} fF")
+                items.append((label, values[0][position], values[1][position], own))
+                context[label] = (plan.cell, plan.corner.name, arc.label, moment, point[0], point[1], field,
+                                  moment)
     rows, worst = compare(items, settings["bound_pct"], settings["floor_ps"])
     write_check(report_dir / "steps.csv", rows, context)
     print_check(rows, worst, settings, log)
@@ -295,7 +339,7 @@ def study_rows(layout, results, rule_names, bound):
                     (delays if kind == "delay" else slews).append((abs(error), error, value - fine))
                     if abs(value - fine) > allowed_ps(fine, bound["bound_pct"], bound["floor_ps"]):
                         over += 1
-            pair_errors = half_difference_errors(first, reference)
+            pairs = pair_errors(first, reference)
             cost = _median([run["cpu_s"] for run in runs[rule]])
             transients = len(first["cases"])
             worst_delay = max(delays)
@@ -309,35 +353,52 @@ def study_rows(layout, results, rule_names, bound):
                 "median_delay_pct": _median([entry[0] for entry in delays]),
                 "worst_slew_pct": worst_slew[1], "worst_slew_ps": worst_slew[2],
                 "median_slew_pct": _median([entry[0] for entry in slews]),
-                "worst_half_difference_fs": pair_errors[0],
-                "worst_half_difference_of_sigma_pct": pair_errors[1],
+                "worst_slope_of_sigma_pct": pairs["slope_pct"],
+                "worst_curvature_of_sigma_pct": pairs["curvature_pct"],
+                "worst_sigma_pct": pairs["sigma_pct"],
+                "worst_mean_shift_of_sigma": pairs["mean_of_sigma"],
+                "worst_skewness": pairs["skewness"],
             })
     return rows
 
 
-def half_difference_errors(run, reference):
-    """Worst error of the +sigma/-sigma half-differences of delay, in fs and in percent of the point's sigma."""
-    pairs = {}
-    for which, stored in (("run", run), ("reference", reference)):
+def pair_errors(run, reference):
+    """Worst errors over the pair points and all four figures: each device's slope and curvature as a share
+    of the point's linear sigma in the reference, and the standard deviation, mean shift and skewness."""
+    def collect(stored):
+        pairs, zero = {}, {}
         for case, row in zip(stored["cases"], stored["results"]):
-            if not case["shifts"]:
-                continue
-            point = (case["slew_ps"], case["load_ff"], case["device"])
-            pairs.setdefault(point, {}).setdefault(which, {})[case["sign"]] = row
-    worst_fs, worst_pct = 0.0, 0.0
-    sigma = {}
-    for (slew, load, device), sides in pairs.items():
-        for field in ("d1", "d2"):
-            halves = {which: 0.5 * (rows[1][field] - rows[-1][field]) for which, rows in sides.items()}
-            sigma.setdefault((slew, load, field), []).append(halves["reference"])
-    for (slew, load, device), sides in pairs.items():
-        for field in ("d1", "d2"):
-            halves = {which: 0.5 * (rows[1][field] - rows[-1][field]) for which, rows in sides.items()}
-            error = abs(halves["run"] - halves["reference"])
-            total = math.sqrt(sum(value ** 2 for value in sigma[(slew, load, field)]))
-            worst_fs = max(worst_fs, error * 1e15)
-            worst_pct = max(worst_pct, 100.0 * error / total if total else math.inf)
-    return worst_fs, worst_pct
+            point = (case["slew_ps"], case["load_ff"])
+            if case["shifts"]:
+                pairs.setdefault((point, case["device"]), {})[case["sign"]] = row
+            else:
+                zero[point] = row
+        return pairs, zero
+
+    run_pairs, run_zero = collect(run)
+    reference_pairs, reference_zero = collect(reference)
+    worst = {"slope_pct": 0.0, "curvature_pct": 0.0, "sigma_pct": 0.0, "mean_of_sigma": 0.0, "skewness": 0.0}
+    for field in FIGURES:
+        terms = {}
+        for (point, device), sides in reference_pairs.items():
+            other = run_pairs[(point, device)]
+            terms.setdefault(point, []).append((
+                (0.5 * (sides[1][field] - sides[-1][field]),
+                 0.5 * (sides[1][field] + sides[-1][field] - 2 * reference_zero[point][field])),
+                (0.5 * (other[1][field] - other[-1][field]),
+                 0.5 * (other[1][field] + other[-1][field] - 2 * run_zero[point][field]))))
+        for point, pairs in terms.items():
+            exact = variation.point_moments(reference for reference, _ in pairs)
+            found = variation.point_moments(term for _, term in pairs)
+            total = exact["linear"]
+            for (slope, curve), (other_slope, other_curve) in pairs:
+                worst["slope_pct"] = max(worst["slope_pct"], 100 * abs(other_slope - slope) / total)
+                worst["curvature_pct"] = max(worst["curvature_pct"], 100 * abs(other_curve - curve) / total)
+            worst["sigma_pct"] = max(worst["sigma_pct"], 100 * abs(found["std_dev"] / exact["std_dev"] - 1))
+            worst["mean_of_sigma"] = max(worst["mean_of_sigma"],
+                                         abs(found["mean_shift"] - exact["mean_shift"]) / exact["std_dev"])
+            worst["skewness"] = max(worst["skewness"], abs(found["skewness"] - exact["skewness"]))
+    return worst
 
 
 def write_study(report_dir, rows, study, library):
@@ -352,13 +413,16 @@ def write_study(report_dir, rows, study, library):
 
     # summary per rule over every cell and corner
     lines = ["| rule | values over the bound | accepted points per transient | cost against "
-             f"{study['rules'][0]} | worst delay error | worst slew error | worst half-difference error |",
-             "|---|---|---|---|---|---|---|"]
+             f"{study['rules'][0]} | worst delay error | worst slew error | worst device slope and curvature "
+             "error, of sigma | worst sigma error | worst mean-shift error, of sigma | worst skewness error |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for rule in study["rules"]:
         group = [row for row in rows if row["rule"] == rule]
-        delay = max(group, key=lambda row: abs(row["worst_delay_pct"]))
-        slew = max(group, key=lambda row: abs(row["worst_slew_pct"]))
-        half = max(group, key=lambda row: row["worst_half_difference_of_sigma_pct"])
+
+        def top(name, by_size=False):
+            return max(group, key=lambda row: abs(row[name]) if by_size else row[name])
+
+        delay, slew = top("worst_delay_pct", True), top("worst_slew_pct", True)
         lines.append(
             f"| {rule} | {sum(row['over'] for row in group)} of {sum(row['values'] for row in group)} "
             f"| {min(row['points_per_transient'] for row in group):.0f} to "
@@ -366,6 +430,9 @@ def write_study(report_dir, rows, study, library):
             f"| {min(row['cost_ratio'] for row in group):.2f} to {max(row['cost_ratio'] for row in group):.2f} "
             f"| {delay['worst_delay_pct']:+.2f}% ({delay['worst_delay_ps']:+.2f} ps, {delay['cell']} {delay['corner']}) "
             f"| {slew['worst_slew_pct']:+.2f}% ({slew['worst_slew_ps']:+.2f} ps, {slew['cell']} {slew['corner']}) "
-            f"| {half['worst_half_difference_fs']:.0f} fs, {half['worst_half_difference_of_sigma_pct']:.2f}% "
-            f"of sigma ({half['cell']} {half['corner']}) |")
+            f"| {top('worst_slope_of_sigma_pct')['worst_slope_of_sigma_pct']:.2f}% and "
+            f"{top('worst_curvature_of_sigma_pct')['worst_curvature_of_sigma_pct']:.2f}% "
+            f"| {top('worst_sigma_pct')['worst_sigma_pct']:.2f}% "
+            f"| {top('worst_mean_shift_of_sigma')['worst_mean_shift_of_sigma']:.3f} "
+            f"| {top('worst_skewness')['worst_skewness']:.3f} |")
     (report_dir / "step_study.md").write_text("\n".join(lines) + "\n")

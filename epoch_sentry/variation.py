@@ -1,14 +1,14 @@
-# LVF sigma from per-device threshold shifts
+# LVF moments from per-device threshold shifts
 import math
 
 from . import decks, nldm
 
-LVF_TABLES = {
-    "cell_rise": "ocv_sigma_cell_rise",
-    "cell_fall": "ocv_sigma_cell_fall",
-    "rise_transition": "ocv_sigma_rise_transition",
-    "fall_transition": "ocv_sigma_fall_transition",
-}
+TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+MOMENTS = ["std_dev", "mean_shift", "skewness", "linear"]
+
+
+class VariationError(Exception):
+    pass
 
 
 def device_sigma(library, netlist, device):
@@ -23,11 +23,13 @@ def delvtrand(threshold_shift):
 
 
 def point_settings(nominal, rule):
-    """Settle time and marker windows of every grid point, from the nominal job's own runs."""
+    """Settle time of every point of a nominal job, and the marker windows of a windowed rule."""
     settings = {}
     for case, row in zip(nominal["cases"], nominal["results"]):
         point = (case["slew_ps"], case["load_ff"])
-        settings[point] = {"settle_s": row["settle"], "window": decks.windows(case, row, rule)}
+        settings[point] = {"settle_s": row["settle"]}
+        if rule.get("window_corners"):
+            settings[point]["window"] = decks.windows(case, row, rule)
     return settings
 
 
@@ -42,7 +44,7 @@ def shift_cases(slews_ps, loads_ff, param, sigma, settings):
 
 
 def device_jobs(library, netlist, arc, output, corner, slews_ps, loads_ff, nominal):
-    """One job per device, +sigma and -sigma at every point, windowed from the nominal job."""
+    """One job per device, +sigma and -sigma at every point, with the stop times of the nominal job."""
     rule = library.rule("shifted")
     settings = point_settings(nominal, rule)
     jobs = []
@@ -56,26 +58,70 @@ def device_jobs(library, netlist, arc, output, corner, slews_ps, loads_ff, nomin
     return jobs
 
 
-def device_changes(key, stored, sense, vdd, slews_ps, loads_ff, fraction):
-    """Half the difference between the +sigma and -sigma runs, per table and point, in ps."""
+def zero_job(library, netlist, arc, output, corner, slews_ps, loads_ff, nominal):
+    """T0 of the curvature: no shift, with the stop times and step rule of the shifted runs."""
+    rule = library.rule("shifted")
+    settings = point_settings(nominal, rule)
+    cases = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **settings[(slew, load)]}
+             for slew in slews_ps for load in loads_ff]
+    key = nldm.job_key("lvf", corner, netlist.cell, arc, "zero")
+    return decks.arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule)
+
+
+def device_terms(key, stored, zero_rows, sense, vdd, slews_ps, loads_ff, fraction):
+    """Slope s = (T+ - T-) / 2 and curvature c = (T+ + T- - 2 T0) / 2 of one device, per table and point, in ps."""
     rows = nldm.figures(key, stored, sense, vdd, fraction)
     plus, minus = rows[0::2], rows[1::2]
-    changes = {}
-    for name in LVF_TABLES:
-        half = [{name: 0.5 * (high[name] - low[name])} for high, low in zip(plus, minus)]
-        changes[name] = nldm.to_table(half, name, slews_ps, loads_ff)
-    return changes
+    if len(plus) != len(minus) or len(plus) != len(zero_rows):
+        raise VariationError(f"{key}: {len(plus)} +sigma, {len(minus)} -sigma and {len(zero_rows)} zero-shift runs")
+    terms = {}
+    for name in TIMING:
+        slope = [{name: 0.5 * (high[name] - low[name])} for high, low in zip(plus, minus)]
+        curve = [{name: 0.5 * (high[name] + low[name] - 2 * zero[name])}
+                 for high, low, zero in zip(plus, minus, zero_rows)]
+        terms[name] = (nldm.to_table(slope, name, slews_ps, loads_ff), nldm.to_table(curve, name, slews_ps, loads_ff))
+    return terms
 
 
-def root_sum_square(tables):
-    tables = list(tables)
-    if not tables:
-        raise ValueError("no device changes to combine")
-    rows, columns = len(tables[0]), len(tables[0][0])
-    return [[math.sqrt(sum(table[i][j] ** 2 for table in tables)) for j in range(columns)] for i in range(rows)]
+def point_moments(terms):
+    """Moments of T0 + sum over devices of (s x + c x^2), x a standard normal draw per device.
+
+    terms: (s, c) per device. Returns the standard deviation sqrt(sum(s^2 + 2 c^2)),
+    the mean shift sum(c), the skewness sum(6 s^2 c + 8 c^3) / sd^3 and the linear
+    sigma sqrt(sum(s^2)).
+    """
+    terms = list(terms)
+    if not terms:
+        raise VariationError("no device terms to combine")
+    variance = sum(slope ** 2 + 2 * curve ** 2 for slope, curve in terms)
+    third = sum(6 * slope ** 2 * curve + 8 * curve ** 3 for slope, curve in terms)
+    deviation = math.sqrt(variance)
+    if deviation == 0:
+        raise VariationError("every device term is zero, so the skewness is undefined")
+    return {"std_dev": deviation, "mean_shift": sum(curve for _, curve in terms),
+            "skewness": third / deviation ** 3, "linear": math.sqrt(sum(slope ** 2 for slope, _ in terms))}
 
 
-def sigma_tables(changes_by_device):
-    """LVF sigma per table: root sum square over devices of the signed half-differences."""
-    return {LVF_TABLES[name]: root_sum_square(changes[name] for changes in changes_by_device.values())
-            for name in LVF_TABLES}
+def moment_tables(terms_by_device):
+    """Per timing table, a table of each moment over the grid."""
+    if not terms_by_device:
+        raise VariationError("no device terms to combine")
+    tables = {}
+    for name in TIMING:
+        first = next(iter(terms_by_device.values()))[name][0]
+        rows, columns = len(first), len(first[0])
+        grid = {moment: [[0.0] * columns for _ in range(rows)] for moment in MOMENTS}
+        for i in range(rows):
+            for j in range(columns):
+                values = point_moments((terms[name][0][i][j], terms[name][1][i][j])
+                                       for terms in terms_by_device.values())
+                for moment in MOMENTS:
+                    grid[moment][i][j] = values[moment]
+        tables[name] = grid
+    return tables
+
+
+def liberty_groups(name, moments):
+    """LVF groups of one timing table: the sigma table and the moment tables of the 2017.06 format."""
+    return {f"ocv_sigma_{name}": moments["std_dev"], f"ocv_std_dev_{name}": moments["std_dev"],
+            f"ocv_mean_shift_{name}": moments["mean_shift"], f"ocv_skewness_{name}": moments["skewness"]}

@@ -71,7 +71,7 @@ def hand_sigma(tmp_path):
 
 
 def bench_sigma(tmp_path):
-    """The bench's own LVF sigma at the same point, from its variation code and decks."""
+    """The bench's own linear LVF sigma at the same point, from its variation code and decks."""
     library = config.Library()
     corners = {entry.name: entry for entry in config.read_corners(ROOT / "signoff" / "phase1_sample.limits.toml")}
     netlist = kit.read_cell(CELL)
@@ -79,13 +79,17 @@ def bench_sigma(tmp_path):
     slew, load = grid_point()
     nominal = nldm.nominal_job(library, netlist, arc, "Y", corners[CORNER], [slew], [load])
     _, nominal_stored = jobs.run_job(nominal, tmp_path / "bench")
-    changes = {}
+    zero = variation.zero_job(library, netlist, arc, "Y", corners[CORNER], [slew], [load], nominal_stored)
+    _, zero_stored = jobs.run_job(zero, tmp_path / "bench")
+    fraction = library.transient["settle_fraction"]
+    zero_rows = nldm.figures(zero.key, zero_stored, arc.sense, corners[CORNER].vdd, fraction)
+    terms = {}
     for device, job in variation.device_jobs(library, netlist, arc, "Y", corners[CORNER], [slew], [load],
                                              nominal_stored):
         _, stored = jobs.run_job(job, tmp_path / "bench")
-        changes[device.name] = variation.device_changes(job.key, stored, arc.sense, corners[CORNER].vdd,
-                                                        [slew], [load], library.transient["settle_fraction"])
-    return variation.sigma_tables(changes)["ocv_sigma_cell_fall"][0][0]
+        terms[device.name] = variation.device_terms(job.key, stored, zero_rows, arc.sense, corners[CORNER].vdd,
+                                                    [slew], [load], fraction)
+    return variation.moment_tables(terms)["cell_fall"]["linear"][0][0]
 
 
 def liberty_sigma():

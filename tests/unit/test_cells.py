@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epoch_sentry import cells
+from epoch_sentry import bench, cells
 
 CASES = tomllib.loads((Path(__file__).parents[1] / "cases" / "side_states.toml").read_text())
 
@@ -63,17 +63,33 @@ def test_xnor2_arcs_are_conditional_both_senses():
         ("negative_unate", "!B", "~B", True), ("positive_unate", "B", "B", True)]
 
 
-def test_slowest_state_in_both_orders():
+def test_latest_state_in_both_orders():
     first = [[1.0, 5.0], [3.0, 2.0]]
     second = [[2.0, 4.0], [3.5, 1.0]]
-    table, chosen = cells.slowest({"s1": first, "s2": second})
-    assert table == [[2.0, 5.0], [3.5, 2.0]]
-    assert chosen == [["s2", "s1"], ["s2", "s1"]]
-    table, chosen = cells.slowest({"s2": second, "s1": first})
-    assert table == [[2.0, 5.0], [3.5, 2.0]]
-    assert chosen == [["s2", "s1"], ["s2", "s1"]]
+    assert cells.choose_states({"s1": first, "s2": second}) == [["s2", "s1"], ["s2", "s1"]]
+    assert cells.choose_states({"s2": second, "s1": first}) == [["s2", "s1"], ["s2", "s1"]]
 
 
-def test_slowest_of_nothing_fails():
+def test_nominally_faster_state_that_is_later_at_three_sigma_is_chosen():
+    # state P is 0.2 ps slower nominally, state Q has more sigma and is later at three sigma
+    nominal = {"P": [[80.0]], "Q": [[79.8]]}
+    moments = {"P": {"mean_shift": [[0.0]], "std_dev": [[4.0]]}, "Q": {"mean_shift": [[0.0]], "std_dev": [[4.64]]}}
+    for order in (["P", "Q"], ["Q", "P"]):
+        late = {state: bench.late_values(nominal[state], moments[state]) for state in order}
+        assert cells.choose_states(late) == [["Q"]]
+        assert bench.pick([["Q"]], {state: nominal[state] for state in order}) == [[79.8]]
+    # without LVF the nominally slower state is taken
+    assert cells.choose_states({state: bench.late_values(nominal[state], None) for state in ("Q", "P")}) == [["P"]]
+
+
+def test_mean_shift_counts_in_the_late_value():
+    nominal = {"P": [[80.0]], "Q": [[80.0]]}
+    moments = {"P": {"mean_shift": [[0.5]], "std_dev": [[4.0]]}, "Q": {"mean_shift": [[-0.5]], "std_dev": [[4.2]]}}
+    late = {state: bench.late_values(nominal[state], moments[state]) for state in ("Q", "P")}
+    assert late["P"] == [[92.5]] and late["Q"] == [[92.1]]
+    assert cells.choose_states(late) == [["P"]]
+
+
+def test_choice_among_nothing_fails():
     with pytest.raises(ValueError):
-        cells.slowest({})
+        cells.choose_states({})

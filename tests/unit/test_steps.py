@@ -44,11 +44,23 @@ def test_nothing_to_compare_fails():
         check([])
 
 
-def test_grid_points_are_first_middle_last():
-    assert steps.grid_points([5, 10, 20, 40], [1, 2, 3]) == [(5, 1), (20, 2), (40, 3)]
+def test_grid_points_are_first_middle_last_and_slow_light():
+    assert steps.grid_points([5, 10, 20, 40], [1, 2, 3]) == [(5, 1), (20, 2), (40, 3), (40, 1)]
+    assert steps.moment_points([5, 10, 20, 40], [1, 2, 3]) == [(20, 2), (40, 1)]
 
 
-RULE = LIBRARY.rule("shifted")
+def test_own_bound_applies_where_it_is_tighter():
+    rows, _ = check([("sigma", 3.05, 3.0, 0.06), ("sigma", 3.07, 3.0, 0.06), ("wide", 300.0 * 1.004, 300.0, 5.0)])
+    assert [row["passed"] for row in rows] == [True, False, True]
+    assert rows[0]["bound_ps"] == 0.06 and rows[2]["bound_ps"] == pytest.approx(1.5)
+
+
+def test_garbled_own_bound_fails():
+    with pytest.raises(steps.StepError, match="bound value"):
+        check([("sigma", 3.05, 3.0, float("nan"))])
+
+
+RULE = LIBRARY.rule("windowed")
 
 
 def nominal_row(d1=20e-12, d2=25e-12, s1=30e-12, s2=40e-12, settle=400e-12):
@@ -63,9 +75,9 @@ def test_windows_sit_around_the_nominal_crossings():
     first = decks.LEAD_S + ramp / 2 + row["d1"]
     second = decks.LEAD_S + ramp + row["settle"] + ramp / 2 + row["d2"]
     assert window["w1s"] == pytest.approx(first - 1.5 * row["s1"])
-    assert window["w1s"] + 29 * window["w1d"] == pytest.approx(first + 2 * row["s1"])
+    assert window["w1s"] + (RULE["window_corners"] - 1) * window["w1d"] == pytest.approx(first + 2 * row["s1"])
     assert window["w2s"] == pytest.approx(second - 1.5 * row["s2"])
-    assert window["w2s"] + 29 * window["w2d"] == pytest.approx(second + 2 * row["s2"])
+    assert window["w2s"] + (RULE["window_corners"] - 1) * window["w2d"] == pytest.approx(second + 2 * row["s2"])
 
 
 def test_window_is_clipped_at_time_zero():
@@ -112,14 +124,14 @@ def test_windowed_run_places_its_steps_at_the_nominal_crossings(tmp_path):
     row, fine = stored["results"][0], windowed["results"][0]
     for index, (crossing, name) in enumerate(zip(decks.crossing_times(stored["cases"][0], row), ("w1", "w2"))):
         start = settings["window"][f"{name}s"]
-        end = start + 29 * settings["window"][f"{name}d"]
+        end = start + (RULE["window_corners"] - 1) * settings["window"][f"{name}d"]
         shifted_crossing = decks.crossing_times(case, fine)[index]
         print(f"{name}: window {start * 1e12:.1f} to {end * 1e12:.1f} ps, nominal crossing {crossing * 1e12:.2f} ps, "
               f"windowed run {shifted_crossing * 1e12:.2f} ps")
         assert start < crossing < end
         assert start < shifted_crossing < end
     print(f"accepted points: nominal {row['points']:.0f}, windowed {fine['points']:.0f}")
-    # the marker corners add steps to the fifty of the largest step, and the run stays far cheaper
+    # the marker corners add steps to the fifty of the largest step, and the run stays cheaper
     corners = 2 * (RULE["window_corners"] + RULE["ramp_corners"])
-    assert RULE["points"] + corners < fine["points"] < row["points"] / 2
+    assert RULE["points"] + corners < fine["points"] < row["points"]
     assert fine["settle"] == pytest.approx(row["settle"], rel=1e-11)

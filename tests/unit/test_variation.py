@@ -1,6 +1,7 @@
 # Sigma from device shifts
 import math
 
+import numpy
 import pytest
 
 from epoch_sentry import config, kit, variation
@@ -22,16 +23,50 @@ def test_shift_cases_alternate_raised_then_lowered():
     assert [case["settle_s"] for case in cases] == [1e-10, 1e-10, 2e-10, 2e-10]
 
 
-def test_root_sum_square_by_hand():
-    first = {name: [[3.0, 1.0]] for name in variation.LVF_TABLES}
-    second = {name: [[-4.0, 0.0]] for name in variation.LVF_TABLES}
-    sigma = variation.sigma_tables({"M0": first, "M1": second})
-    assert sigma["ocv_sigma_cell_fall"] == [[5.0, 1.0]]
+def test_moments_by_hand():
+    # two devices: (s, c) = (3, 0.5) and (-4, -0.25) ps
+    moments = variation.point_moments([(3.0, 0.5), (-4.0, -0.25)])
+    variance = 9 + 2 * 0.25 + 16 + 2 * 0.0625
+    third = 6 * 9 * 0.5 + 8 * 0.125 + 6 * 16 * (-0.25) + 8 * (-0.015625)
+    assert moments["std_dev"] == pytest.approx(math.sqrt(25.625), abs=1e-9)
+    assert moments["std_dev"] == pytest.approx(math.sqrt(variance), abs=1e-9)
+    assert moments["mean_shift"] == pytest.approx(0.25, abs=1e-9)
+    assert moments["skewness"] == pytest.approx(third / 25.625 ** 1.5, abs=1e-9)
+    assert moments["skewness"] == pytest.approx(3.875 / 25.625 ** 1.5, abs=1e-9)
+    assert moments["linear"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_moments_against_a_sampled_model():
+    # the model T0 + sum(s x + c x^2) drawn a million times gives the same moments
+    terms = [(1.2, 0.3), (-0.7, 0.1), (0.4, -0.2)]
+    draws = numpy.random.default_rng(5).standard_normal((1_000_000, 3))
+    values = sum(slope * draws[:, k] + curve * draws[:, k] ** 2 for k, (slope, curve) in enumerate(terms))
+    moments = variation.point_moments(terms)
+    centred = values - values.mean()
+    assert values.std() == pytest.approx(moments["std_dev"], rel=0.005)
+    assert values.mean() == pytest.approx(moments["mean_shift"], abs=0.005)
+    assert (centred ** 3).mean() / values.std() ** 3 == pytest.approx(moments["skewness"], abs=0.02)
+
+
+def test_moment_tables_combine_devices_pointwise():
+    first = {name: ([[3.0, 1.0]], [[0.0, 0.5]]) for name in variation.TIMING}
+    second = {name: ([[-4.0, 0.0]], [[0.0, 0.0]]) for name in variation.TIMING}
+    tables = variation.moment_tables({"M0": first, "M1": second})
+    assert tables["cell_fall"]["std_dev"][0] == pytest.approx([5.0, math.sqrt(1.5)])
+    assert tables["cell_fall"]["linear"][0] == pytest.approx([5.0, 1.0])
+    assert tables["cell_fall"]["mean_shift"][0] == pytest.approx([0.0, 0.5])
 
 
 def test_no_devices_fails():
-    with pytest.raises(ValueError):
-        variation.root_sum_square([])
+    with pytest.raises(variation.VariationError):
+        variation.point_moments([])
+    with pytest.raises(variation.VariationError):
+        variation.moment_tables({})
+
+
+def test_zero_terms_fail():
+    with pytest.raises(variation.VariationError, match="skewness is undefined"):
+        variation.point_moments([(0.0, 0.0)])
 
 
 def test_unknown_flavour_sigma_fails():

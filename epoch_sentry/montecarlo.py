@@ -1,0 +1,311 @@
+# Monte Carlo gate of the LVF tables
+import csv
+import math
+import sys
+from collections import defaultdict
+
+import numpy
+
+from . import bench, decks, jobs, nldm, variation
+from . import cells as cellfn
+from .config import ROOT
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+def whiten(draws):
+    """Columns moved to a sample mean of exactly zero and a sample covariance (divisor N - 1) of exactly the identity."""
+    draws = numpy.asarray(draws, dtype=float)
+    samples, devices = draws.shape
+    if samples <= devices:
+        raise MonteCarloError(f"{samples} samples cannot be whitened over {devices} devices")
+    centred = draws - draws.mean(axis=0)
+    covariance = centred.T @ centred / (samples - 1)
+    values, vectors = numpy.linalg.eigh(covariance)
+    if values.min() <= 1e-12 * values.max():
+        raise MonteCarloError("the draws have a singular sample covariance")
+    whitened = centred @ (vectors @ numpy.diag(values ** -0.5) @ vectors.T)
+    # remove the rounding left by the first pass
+    whitened -= whitened.mean(axis=0)
+    return whitened
+
+
+def draws(seed, samples, devices):
+    """Standard normal draws from numpy's default generator with a fixed seed, whitened."""
+    return whiten(numpy.random.default_rng(seed).standard_normal((samples, devices)))
+
+
+def checked_points(slews_ps, loads_ff):
+    """An interior grid point, and the middle of the last slew interval at the lightest load."""
+    return [(slews_ps[len(slews_ps) // 2], loads_ff[len(loads_ff) // 2]),
+            (0.5 * (slews_ps[-2] + slews_ps[-1]), loads_ff[0])]
+
+
+def _bracket(index, value, axis):
+    if not index[0] <= value <= index[-1]:
+        raise MonteCarloError(f"{value} lies outside the {axis} index {index[0]} to {index[-1]}")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position
+    return len(index) - 2
+
+
+def interpolate(table, slews_ps, loads_ff, slew, load):
+    """Bilinear interpolation in the index values, as a Liberty reader does inside the grid."""
+    i, j = _bracket(slews_ps, slew, "slew"), _bracket(loads_ff, load, "load")
+    x = (slew - slews_ps[i]) / (slews_ps[i + 1] - slews_ps[i])
+    y = (load - loads_ff[j]) / (loads_ff[j + 1] - loads_ff[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
+            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
+
+
+def sample_statistics(label, values, expected):
+    """Mean, standard deviation (divisor N - 1) and skewness of exactly `expected` finite samples."""
+    if len(values) != expected:
+        raise MonteCarloError(f"{label}: {len(values)} samples, {expected} expected")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MonteCarloError(f"{label}: sample {value!r} is not a finite number")
+    array = numpy.asarray(values, dtype=float)
+    deviation = float(array.std(ddof=1))
+    if deviation <= 0:
+        raise MonteCarloError(f"{label}: the samples do not vary")
+    centred = array - array.mean()
+    skewness = float((centred ** 3).mean() / array.std() ** 3)
+    return float(array.mean()), deviation, skewness
+
+
+def class_figure(entries):
+    """Root mean square figures of one cell, pin, class and corner over its checked points.
+
+    entries: dicts with written, linear, written_mean, mc_sigma, mc_shift and label.
+    Returns the sigma figure, the linear figure, the mean-shift figure and the worst
+    entry by |written / Monte Carlo - 1|.
+    """
+    if not entries:
+        raise MonteCarloError("no checked points")
+    for entry in entries:
+        for name in ("written", "linear", "written_mean", "mc_sigma", "mc_shift"):
+            value = entry.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MonteCarloError(f"{entry.get('label', '?')}: {name} {value!r} is not a finite number")
+        if entry["mc_sigma"] <= 0:
+            raise MonteCarloError(f"{entry['label']}: Monte Carlo sigma {entry['mc_sigma']} is not positive")
+    sigma = [entry["written"] / entry["mc_sigma"] - 1 for entry in entries]
+    linear = [entry["linear"] / entry["mc_sigma"] - 1 for entry in entries]
+    mean = [(entry["written_mean"] - entry["mc_shift"]) / entry["mc_sigma"] for entry in entries]
+    worst = max(range(len(entries)), key=lambda index: abs(sigma[index]))
+
+    def rms(values):
+        return math.sqrt(sum(value ** 2 for value in values) / len(values))
+
+    return rms(sigma), rms(linear), rms(mean), entries[worst], sigma[worst]
+
+
+# Jobs
+def sample_cases(netlist, library, points, matrix, settings):
+    """One case per point and sample, every device shifted by its draw times its own sigma."""
+    sigmas = [variation.device_sigma(library, netlist, device) for device in netlist.devices]
+    cases = []
+    for point in points:
+        for row in matrix:
+            shifts = {f"dvt_{device.name}": variation.delvtrand(float(draw) * sigma)
+                      for device, draw, sigma in zip(netlist.devices, row, sigmas)}
+            cases.append({"slew_ps": point[0], "load_ff": point[1], "shifts": shifts, **settings[point]})
+    return cases
+
+
+def plan_jobs(library, plans, settings):
+    """Nominal jobs at the checked points of every measured arc of the LVF plans, and their followers:
+    a zero-shift job and a job of every sample, both with the stop times of the nominal runs."""
+    job_list, waiting, keys = [], {}, {}
+    for plan in plans:
+        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+        points = checked_points(slews, loads)
+        matrix = draws(settings["seed"], settings["samples"], len(plan.netlist.devices))
+        for arc in cellfn.measured_arcs(plan.arcs):
+            cases = [{"slew_ps": slew, "load_ff": load, "shifts": {}} for slew, load in points]
+            key = f"mc/{plan.corner.name}/{plan.cell}/{arc.label}"
+            job = decks.arc_job(f"{key}/nominal", plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                                cases, library.rule("nominal"), calibration=library.transient)
+            job_list.append(job)
+            waiting[job.key] = (plan, arc, points, matrix, key)
+
+    def followers(key, stored):
+        if key not in waiting:
+            return []
+        plan, arc, points, matrix, base = waiting[key]
+        rule = library.rule("shifted")
+        point_settings = variation.point_settings(stored, rule)
+        zero = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **point_settings[(slew, load)]}
+                for slew, load in points]
+        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+        made = [decks.arc_job(f"{base}/zero", plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule),
+                decks.arc_job(f"{base}/samples", plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                              sample_cases(plan.netlist, library, points, matrix, point_settings), rule,
+                              shift_params=plan.netlist.param_names)]
+        keys[(plan.cell, plan.corner.name, arc.label)] = (f"{base}/zero", f"{base}/samples", points)
+        return made
+
+    return job_list, followers, keys
+
+
+def state_samples(library, plan, arc, results, keys, samples):
+    """T0 and the sample values of one measured arc, per point and table, in ps."""
+    zero_key, samples_key, points = keys[(plan.cell, plan.corner.name, arc.label)]
+    fraction = library.transient["settle_fraction"]
+    zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, plan.corner.vdd, fraction)
+    rows = nldm.figures(samples_key, results[samples_key], arc.sense, plan.corner.vdd, fraction)
+    if len(rows) != len(points) * samples:
+        raise MonteCarloError(f"{samples_key}: {len(rows)} runs, {len(points) * samples} expected")
+    found = {}
+    for index, point in enumerate(points):
+        block = rows[index * samples:(index + 1) * samples]
+        for name in variation.TIMING:
+            found[(point, name)] = (zero_rows[index][name], [row[name] for row in block])
+    return found
+
+
+def checked_arcs(model):
+    """Every unconditional arc, every conditional arc that no unconditional arc covers, and the first
+    conditional arc of each pin and sense that has an unconditional arc."""
+    covered = {(arc.pin, arc.sense) for arc in model.arcs if not arc.when}
+    chosen, first_taken = [], set()
+    for arc in model.arcs:
+        group = (arc.pin, arc.sense)
+        if not arc.when:
+            chosen.append(arc)
+        elif group not in covered:
+            chosen.append(arc)
+        elif group not in first_taken:
+            first_taken.add(group)
+            chosen.append(arc)
+    return chosen
+
+
+def gate_entries(library, plan, model, results, keys, samples):
+    """One entry per checked arc, point and table, with the written figures and the Monte Carlo ones."""
+    slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+    measured = {arc.label: arc for arc in cellfn.measured_arcs(plan.arcs)}
+    by_state = {label: state_samples(library, plan, arc, results, keys, samples) for label, arc in measured.items()}
+    conditional = {arc.when: arc for arc in model.arcs if arc.when}
+    entries = []
+    for arc in checked_arcs(model):
+        states = [label for label, state in measured.items() if state.pin == arc.pin and state.sense == arc.sense
+                  and (not arc.when or state.when == arc.when)]
+        for point in checked_points(slews, loads):
+            for name in variation.TIMING:
+                moments = arc.moments[name]
+                written = {moment: interpolate(moments[moment], slews, loads, *point)
+                           for moment in ("std_dev", "mean_shift", "skewness", "linear")}
+                state = latest_state(states, measured, conditional, name, slews, loads, point)
+                zero, values = by_state[state][(point, name)]
+                label = f"{plan.cell} {plan.corner.name} {arc.pin}{' when ' + arc.when if arc.when else ''} " \
+                        f"{name} at {point[0]:g} ps {point[1]:g} fF"
+                mean, deviation, skewness = sample_statistics(label, values, samples)
+                entries.append({"cell": plan.cell, "corner": plan.corner.name, "pin": arc.pin, "table": name,
+                                "arc": arc.when or "unconditional", "state": state, "point": point, "label": label,
+                                "written": written["std_dev"], "linear": written["linear"],
+                                "written_mean": written["mean_shift"], "written_skewness": written["skewness"],
+                                "mc_sigma": deviation, "mc_shift": mean - zero, "mc_skewness": skewness})
+    return entries
+
+
+def latest_state(states, measured, conditional, name, slews, loads, point):
+    """The state whose own tables are latest at three sigma at this point."""
+    if len(states) == 1:
+        return states[0]
+    best, best_late = None, None
+    for label in states:
+        moments = conditional[measured[label].when].moments[name]
+        late = sum(interpolate(moments[moment], slews, loads, *point) * weight
+                   for moment, weight in (("nominal", 1), ("mean_shift", 1), ("std_dev", 3)))
+        if best_late is None or late > best_late:
+            best, best_late = label, late
+    return best
+
+
+def figures_by_class(entries):
+    groups = defaultdict(list)
+    for entry in entries:
+        groups[(entry["cell"], entry["pin"], entry["table"], entry["corner"])].append(entry)
+    rows = []
+    for (cell, pin, table, corner), group in sorted(groups.items()):
+        sigma, linear, mean, worst, worst_error = class_figure(group)
+        rows.append({"cell": cell, "pin": pin, "table": table, "corner": corner, "points": len(group),
+                     "sigma": sigma, "linear": linear, "mean": mean, "worst": worst, "worst_error": worst_error})
+    return rows
+
+
+def run_gate(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
+             report_dir=ROOT / "build" / "report", log=sys.stdout):
+    """The LVF of the sample's LVF cells against a fixed-seed Monte Carlo of every device."""
+    settings = library.monte_carlo
+    selection = bench.sample_selection(library, sample)
+    _, plans, results, models = bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir,
+                                                   report_dir=report_dir, log=log)
+    lvf_plans = [plan for plan in plans if plan.lvf]
+    if not lvf_plans:
+        raise MonteCarloError("the sample has no LVF cell to check")
+    job_list, followers, keys = plan_jobs(library, lvf_plans, settings)
+    print(f"Monte Carlo: {settings['samples']} whitened samples, seed {settings['seed']}, "
+          f"{len(job_list)} arcs", file=log, flush=True)
+    mc_results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
+
+    entries = []
+    for plan in lvf_plans:
+        model = next(model for model in models[plan.corner.name] if model.name == plan.cell)
+        entries.extend(gate_entries(library, plan, model, mc_results, keys, settings["samples"]))
+    rows = figures_by_class(entries)
+    write_report(report_dir, rows, entries, settings)
+    print_table(rows, settings, log)
+    misses = [row for row in rows if row["sigma"] > settings["sigma_rms"] or row["mean"] > settings["mean_rms"]]
+    if misses:
+        exclusions = defaultdict(set)
+        for row in misses:
+            exclusions[(row["cell"], row["corner"])].add((row["pin"], row["table"]))
+        bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir, report_dir=report_dir,
+                           log=log, exclusions=exclusions)
+        names = ", ".join(f"{row['cell']}/{row['pin']}/{row['table']}/{row['corner']} "
+                          f"(sigma {100 * row['sigma']:.1f}%, mean {row['mean']:.2f})" for row in misses)
+        raise MonteCarloError(f"{len(misses)} classes miss the Monte Carlo gate, and their LVF tables were left out "
+                              f"of the Liberty: {names}")
+    return rows, entries
+
+
+def print_table(rows, settings, log):
+    print(f"LVF against Monte Carlo: {settings['samples']} whitened samples per point, seed {settings['seed']}; "
+          f"bounds {100 * settings['sigma_rms']:.0f}% on sigma and {settings['mean_rms']} sigma on the mean shift "
+          f"(root mean square over the checked points)", file=log)
+    print(f"  {'cell':22s} {'pin':4s} {'class':16s} {'corner':8s} {'points':>6s} {'sigma':>7s} {'linear':>7s} "
+          f"{'mean':>6s}  worst point", file=log)
+    for row in rows:
+        worst = row["worst"]
+        flag = "" if row["sigma"] <= settings["sigma_rms"] and row["mean"] <= settings["mean_rms"] else "  MISS"
+        print(f"  {row['cell']:22s} {row['pin']:4s} {row['table']:16s} {row['corner']:8s} {row['points']:6d} "
+              f"{100 * row['sigma']:6.1f}% {100 * row['linear']:6.1f}% {row['mean']:6.2f}  "
+              f"{100 * row['worst_error']:+.1f}% at {worst['point'][0]:g} ps {worst['point'][1]:g} fF "
+              f"({worst['arc']}){flag}", file=log)
+    linear_misses = [row for row in rows if row["linear"] > settings["sigma_rms"]]
+    for row in linear_misses:
+        print(f"  the linear sigma alone misses {100 * settings['sigma_rms']:.0f}% on {row['cell']} {row['pin']} "
+              f"{row['table']} {row['corner']}: {100 * row['linear']:.1f}%", file=log)
+    print(file=log, flush=True)
+
+
+def write_report(report_dir, rows, entries, settings):
+    report_dir.mkdir(parents=True, exist_ok=True)
+    with open(report_dir / "monte_carlo.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "pin", "arc", "state", "table", "corner", "slew_ps", "load_ff", "samples", "seed",
+                         "written_sigma_ps", "linear_sigma_ps", "mc_sigma_ps", "written_mean_shift_ps",
+                         "mc_mean_shift_ps", "written_skewness", "mc_skewness"])
+        for entry in entries:
+            writer.writerow([entry["cell"], entry["pin"], entry["arc"], entry["state"], entry["table"],
+                             entry["corner"], f"{entry['point'][0]:g}", f"{entry['point'][1]:g}",
+                             settings["samples"], settings["seed"], f"{entry['written']:.5f}",
+                             f"{entry['linear']:.5f}", f"{entry['mc_sigma']:.5f}", f"{entry['written_mean']:.5f}",
+                             f"{entry['mc_shift']:.5f}", f"{entry['written_skewness']:.4f}",
+                             f"{entry['mc_skewness']:.4f}"])

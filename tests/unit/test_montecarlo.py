@@ -1,0 +1,129 @@
+# Monte Carlo draws, interpolation and gate figures
+import math
+
+import numpy
+import pytest
+
+from epoch_sentry import montecarlo
+
+
+def test_whitened_draws_have_exact_moments():
+    draws = montecarlo.draws(1207, 200, 6)
+    assert draws.shape == (200, 6)
+    assert numpy.abs(draws.mean(axis=0)).max() < 1e-12
+    covariance = numpy.cov(draws, rowvar=False, ddof=1)
+    assert numpy.abs(covariance - numpy.eye(6)).max() < 1e-12
+
+
+def test_same_seed_gives_the_same_draws_and_another_seed_does_not():
+    assert numpy.array_equal(montecarlo.draws(1207, 200, 4), montecarlo.draws(1207, 200, 4))
+    assert not numpy.allclose(montecarlo.draws(1207, 200, 4), montecarlo.draws(1208, 200, 4))
+
+
+def test_too_few_samples_cannot_be_whitened():
+    with pytest.raises(montecarlo.MonteCarloError, match="cannot be whitened"):
+        montecarlo.whiten(numpy.ones((3, 4)))
+
+
+def test_singular_draws_fail():
+    column = numpy.arange(10.0)
+    with pytest.raises(montecarlo.MonteCarloError, match="singular"):
+        montecarlo.whiten(numpy.stack([column, 2 * column], axis=1))
+
+
+# interpolation on a table whose corners all differ: value = 3 + 2 s + 5 l + 0.5 s l
+SLEWS = [5.0, 10.0, 20.0, 40.0]
+LOADS = [0.36, 0.72, 1.44]
+TABLE = [[3 + 2 * s + 5 * l + 0.5 * s * l for l in LOADS] for s in SLEWS]
+
+
+def exact(slew, load):
+    return 3 + 2 * slew + 5 * load + 0.5 * slew * load
+
+
+@pytest.mark.parametrize("slew, load", [(7.5, 0.5), (30.0, 1.0), (39.0, 1.4), (5.0, 0.36), (40.0, 1.44),
+                                        (12.0, 0.72), (20.0, 1.1)])
+def test_interpolation_off_the_grid_and_in_the_last_interval(slew, load):
+    assert montecarlo.interpolate(TABLE, SLEWS, LOADS, slew, load) == pytest.approx(exact(slew, load), abs=1e-9)
+
+
+def test_interpolation_is_not_a_nearest_point():
+    # each corner of the last cell differs, so a value that took one corner would be off
+    corners = {TABLE[2][1], TABLE[2][2], TABLE[3][1], TABLE[3][2]}
+    assert len(corners) == 4
+    assert montecarlo.interpolate(TABLE, SLEWS, LOADS, 30.0, 1.08) not in corners
+
+
+@pytest.mark.parametrize("slew, load", [(4.0, 0.5), (41.0, 0.5), (10.0, 0.3), (10.0, 1.5)])
+def test_interpolation_outside_the_grid_fails(slew, load):
+    with pytest.raises(montecarlo.MonteCarloError, match="outside"):
+        montecarlo.interpolate(TABLE, SLEWS, LOADS, slew, load)
+
+
+def test_checked_points():
+    assert montecarlo.checked_points([5, 10, 20, 40, 80], [0.36, 0.72, 1.44]) == [(20, 0.72), (60.0, 0.36)]
+
+
+# sample statistics
+def test_sample_statistics_by_hand():
+    mean, deviation, skewness = montecarlo.sample_statistics("x", [1.0, 2.0, 3.0, 10.0], 4)
+    assert mean == 4.0
+    assert deviation == pytest.approx(math.sqrt((9 + 4 + 1 + 36) / 3), abs=1e-12)
+    centred = [-3.0, -2.0, -1.0, 6.0]
+    biased = math.sqrt(sum(value ** 2 for value in centred) / 4)
+    assert skewness == pytest.approx(sum(value ** 3 for value in centred) / 4 / biased ** 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, message", [([1.0, 2.0], "2 samples, 3 expected"),
+                                             ([1.0, 2.0, 3.0, 4.0], "4 samples, 3 expected"),
+                                             ([1.0, float("nan"), 3.0], "not a finite number"),
+                                             ([1.0, "2.0.1", 3.0], "not a finite number"),
+                                             ([1.0, None, 3.0], "not a finite number"),
+                                             ([2.0, 2.0, 2.0], "do not vary")])
+def test_bad_samples_fail(values, message):
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.sample_statistics("x", values, 3)
+
+
+# gate figures
+def entry(written, mc_sigma=10.0, written_mean=0.0, mc_shift=0.0, label="p", linear=None):
+    return {"written": written, "linear": written if linear is None else linear, "written_mean": written_mean,
+            "mc_sigma": mc_sigma, "mc_shift": mc_shift, "label": label}
+
+
+def test_sigma_figure_just_inside_and_just_past_fifteen_percent():
+    inside, *_ = montecarlo.class_figure([entry(11.499), entry(8.501)])
+    past, *_ = montecarlo.class_figure([entry(11.501), entry(8.499)])
+    assert inside < 0.15 < past
+
+
+def test_mean_figure_just_inside_and_just_past_a_fifth_of_sigma():
+    _, _, inside, *_ = montecarlo.class_figure([entry(10.0, written_mean=1.999), entry(10.0, mc_shift=1.999)])
+    _, _, past, *_ = montecarlo.class_figure([entry(10.0, written_mean=2.001), entry(10.0, mc_shift=2.001)])
+    assert inside < 0.2 < past
+
+
+def test_figure_is_root_mean_square_by_hand():
+    sigma, linear, mean, *_ = montecarlo.class_figure([entry(12.0, linear=9.0, written_mean=1.0),
+                                                       entry(9.0, linear=10.0, mc_shift=0.5)])
+    assert sigma == pytest.approx(math.sqrt((0.2 ** 2 + 0.1 ** 2) / 2), abs=1e-12)
+    assert linear == pytest.approx(math.sqrt((0.1 ** 2 + 0.0) / 2), abs=1e-12)
+    assert mean == pytest.approx(math.sqrt((0.1 ** 2 + 0.05 ** 2) / 2), abs=1e-12)
+
+
+def test_worst_point_in_both_orders():
+    small, large = entry(10.5, label="small"), entry(8.0, label="large")
+    for order in ([small, large], [large, small]):
+        *_, worst, error = montecarlo.class_figure(order)
+        assert worst["label"] == "large" and error == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("bad", [entry(float("nan")), entry(10.0, mc_sigma=0.0), entry(None), entry("1.2.3")])
+def test_garbled_entry_fails(bad):
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.class_figure([entry(10.0), bad])
+
+
+def test_no_points_fail():
+    with pytest.raises(montecarlo.MonteCarloError, match="no checked points"):
+        montecarlo.class_figure([])

@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, the step check, signoff and the pending list
+make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, signoff and the pending list
 ```
 
 Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
@@ -50,7 +50,7 @@ A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT
 | a second run into the same build folder | it stops at once, because build/.lock is held |
 | a run fails | it names every Liberty file of its corners that it did not rewrite, so a stale file is not taken for fresh |
 
-Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a shifted run, so a job at a twentieth of the normal step gets a limit twenty times longer.
+Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a windowed run in the step study, so a job at a twentieth of the normal step gets a limit twenty times longer.
 
 ## Corners and grid
 
@@ -66,7 +66,7 @@ The slew index starts with the kit's 5 to 320 ps and keeps doubling at each corn
 | slew | 10% to 90%, with `slew_derate_from_library : 1` |
 | input waveform | a straight ramp whose 10% to 90% time is the table slew |
 | pin capacitance | charge drawn through the input source over a settled edge, divided by the supply |
-| LVF sigma | root sum square over the devices of half the change between a +1 sigma and a -1 sigma threshold shift |
+| LVF | second-order moments from a +1 sigma and a -1 sigma threshold shift of each device in turn (see Variation) |
 
 Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place. Values are printed with 12 significant digits (`set numdgt=12` and `print`). Note that ngspice's `meas` command stores its own result with seven significant digits, so a delay of 500 ps is known to about 0.05 fs.
 
@@ -74,14 +74,16 @@ Each transient measures both edges. The stop time is set from a calibration tran
 
 ngspice's truncation-error control does not limit the time step with the OSDI devices, so the accuracy of a transient comes from its largest step and from breakpoints. The rules are set in config/library.toml.
 
-| runs | integration | largest step | breakpoints |
-|---|---|---|---|
-| nominal tables, pin capacitance | trapezoidal | stop time / 1500 | the input's own corners |
-| one device shifted (LVF) | trapezoidal | stop time / 50 | 20 corners over each input ramp, 30 corners from 1.5 output slews before to 2 after each output crossing of the nominal run at the same point |
+| runs | integration | largest step |
+|---|---|---|
+| nominal tables, pin capacitance | trapezoidal | stop time / 1500 |
+| one device shifted (LVF), zero-shift and Monte Carlo runs | trapezoidal | stop time / 1500, with the stop time of the nominal run at the same point |
 
-The breakpoints of a shifted run come from an unconnected marker source (a PWL through 1 Mohm), whose corners are parameters set with `alterparam` before each `reset`. A shifted job therefore starts only after the nominal job of its arc has finished, and a window that would end after the stop time fails the job. Charges are less accurate under the windows, so capacitance and energy come from the nominal runs only.
+A run that shifts a device therefore starts only after the nominal job of its arc has finished. Runs with fewer steps, placed by marker windows around the crossings, were tried and rejected. Their delays and slews met the step bound, but their device slopes and curvatures, and so the written sigma and mean shift, did not (reports/step_study.md).
 
-`make steps` is the step check of CI. At the first, a middle and the last grid point of one arc of every sample cell at both sample corners, and at one +sigma and -sigma pair of each LVF cell, every delay and slew must lie within 0.5% (or 0.5 ps below 100 ps) of the same deck run with a largest step twenty times finer. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run and every device's +sigma and -sigma runs at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+
+## Variation
 
 The threshold sigma of a one-fin device is an input (config/library.toml) and is scaled by 1/sqrt(nfin):
 
@@ -92,6 +94,18 @@ The threshold sigma of a one-fin device is an input (config/library.toml) and is
 | SL | 26 | 18 |
 
 BSIM-CMG subtracts DELVTRAND from the threshold of either polarity, so a threshold raised by dV is written as `delvtrand = -dV`. A unit test holds this sign with a simulation.
+
+Each device is shifted by +1 and -1 of its own sigma at every grid point, and a run without a shift (T0) is made with exactly the same stop time, step rule and windows. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device.
+
+| Liberty group | value |
+|---|---|
+| `ocv_sigma_*` (`sigma_type : early_and_late`) and `ocv_std_dev_*` | sqrt(sum of (s^2 + 2 c^2)) |
+| `ocv_mean_shift_*` | sum of c |
+| `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3), over the cube of the standard deviation |
+
+Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, every figure from the state whose T0 + mean shift + 3 sigma is largest.
+
+`make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 
 ## Layout
 
