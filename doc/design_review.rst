@@ -208,3 +208,48 @@ The plan changed after the first cells were measured: step rules and a step chec
      - low
      - Results are printed with `print` under `set numdgt=12`. ngspice's `meas` command itself stores its result with seven significant digits, so a measured delay carries about 0.05 fs of rounding at 500 ps, and values that the deck computes (stop times, windows) carry twelve.
      - tests/unit/test_spice_parse.py (a parsed value keeps 12 digits), tests/unit/test_steps.py (a shifted run's settle time equals the nominal run's to 1e-11).
+
+Review of the step rule of the runs that shift a device
+-------------------------------------------------------
+
+A study of the half-differences of the windowed rule, over all four figures, found device slopes off by up to 8.9% of the point's sigma and curvatures by up to 9.0%, while every delay and slew lay within 0.5% of the reference (row 31). The plan was changed to 60 corners per output window and 40 per input ramp, with a step check of the written moments, and one reviewer who saw only the specification and that plan worked cases through it with ngspice on INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L (rows 32 to 36). The plan was then changed again, so that every LVF run takes the nominal rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - INVx2_ASAP7_75t_R fall_transition at ss_0p50, 1,280 ps and 1.44 fF: the curvature of nMOS M0 was 0.539 ps with 30 corners per window and 20 per ramp, against 0.405 ps at a 20,000th of the stop time, and the curvature from +2 and -2 sigma runs was 2.68 times that from +1 and -1 sigma runs, not about 4.
+     - high
+     - Every LVF run (shifted, zero-shift and Monte Carlo) takes the trapezoidal rule at a fifteen-hundredth of the stop time, with the stop time of the nominal run of its point. The windowed rule stays in the step study only.
+     - tests/build/test_second_order.py (ratio 4.06), reports/step_study.md (sigma within 2.9% and mean shift within 0.055 sigma against 6.8% and 0.141 for the windowed rule).
+   * - 32
+     - The step check's finer deck of a windowed run divided only the largest step. Inside a window the step is set by the corner spacing, so the check compared a run with itself (INVx2_ASAP7_75t_R tt_0p70, 640 ps, 1.44 fF, fall_transition sigma 0.780 ps in both, 0.753 ps at a 20,000th of the stop time).
+     - high
+     - No run of the bench has markers any more, so a twentieth of the largest step refines every step of the checked runs.
+     - The step check of every make check.
+   * - 33
+     - A bound of 0.5 ps at the middle point passes a sigma that is 20% off (INVx2_ASAP7_75t_R tt_0p70, 640 ps, 1.44 fF: 0.903 ps against 0.753 ps), and 0.5 ps is 23% of the 2.14 ps fall_transition sigma of NAND2xp5_ASAP7_75t_L at ss_0p50, 160 ps, 2.88 fF.
+     - high
+     - The written sigma and mean shift must also lie within 2% of the finer run's sigma, and the moments are checked at the middle point and at the largest slew with the lightest load.
+     - The step check of every make check, tests/unit/test_steps.py (a tighter bound of an item's own, just inside and just past).
+   * - 34
+     - The study never visited the largest slew with the lightest load, where the windowed rule's mean shift of INVx2_ASAP7_75t_R rise_transition at tt_0p70 was 18% off in the reviewer's runs, and it reported per-device errors only.
+     - medium
+     - The study adds that point and reports the errors of the written sigma, mean shift and skewness.
+     - reports/step_study.md.
+   * - 35
+     - The test of the curvature from +2 and -2 sigma depends on the sigma input. With 25 mV in place of the 17.3 mV of a three-fin R nMOS, even a reference at a 20,000th of the stop time falls towards the 15% limit, because of the real higher orders.
+     - medium
+     - Not changed. The test runs at the flavour's sigma input, where the reference gives 3.77. The step check holds the mean shift, which is the sum of the curvatures, against a finer step at two points.
+     - tests/build/test_second_order.py, the step check of every make check.
+   * - 36
+     - The plan's budget counted six devices in NAND2xp5, which has four, and took the windowed transient at 0.77 of a nominal one where the reviewer measured 0.49.
+     - low
+     - The budget comes from a timed make check, with every LVF run at the nominal rule.
+     - reports/monte_carlo.md (the timed make check).

@@ -114,6 +114,13 @@ def pick(chosen, tables_by_state):
     return [[tables_by_state[state][i][j] for j, state in enumerate(row)] for i, row in enumerate(chosen)]
 
 
+def lvf_groups(pin, name, moments, exclusions):
+    """LVF groups of one table of a pin's arc, or none where the Monte Carlo gate left the class out."""
+    if (pin, name) in exclusions:
+        return {}
+    return variation.liberty_groups(name, moments)
+
+
 def assemble(library, plan, results, exclusions=()):
     """Cell model with every arc; an unconditional arc of several side states takes, at each point and for
     each table, every figure from the state that is latest at three sigma.
@@ -146,8 +153,7 @@ def assemble(library, plan, results, exclusions=()):
             if plan.lvf:
                 for moment in variation.MOMENTS:
                     picked[name][moment] = pick(chosen, {label: moments[label][name][moment] for label in labels})
-                if (arc.pin, name) not in exclusions:
-                    groups.update(variation.liberty_groups(name, picked[name]))
+                groups.update(lvf_groups(arc.pin, name, picked[name], exclusions))
         timing.append(liberty.TimingArc(arc.pin, arc.sense,
                                         arc.when if arc.conditional else "",
                                         arc.sdf_cond if arc.conditional else "", tables, groups, picked))
@@ -222,10 +228,11 @@ def sample_selection(library, sample, corner_names=None):
 
 def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=None,
                  runs_dir=ROOT / "build" / "runs", report_dir=ROOT / "build" / "report", log=sys.stdout,
-                 exclusions=None):
+                 exclusions=None, cost_report=True):
     """Run or reuse every job and write one Liberty file per flavour and corner.
 
-    exclusions: {(cell, corner name): {(pin, table)}} whose LVF groups are left out.
+    exclusions: {(cell, corner name): {(pin, table)}} whose LVF groups are left out. The cost report
+    is written unless cost_report is false (a caller that only reuses the jobs).
     Returns the files written, the plans, the job results and the models by corner name.
     """
     unknown = [cell for cell in cells if not library.is_built(cell)]
@@ -255,5 +262,6 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
             path = Path(lib_dir) / corner.name / f"{name}.lib"
             written.append(liberty.write_library(path, name, corner, slews, group, GENERATOR))
             print(f"wrote {path}", file=log, flush=True)
-    write_costs(Path(report_dir) / "costs.csv", plans, results)
+    if cost_report:
+        write_costs(Path(report_dir) / "costs.csv", plans, results)
     return written, plans, results, models_by_corner

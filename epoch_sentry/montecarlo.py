@@ -245,7 +245,7 @@ def run_gate(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
     settings = library.monte_carlo
     selection = bench.sample_selection(library, sample)
     _, plans, results, models = bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir,
-                                                   report_dir=report_dir, log=log)
+                                                   report_dir=report_dir, log=log, cost_report=False)
     lvf_plans = [plan for plan in plans if plan.lvf]
     if not lvf_plans:
         raise MonteCarloError("the sample has no LVF cell to check")
@@ -267,7 +267,7 @@ def run_gate(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
         for row in misses:
             exclusions[(row["cell"], row["corner"])].add((row["pin"], row["table"]))
         bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir, report_dir=report_dir,
-                           log=log, exclusions=exclusions)
+                           log=log, exclusions=exclusions, cost_report=False)
         names = ", ".join(f"{row['cell']}/{row['pin']}/{row['table']}/{row['corner']} "
                           f"(sigma {100 * row['sigma']:.1f}%, mean {row['mean']:.2f})" for row in misses)
         raise MonteCarloError(f"{len(misses)} classes miss the Monte Carlo gate, and their LVF tables were left out "

@@ -4,7 +4,7 @@ import math
 import numpy
 import pytest
 
-from epoch_sentry import config, kit, variation
+from epoch_sentry import bench, config, kit, variation
 
 
 def test_device_sigma_scales_with_fin_count():
@@ -77,3 +77,18 @@ def test_unknown_flavour_sigma_fails():
 def test_corner_without_slew_index_fails():
     with pytest.raises(config.ConfigError, match="no slew index for corner nowhere"):
         config.Library().slews_ps(config.Corner("nowhere", "tt", 0.7, 25, "x"))
+
+
+def test_liberty_groups_of_a_table():
+    moments = {"std_dev": [[2.0]], "mean_shift": [[0.1]], "skewness": [[0.3]], "linear": [[1.9]]}
+    groups = variation.liberty_groups("cell_fall", moments)
+    assert groups == {"ocv_sigma_cell_fall": [[2.0]], "ocv_std_dev_cell_fall": [[2.0]],
+                      "ocv_mean_shift_cell_fall": [[0.1]], "ocv_skewness_cell_fall": [[0.3]]}
+
+
+def test_class_left_out_by_the_gate_has_no_groups():
+    moments = {"std_dev": [[2.0]], "mean_shift": [[0.1]], "skewness": [[0.3]], "linear": [[1.9]]}
+    exclusions = {("A", "cell_fall")}
+    assert bench.lvf_groups("A", "cell_fall", moments, exclusions) == {}
+    assert len(bench.lvf_groups("A", "cell_rise", moments, exclusions)) == 4
+    assert len(bench.lvf_groups("B", "cell_fall", moments, exclusions)) == 4
