@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample steps step-study mc build-tests pending library check clean
+.PHONY: install unit sample steps step-study mc ring-gate build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -28,6 +28,9 @@ step-study: install
 
 mc: install
 	$(PYTHON) -m epoch_sentry mc --workers $(WORKERS)
+
+ring-gate: install
+	$(PYTHON) -m epoch_sentry ring --sample --workers $(WORKERS)
 
 build-tests: install
 	$(PYTHON) -m pytest -v -s tests/build

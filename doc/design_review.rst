@@ -19,7 +19,7 @@ Review of the phase 1 plan
      - 7-stage OAI22xp5_R ring at tt_0p70: the pair state is only 1.2 times slower than the default, per-stage m is 1.14, and sigma_f across samples is 44% above Eq. 2.3.
      - high
      - m is defined per stage from sensitivities, Eq. 2.3 is judged against the scan spread within each sample, and the inhomogeneous stage carries an extra load on its input node.
-     - Not built yet (bench:ring_study, bench:ring_gate).
+     - The ring gate of every make check (the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50), and the scan part of the same cell in reports/ring_scan.md. The study of every cell is not built yet (bench:ring_study).
    * - 2
      - MAJIxp5_SL from B at 320 ps and 0.36 fF has a delay of -4.1 ps, so sigma interpolated as a ratio to delay changes sign. A device change reverses sign between grid points at 0.50 V.
      - high
@@ -29,7 +29,7 @@ Review of the phase 1 plan
      - MAJIxp5's pair swaps an nMOS and a pMOS device, so Eq. 3.5 with the nMOS k reads 66% high.
      - medium
      - MAJIxp5 is left out of the recovery and compared with the two-polarity prediction.
-     - Not built yet (bench:ring_study).
+     - tests/unit/test_ring.py (the pair detection of MAJIxp5_ASAP7_75t_SL reports an nMOS and a pMOS pair swapped at once). Its ring study is not built yet (bench:ring_study).
    * - 4
      - A polarity swap in a shared lookup scales linear and Monte Carlo sigma alike, so the Monte Carlo gate cannot catch it.
      - medium
@@ -59,32 +59,32 @@ Review of the phase 1 plan
      - A load on the output of the inhomogeneous stage cannot give m of 10 (AOI21xp5_SL, m stays near 1.6).
      - high
      - The extra load sits on the stage's input node, and the period is measured at a node that swings fully.
-     - Not built yet (bench:ring_study).
+     - reports/ring_scan.md (the load search of AOI21xp5_ASAP7_75t_SL on the input of stage 0, period at n3).
    * - 10
      - Eq. 3.5 as written reads about 34% high on AOI21xp5's pair, because devices outside the pair carry much of the variance.
      - high
      - Eq. 3.5 is also applied to the pair part, and a pair whose pair part is under half is not separable.
-     - Not built yet (bench:ring_gate).
+     - The ring gate of every make check (Eq. 3.5 as written +15.6%, on the pair part +2.3%, pair part 0.744 at ss_0p50).
    * - 11
      - The load search cannot reach m of 15 (AOI21xp5_SL saturates near 13).
      - high
      - The doubling stops when the loaded stage's sigma grows by less than 5%, and a study fails only under m of 8.
-     - Not built yet (bench:ring_study).
+     - reports/ring_scan.md.
    * - 12
      - An Eq. 2.3 gate at 15% fails a correct bench 27% of the time at m of 13.
      - high
      - The scan spread uses divisor N - 1, and the gates hold the exact prediction and the shared-device form.
-     - Not built yet (bench:ring_gate).
+     - tests/unit/test_ring.py (both definitions on a synthetic ring whose answers the test works out, where a divisor of N fails), reports/ring_scan.md.
    * - 13
      - m depended on which far stage was the reference (12.1 to 15.2 at ss_0p50).
      - medium
      - sigma_x is the root mean square of the stage sigmas 2 to 5 positions after the load.
-     - Not built yet (bench:ring_study).
+     - reports/ring_scan.md (the stage sigmas at every position beside m).
    * - 14
      - The CI recovery gate at tt_0p70 sits on the separability limit (pair part 0.51).
      - high
      - The CI ring gate runs at ss_0p50 (pair part 0.73).
-     - Not built yet (bench:ring_gate).
+     - The ring gate of every make check (pair part 0.744).
 
 Review of the changes made with the first cells
 -----------------------------------------------

@@ -60,13 +60,13 @@ def plan_cell(library, cell, corner, lvf):
     return CellPlan(cell, corner, netlist, function, kind["output"], cellfn.arcs_of(function), lvf)
 
 
-def build_jobs(library, plans):
-    """Nominal jobs of every arc, and a follower that makes an arc's shifted jobs from its nominal results."""
+def build_jobs(library, plans, select=cellfn.measured_arcs):
+    """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results."""
     job_list, lvf_arcs = [], {}
     for plan in plans:
         slews = library.slews_ps(plan.corner)
         loads = library.loads_ff(plan.cell)
-        for arc in cellfn.measured_arcs(plan.arcs):
+        for arc in select(plan.arcs):
             job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
             plan.nominal[arc.label] = job.key
             job_list.append(job)

@@ -3,12 +3,12 @@ import argparse
 import sys
 import time
 
-from . import bench, config, decks, jobs, kit, liberty, montecarlo, nldm, pending, spice, steps, variation
+from . import bench, config, decks, jobs, kit, liberty, montecarlo, nldm, pending, ring, spice, steps, variation
 
 BUILD = config.ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
-          montecarlo.MonteCarloError, variation.VariationError)
+          montecarlo.MonteCarloError, variation.VariationError, ring.RingError)
 
 
 def _corners(limits, names):
@@ -66,6 +66,37 @@ def monte_carlo_command(args):
     print(f"Monte Carlo gate took {time.perf_counter() - started:.0f} s")
 
 
+def ring_command(args):
+    library = config.Library()
+    if args.sample:
+        gate = config.Sample().ring_gate
+        args.cell, args.corner = gate["cell"], gate["corner"]
+    if not args.cell or not args.corner:
+        raise config.ConfigError("ring needs --cell and --corner, or --sample")
+    corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
+    if args.corner not in corners:
+        raise config.ConfigError(f"corner {args.corner} is not in {library.corners_file}")
+    started = time.perf_counter()
+    if args.part == "scan":
+        figures = ring.run_scan(library, args.cell, corners[args.corner], workers=args.workers)
+        ring.print_scan(figures)
+        print(f"ring scan part took {time.perf_counter() - started:.0f} s")
+        misses = [gate["name"] for gate in figures["gates"] if not gate["passed"]]
+        if misses:
+            raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
+        return
+    if not args.recompute:
+        ring.run_pair(library, args.cell, corners[args.corner], workers=args.workers)
+    figures, gates, separable = ring.recover(ring.folder(args.cell, args.corner), library.ring["bound"])
+    ring.print_pair(figures, gates, separable)
+    misses = [gate["name"] for gate in gates if not gate["passed"]]
+    if not separable:
+        misses.append(f"the pair part is {figures['pair_part']:.3f}, under half, so the pair is not separable")
+    print(f"ring pair part took {time.perf_counter() - started:.0f} s")
+    if misses:
+        raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
+
+
 def workers_count(text):
     try:
         value = int(text)
@@ -100,6 +131,16 @@ def parser():
     mc_parser = commands.add_parser("mc", help="hold the sample's LVF against a fixed-seed Monte Carlo")
     mc_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    ring_parser = commands.add_parser("ring", help="a part of the inhomogeneous ring study, with its gates")
+    ring_parser.add_argument("--sample", action="store_true", help="the ring gate of CI in config/sample.toml")
+    ring_parser.add_argument("--cell", help="full cell name, such as AOI21xp5_ASAP7_75t_SL")
+    ring_parser.add_argument("--corner", help="corner name of the library's limits, such as ss_0p50")
+    ring_parser.add_argument("--part", choices=["pair", "scan"], default="pair",
+                             help="the pair part (device mismatch, Eq. 3.5) or the scan part (load search, m, Eq. 2.3)")
+    ring_parser.add_argument("--recompute", action="store_true",
+                             help="recompute the figures from the frequencies stored in build/ring, with no run")
+    ring_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
     pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"),
                                 help="the pending list (default: signoff/pending)")
@@ -116,6 +157,8 @@ def main(argv=None):
                 run(args)
             elif args.command == "mc":
                 monte_carlo_command(args)
+            elif args.command == "ring":
+                ring_command(args)
             else:
                 step_command(args)
         return 0

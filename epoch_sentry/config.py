@@ -67,6 +67,7 @@ class Library:
             self.step_check = data["step_check"]
             self.step_study = data["step_study"]
             self.monte_carlo = data["monte_carlo"]
+            self.ring = data["ring"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:
@@ -119,5 +120,6 @@ class Sample:
             self.lib_dir = data["lib_dir"]
             self.lvf_cells = data["lvf_cells"]
             self.lvf_corners = data["lvf_corners"]
+            self.ring_gate = data["ring_gate"]
         except KeyError as error:
             raise ConfigError(f"{path}: missing {error}") from None

@@ -42,6 +42,8 @@ class Job:
     points: int
     kind: str
     marker_corners: int = 0
+    calibration_fields: list = None
+    calibration_points: int = 0
 
     def folder(self, root):
         return Path(root) / self.key
@@ -49,6 +51,10 @@ class Job:
     @property
     def transients(self):
         return len(self.cases) + (1 if self.calibrated else 0)
+
+    @property
+    def expected_calibration_points(self):
+        return self.calibration_points or self.points
 
 
 class Watchdog:
@@ -64,7 +70,8 @@ class Watchdog:
             raise JobError(f"{path}: cannot read the committed costs ({error})") from None
 
     def expected_points(self, job):
-        return job.transients * (job.points + self.per_corner * job.marker_corners)
+        cases = len(job.cases) * (job.points + self.per_corner * job.marker_corners)
+        return cases + (job.expected_calibration_points if job.calibrated else 0)
 
     def limit(self, job):
         if job.kind not in self.costs:
@@ -77,7 +84,7 @@ def job_hash(job, osdi, init_text, version):
     digest = hashlib.sha256()
     for part in (job.deck.encode(), job.netlist.encode(), Path(job.model).read_bytes(),
                  Path(osdi).read_bytes(), init_text.encode(), version.encode(),
-                 json.dumps([job.fields, job.calibrated, job.points]).encode()):
+                 json.dumps([job.fields, job.calibrated, job.points, job.calibration_fields]).encode()):
         digest.update(hashlib.sha256(part).digest())
     return digest.hexdigest()
 
@@ -146,7 +153,8 @@ def run_job(job, root, watchdog=None, running=None):
     elapsed = time.perf_counter() - start
     try:
         results, calibration = spice.parse_output(output, list(range(len(job.cases))), job.fields,
-                                                  CALIBRATION_FIELDS if job.calibrated else None)
+                                                  (job.calibration_fields or CALIBRATION_FIELDS)
+                                                  if job.calibrated else None)
     except spice.SpiceError as error:
         raise JobError(f"{job.key}: {error} (see {folder}/stdout.log)") from None
     check_complete(job.key, calibration, results)

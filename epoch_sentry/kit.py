@@ -34,6 +34,7 @@ class CellNetlist:
     text: str
     source: Path
     parasitic_subckts: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
 
     def device(self, name):
         for device in self.devices:
@@ -44,6 +45,12 @@ class CellNetlist:
     @property
     def param_names(self):
         return [f"dvt_{device.name}" for device in self.devices]
+
+    def net(self, node):
+        """The port or internal net of a device terminal, through the parasitic networks."""
+        if node.upper() in ("VDD", "VSS"):
+            return node.upper()
+        return self.nets.get(node, node)
 
 
 def kit_root(kit=KIT_NAME):
@@ -237,6 +244,14 @@ def read_cell(cell, kit=KIT_NAME, path=None):
     missing = used - set(parasitic)
     if missing:
         raise KitError(f"{source}: {cell}: calls unknown subcircuits {sorted(missing)}")
+    # each parasitic network joins the nodes of one net; its first node is the substrate reference
+    nets = {}
+    for line in body:
+        if line[0] in "xX":
+            tokens = line.split()
+            net = tokens[-1].split("%", 1)[1] if "%" in tokens[-1] else tokens[-1]
+            for node in tokens[2:-1]:
+                nets[node] = net
     lines = []
     for name in parasitic:
         lines.extend(_strip_coordinates(line) for line in blocks[name] if line and not line.startswith("*"))
@@ -245,4 +260,4 @@ def read_cell(cell, kit=KIT_NAME, path=None):
     lines.append(f".subckt {cell} {' '.join(ports)} {params}")
     lines.extend(body)
     lines.append(".ends")
-    return CellNetlist(cell, flavour_of(cell), ports, devices, "\n".join(lines) + "\n", source, parasitic)
+    return CellNetlist(cell, flavour_of(cell), ports, devices, "\n".join(lines) + "\n", source, parasitic, nets)

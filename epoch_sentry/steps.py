@@ -4,7 +4,6 @@ import math
 import shutil
 import statistics
 import sys
-from pathlib import Path
 
 from . import bench, config, decks, jobs, nldm, variation
 from . import cells as cellfn
@@ -111,31 +110,16 @@ def first_arc(plan):
 
 def bench_runs(library, plans, runs_dir, workers, log):
     """The bench's own jobs of the checked arc of every plan: reused when built, run otherwise."""
+    job_list, followers = bench.build_jobs(library, plans, select=lambda arcs: cellfn.measured_arcs(arcs)[:1])
+    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
     nominal, shifted, zeros = {}, {}, {}
-    job_list, followers = [], {}
     for plan in plans:
-        arc = first_arc(plan)
-        slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-        job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
-        nominal[id(plan)] = job.key
-        job_list.append(job)
+        label = first_arc(plan).label
+        nominal[id(plan)] = results[plan.nominal[label]]
         if plan.lvf:
-            followers[job.key] = (plan, arc, slews, loads)
-
-    def follow(key, stored):
-        if key not in followers:
-            return []
-        plan, arc, slews, loads = followers[key]
-        zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
-        made = variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
-        zeros[id(plan)] = zero.key
-        shifted[id(plan)] = {device.name: job.key for device, job in made}
-        return [zero] + [job for _, job in made]
-
-    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=follow)
-    return ({plan_id: results[key] for plan_id, key in nominal.items()},
-            {plan_id: {device: results[key] for device, key in keys.items()} for plan_id, keys in shifted.items()},
-            {plan_id: results[key] for plan_id, key in zeros.items()})
+            zeros[id(plan)] = results[plan.zero[label]]
+            shifted[id(plan)] = {device: results[key] for device, key in plan.shifted[label].items()}
+    return nominal, shifted, zeros
 
 
 def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",

@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, signoff and the pending list
+make check      # unit tests, the CI sample, the step check, the Monte Carlo and ring gates, signoff and the pending list
 ```
 
 Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
@@ -106,6 +106,21 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, and a 
 Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, every figure from the state whose T0 + mean shift + 3 sigma is largest.
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
+
+## Ring study
+
+The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting two periods of settling and measuring five at node n3. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
+
+Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF, and is written as a frequency change per sigma.
+
+| part | runs | figures | gate (15% each) |
+|---|---|---|---|
+| pair | stage 0 in each pair state, every device of the ring shifted in turn (182 rings), and 50 samples with every stage in each pair state in turn (700 rings) | sigma_df, its exact prediction, the pair part, Eq. 3.5 as written and on the pair part | sigma_df against its exact prediction, and Eq. 3.5 on the pair part against the input sigma of the pair device |
+| scan | the load search on the input node of stage 0, every device of every stage at the final load, and 50 samples with every stage made inhomogeneous in turn (350 rings) | stage sigmas, sigma_x, sigma_xs, m, the device gains, Eq. 2.3 as written, its shared-device form, the exact scan prediction and the scan spread | the scan spread against the exact prediction and against the shared-device form |
+
+The pair of a cell is found from its netlist. For each polarity, the bench follows the conducting paths from the rail to the output through the devices that each pair state turns on, and the pair is the one device that only the first state uses against the one that only the second uses. AOI21xp5 gives pMOS A2 and A1 for B switching, OAI22xp5 nMOS B1 and B2 for A1 switching, and MAJIxp5 swaps an nMOS and a pMOS pair at once, so it has no pair to recover. A gated pair whose pair part is under half of the predicted sigma_df^2 is not separable, and the gate fails.
+
+`make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. It stores the frequencies and sensitivities under build/ring, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
 
 ## Layout
 
