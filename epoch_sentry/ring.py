@@ -257,7 +257,12 @@ def scan_figures(slopes, stages, devices, frequency):
         exact += sum((value - mean) ** 2 for value in values)
         far = sum(slopes[(position, device)] for position in range(2, 6)) / 4
         shared += (slopes[(0, device)] - far) ** 2
-        gains[device] = slopes[(0, device)] / far if far else math.inf
+        gains[device] = far and slopes[(0, device)] / far
+    # a device that is off in the default state has no gain worth the name
+    for device in devices:
+        far = sum(slopes[(position, device)] for position in range(2, 6)) / 4
+        if abs(far) < 0.01 * sigma_x:
+            gains[device] = None
     return {
         "stage_sigmas": sigmas,
         "sigma_x": sigma_x,
@@ -607,7 +612,8 @@ def print_scan(figures, log=sys.stdout):
           + ", ".join(f"{100 * value / f0:.3f}%" for value in figures["stage_sigmas"]), file=log)
     print(f"  sigma_xs {100 * figures['sigma_xs'] / f0:.3f}%, sigma_x {100 * figures['sigma_x'] / f0:.4f}%, "
           f"m {figures['m']:.2f}", file=log)
-    print("  device gains: " + ", ".join(f"{device} ({figures['polarity'][device]}MOS) {gain:.1f}"
+    print("  device gains: " + ", ".join(f"{device} ({figures['polarity'][device]}MOS) "
+                                        + (f"{gain:.1f}" if gain is not None else "off in the default state")
                                         for device, gain in figures["gains"].items()), file=log)
     exact = figures["exact"]
     print(f"  scan spread {100 * figures['spread'] / f0:.4f}%, exact prediction {100 * exact / f0:.4f}%, "
