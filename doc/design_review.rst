@@ -38,8 +38,8 @@ Review of the phase 1 plan
    * - 5
      - Rebuilding LVF and Monte Carlo in a fault's copy adds 20 to 50 minutes on 2 cores.
      - high
-     - The polarity fault runs one arc at one grid point.
-     - The fault's command takes about 40 s.
+     - The polarity fault runs one arc at one grid point, and the sqrt(2) fault recomputes the recovery from the frequencies that the ring gate stored in the build.
+     - signoff's faults check of every make check (both faults caught in 30 s, reports/ring_pair.md).
    * - 6
      - CI took 65 to 93 minutes on 2 cores when every cell was costed as INVx2.
      - high
