@@ -13,7 +13,7 @@ make library    # characterise the library and write build/lib/CORNER/*.lib
 make check      # unit tests, the CI sample, the step check, the Monte Carlo and ring gates, signoff and the pending list
 ```
 
-Both install the Python packages (Jinja2, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
+Both install the Python packages (Jinja2, NumPy, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
 
 A first small run characterises one cell at one corner with nominal tables only, which took 12 s on two cores:
 
@@ -126,9 +126,9 @@ The pair of a cell is found from its netlist. For each polarity, the bench follo
 
 | path | contents |
 |---|---|
-| epoch_sentry/ | the bench (kit access, arcs, decks, runner, tables, Liberty) |
+| epoch_sentry/ | the bench (kit access, arcs, decks, runner, tables, LVF, Liberty, step check, Monte Carlo gate, ring study) |
 | epoch_sentry/decks/ | SPICE deck templates |
-| config/ | cells, grid, sigma inputs, CI sample, accuracy gates |
+| config/ | cells, grid, step rules, sigma inputs, Monte Carlo and ring settings, CI sample, accuracy gates, watchdog costs |
 | tests/unit, tests/build | tests before and after the sample is built |
 | tests/cases, tests/faults | inputs written for the tests, planted faults |
 | doc/design_review.rst | the design review table |
