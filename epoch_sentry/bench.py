@@ -60,6 +60,11 @@ def plan_cell(library, cell, corner, lvf):
     return CellPlan(cell, corner, netlist, function, kind["output"], cellfn.arcs_of(function), lvf)
 
 
+def plans_of(library, cells, corners, lvf_cells, lvf_corners):
+    return [plan_cell(library, cell, corner, cell in lvf_cells and corner.name in lvf_corners)
+            for corner in corners for cell in cells]
+
+
 def build_jobs(library, plans, select=cellfn.measured_arcs):
     """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results."""
     job_list, lvf_arcs = [], {}
@@ -239,8 +244,7 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     if unknown:
         raise BenchError(f"cells {unknown} are not of a built kind ({library.built})")
     preflight(cells, corners)
-    plans = [plan_cell(library, cell, corner, cell in lvf_cells and corner.name in lvf_corners)
-             for corner in corners for cell in cells]
+    plans = plans_of(library, cells, corners, lvf_cells, lvf_corners)
     job_list, followers = build_jobs(library, plans)
     print(f"{len(plans)} cell corners, {len(job_list)} nominal jobs", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)

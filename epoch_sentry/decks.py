@@ -22,6 +22,10 @@ class DeckError(Exception):
     pass
 
 
+def render(template, **values):
+    return _ENV.get_template(template).render(**values)
+
+
 def vector_entry(value):
     # compose reads "0 -0.03" as one difference, so a negative entry is bracketed
     text = f"{value:.12g}"
@@ -97,7 +101,8 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
     charges = bool(rule.get("charges", False))
     out_first = "fall" if arc.sense == "negative_unate" else "rise"
     fields = fields_of(charges)
-    deck = _ENV.get_template("arc.sp.j2").render(
+    deck = render(
+        "arc.sp.j2",
         cell=netlist.cell,
         arc_label=arc.label,
         corner=corner,

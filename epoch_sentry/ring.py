@@ -4,18 +4,11 @@ import math
 import sys
 from pathlib import Path
 
-import jinja2
 import numpy
 
 from . import cells as cellfn
-from . import jobs, kit, nldm, variation
+from . import decks, jobs, kit, nldm, variation
 from .config import ROOT
-
-_ENV = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
 RUN_FIELDS = ["period_found", "points", "tries", "short"]
 CALIBRATION_FIELDS = ["span", "start", "points", "tries", "short"]
 
@@ -162,11 +155,14 @@ class Ring:
             raise RingError(f"{key}: no cases")
         rows = [self.params(case) for case in cases]
         names = list(rows[0])
-        vectors = {name: [_entry(row[name]) for row in rows] + [_entry(rows[-1][name])] for name in names}
+        # one spare copy of each last entry, as in the arc decks
+        vectors = {name: [decks.vector_entry(row[name]) for row in rows] + [decks.vector_entry(rows[-1][name])]
+                   for name in names}
         settings = self.settings
-        deck = _ENV.get_template("ring.sp.j2").render(
+        deck = decks.render(
+            "ring.sp.j2",
             cell=self.cell, corner=self.corner, model=str(self.corner.model), stages=self.stages, pin=self.pin,
-            params=names, initial={name: _entry(value) for name, value in rows[0].items()},
+            params=names, initial={name: decks.vector_entry(value) for name, value in rows[0].items()},
             stage_list=list(range(self.stages)), side_pins=self.side_pins,
             nodes=[self.nodes(stage) for stage in range(self.stages)], devices=self.devices, probe=probe,
             method=settings["method"], case_vectors=vectors, case_indices=list(range(len(cases))),
@@ -192,11 +188,6 @@ class Ring:
                 raise RingError(f"{stored['key']}: case {index} has a period of {row['period_found']} s")
             values.append(1.0 / row["period_found"])
         return values
-
-
-def _entry(value):
-    text = f"{value:.12g}"
-    return f"({text})" if text.startswith("-") else text
 
 
 # Figures
@@ -287,13 +278,6 @@ def scan_spread(frequencies):
         mean = sum(row) / len(row)
         variances.append(sum((value - mean) ** 2 for value in row) / (len(row) - 1))
     return math.sqrt(sum(variances) / len(variances))
-
-
-def largest(values):
-    """Key of the largest value; the first one listed wins a tie."""
-    if not values:
-        raise RingError("nothing to choose from")
-    return max(values, key=lambda key: values[key])
 
 
 def check(name, found, expected, bound):

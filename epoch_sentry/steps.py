@@ -98,10 +98,9 @@ def moments_of(zero, pairs, field):
 
 
 def sample_plans(library, sample):
-    corners = config.read_corners(sample.limits)
-    cells = [cell for cell in sample.cells if library.is_built(cell)]
-    return [bench.plan_cell(library, cell, corner, cell in sample.lvf_cells and corner.name in sample.lvf_corners)
-            for corner in corners for cell in cells]
+    selection = bench.sample_selection(library, sample)
+    return bench.plans_of(library, selection["cells"], selection["corners"], selection["lvf_cells"],
+                          selection["lvf_corners"])
 
 
 def first_arc(plan):

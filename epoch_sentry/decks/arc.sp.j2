@@ -1,22 +1,4 @@
-{%- macro transient(indent) -%}
-{{ indent }}let tmax = tstop/{{ points }}
-{{ indent }}set tries = 0
-{{ indent }}tran $&tmax $&tstop 0 $&tmax
-{{ indent }}let short = time[length(time)-1] lt 0.9999*tstop
-{{ indent }}while short
-{{ indent }}  if $tries ge {{ retries }}
-{{ indent }}    break
-{{ indent }}  end
-{{ indent }}  let tries_v = $tries + 1
-{{ indent }}  set tries = "$&tries_v"
-{{ indent }}  destroy
-{{ indent }}  setplot const
-{{ indent }}  let tmax = tmax/{{ retry_divisor }}
-{{ indent }}  tran $&tmax $&tstop 0 $&tmax
-{{ indent }}  let short = time[length(time)-1] lt 0.9999*tstop
-{{ indent }}end
-{{ indent }}let points = length(time)
-{%- endmacro -%}
+{%- from "transient.j2" import transient -%}
 {%- macro edges(prefix, indent) -%}
 {{ indent }}meas tran {{ prefix }}d1 trig v({{ pin | lower }}) val=$&vhalf rise=1 targ v({{ output | lower }}) val=$&vhalf {{ out_first }}=1
 {{ indent }}meas tran {{ prefix }}d2 trig v({{ pin | lower }}) val=$&vhalf fall=1 targ v({{ output | lower }}) val=$&vhalf {{ out_second }}=1
@@ -87,10 +69,9 @@ compose c_{{ name }} values {{ values | join(' ') }}
 
 * calibration transient at the largest slew and load
 let tstop = {{ lead }} + 2*({{ initial.slew }}/0.8 + {{ initial.settle }})
-{{ transient("") }}
+{{ transient("", 'tstop/' ~ points, retries, retry_divisor) }}
 {{ edges("cal_", "") }}
 let span = abs(cal_d1) + abs(cal_d2) + cal_s1 + cal_s2
-let tries = $tries
 echo "@ case cal"
 print span points tries short
 echo "@ end cal"
@@ -120,7 +101,7 @@ foreach case {{ case_indices | join(' ') }}
   alterparam {{ name }} = $&cur
 {%- endfor %}
   reset
-{{ transient("  ") }}
+{{ transient("  ", 'tstop/' ~ points, retries, retry_divisor) }}
 {{ edges("", "  ") }}
   meas tran v_end1 find v({{ output | lower }}) at=$&end1
   meas tran v_end2 find v({{ output | lower }}) at=$&end2
@@ -130,7 +111,6 @@ foreach case {{ case_indices | join(' ') }}
   meas tran q_dd1 integ i(vdd) from={{ lead }} to=$&end1
   meas tran q_dd2 integ i(vdd) from=$&end1 to=$&tstop
 {%- endif %}
-  let tries = $tries
   echo "@ case $case"
   print {{ fields | join(' ') }}
   echo "@ end $case"

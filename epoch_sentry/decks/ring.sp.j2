@@ -1,23 +1,4 @@
-{%- macro transient(indent) -%}
-{{ indent }}let tmax = period/{{ points_per_period }}
-{{ indent }}set tries = 0
-{{ indent }}tran $&tmax $&tstop 0 $&tmax
-{{ indent }}let short = time[length(time)-1] lt 0.9999*tstop
-{{ indent }}while short
-{{ indent }}  if $tries ge {{ retries }}
-{{ indent }}    break
-{{ indent }}  end
-{{ indent }}  let tries_v = $tries + 1
-{{ indent }}  set tries = "$&tries_v"
-{{ indent }}  destroy
-{{ indent }}  setplot const
-{{ indent }}  let tmax = tmax/{{ retry_divisor }}
-{{ indent }}  tran $&tmax $&tstop 0 $&tmax
-{{ indent }}  let short = time[length(time)-1] lt 0.9999*tstop
-{{ indent }}end
-{{ indent }}let points = length(time)
-{{ indent }}let tries = $tries
-{%- endmacro -%}
+{%- from "transient.j2" import transient -%}
 * epoch-sentry ring deck {{ cell }} {{ corner.name }} ({{ stages }} stages, {{ pin }} switching)
 .include "{{ model }}"
 .include "cell.sp"
@@ -58,7 +39,7 @@ compose c_{{ name }} values {{ values | join(' ') }}
 * calibration: the period of the first case from a long, coarse transient
 let tstop = {{ calibration_periods }}*{{ period_guess }}
 let period = tstop*{{ points_per_period }}/{{ calibration_points }}
-{{ transient("") }}
+{{ transient("", 'period/' ~ points_per_period, retries, retry_divisor) }}
 meas tran calibration_periods trig v(n{{ probe }}) val=$&vhalf rise={{ settle_periods }} targ v(n{{ probe }}) val=$&vhalf rise={{ settle_periods + 2 }}
 meas tran first_rise when v(n{{ probe }})=$&vhalf rise=1
 let span = calibration_periods/2
@@ -81,7 +62,7 @@ foreach case {{ case_indices | join(' ') }}
   alterparam {{ name }} = $&cur
 {%- endfor %}
   reset
-{{ transient("  ") }}
+{{ transient("  ", 'period/' ~ points_per_period, retries, retry_divisor) }}
   meas tran counted_periods trig v(n{{ probe }}) val=$&vhalf rise={{ settle_periods }} targ v(n{{ probe }}) val=$&vhalf rise={{ settle_periods + measured_periods }}
   let period_found = counted_periods/{{ measured_periods }}
   echo "@ case $case"

@@ -94,13 +94,6 @@ def test_scan_figures_do_not_depend_on_the_device_order():
         assert first[name] == pytest.approx(second[name], abs=1e-12)
 
 
-def test_largest_in_both_orders():
-    assert ring.largest({"a": 1.0, "b": 2.0}) == "b"
-    assert ring.largest({"b": 2.0, "a": 1.0}) == "b"
-    with pytest.raises(ring.RingError):
-        ring.largest({})
-
-
 def test_no_samples_fail():
     with pytest.raises(ring.RingError):
         ring.scan_spread([])
