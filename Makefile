@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample steps step-study mc ring-gate build-tests pending library check clean
+.PHONY: install unit sample steps step-study grid-study mc ring-gate build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -26,8 +26,11 @@ steps: install
 step-study: install
 	$(PYTHON) -m epoch_sentry steps --study --workers $(WORKERS)
 
+grid-study: install
+	$(PYTHON) -m epoch_sentry grid-study --workers $(WORKERS)
+
 mc: install
-	$(PYTHON) -m epoch_sentry mc --workers $(WORKERS)
+	$(PYTHON) -m epoch_sentry mc --sample --workers $(WORKERS)
 
 ring-gate: install
 	$(PYTHON) -m epoch_sentry ring --sample --workers $(WORKERS)
@@ -39,7 +42,7 @@ pending: install
 	$(PYTHON) -m epoch_sentry pending signoff/pending
 
 library: install
-	$(PYTHON) -m epoch_sentry run --workers $(WORKERS)
+	bash scripts/library.sh
 
 check: install
 	bash scripts/check.sh

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import config, jobs, kit, liberty, nldm, spice, variation
+from . import config, jobs, kit, liberty, nldm, spice, switch, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -28,6 +28,7 @@ class CellPlan:
     nominal: dict = field(default_factory=dict)
     shifted: dict = field(default_factory=dict)
     zero: dict = field(default_factory=dict)
+    sensitivity: tuple = ()
 
 
 def preflight(cells, corners):
@@ -57,6 +58,10 @@ def plan_cell(library, cell, corner, lvf):
     extra = ports - {pin.upper() for pin in function.pins} - {kind["output"].upper(), "VDD", "VSS"}
     if extra:
         raise BenchError(f"{cell}: ports {sorted(extra)} of the netlist are not in the function")
+    try:
+        switch.check_function(netlist, function, kind["output"])
+    except switch.SwitchError as error:
+        raise BenchError(str(error)) from None
     return CellPlan(cell, corner, netlist, function, kind["output"], cellfn.arcs_of(function), lvf)
 
 
@@ -65,18 +70,22 @@ def plans_of(library, cells, corners, lvf_cells, lvf_corners):
             for corner in corners for cell in cells]
 
 
-def build_jobs(library, plans, select=cellfn.measured_arcs):
-    """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results."""
+def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
+    """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results.
+
+    The shifted jobs run on the sensitivity grid of the given step (default: the library's).
+    """
     job_list, lvf_arcs = [], {}
     for plan in plans:
         slews = library.slews_ps(plan.corner)
         loads = library.loads_ff(plan.cell)
+        plan.sensitivity = library.sensitivity_axes(plan.corner, plan.cell, step)
         for arc in select(plan.arcs):
             job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
             plan.nominal[arc.label] = job.key
             job_list.append(job)
             if plan.lvf:
-                lvf_arcs[job.key] = (plan, arc, slews, loads)
+                lvf_arcs[job.key] = (plan, arc, *plan.sensitivity)
 
     def followers(key, stored):
         if key not in lvf_arcs:
@@ -94,17 +103,25 @@ def build_jobs(library, plans, select=cellfn.measured_arcs):
     return job_list, followers
 
 
-def lvf_moments(library, plan, arc, results):
-    """Moment tables of one measured arc from its device runs and its zero-shift run."""
+def device_terms(library, plan, arc, results):
+    """Each device's slope and curvature tables of one measured arc on its sensitivity grid."""
     corner = plan.corner
-    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
+    slews, loads = plan.sensitivity
     fraction = library.transient["settle_fraction"]
     zero_key = plan.zero[arc.label]
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
-    terms = {device: variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
-                                            fraction)
-             for device, key in plan.shifted[arc.label].items()}
-    return variation.moment_tables(terms)
+    return {device: variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
+                                           fraction)
+            for device, key in plan.shifted[arc.label].items()}
+
+
+def lvf_moments(library, plan, arc, results):
+    """Moment tables of one measured arc on the NLDM grid, from device terms interpolated off the sensitivity
+    grid. The terms are interpolated, never sigma itself, because a device's change can reverse its sign
+    between two points and a delay can cross zero."""
+    terms = device_terms(library, plan, arc, results)
+    slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+    return variation.moment_tables(variation.regrid_terms(terms, *plan.sensitivity, slews, loads))
 
 
 def late_values(nominal, moments):

@@ -3,12 +3,14 @@ import argparse
 import sys
 import time
 
-from . import bench, config, decks, jobs, kit, liberty, montecarlo, nldm, pending, ring, spice, steps, variation
+from . import (bench, config, decks, gridstudy, jobs, kit, liberty, montecarlo, nldm, pending, ring, spice, steps,
+               variation)
 
 BUILD = config.ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
-          montecarlo.MonteCarloError, variation.VariationError, ring.RingError)
+          montecarlo.MonteCarloError, variation.VariationError, ring.RingError, gridstudy.GridStudyError,
+          nldm.GridError)
 
 
 def _corners(limits, names):
@@ -28,15 +30,19 @@ def stale_libraries(lib_dir, corners, since):
                   if path.stat().st_mtime < since)
 
 
+def select(library, args):
+    """Cells, corners, Liberty folder and LVF settings of the sample or of the library."""
+    if args.sample:
+        return bench.sample_selection(library, config.Sample(), args.corners)
+    cells = args.cells or library.cell_names(library.built)
+    corners = _corners(library.corners_file, args.corners)
+    return {"cells": cells, "corners": corners, "lib_dir": BUILD / "lib", "lvf_cells": cells,
+            "lvf_corners": [corner.name for corner in corners]}
+
+
 def run(args):
     library = config.Library()
-    if args.sample:
-        selection = bench.sample_selection(library, config.Sample(), args.corners)
-    else:
-        cells = args.cells or library.cell_names(library.built)
-        corners = _corners(library.corners_file, args.corners)
-        selection = {"cells": cells, "corners": corners, "lib_dir": BUILD / "lib", "lvf_cells": cells,
-                     "lvf_corners": [corner.name for corner in corners]}
+    selection = select(library, args)
     if args.no_lvf:
         selection["lvf_cells"] = []
     started = time.time()
@@ -62,8 +68,18 @@ def step_command(args):
 
 def monte_carlo_command(args):
     started = time.perf_counter()
-    montecarlo.run_gate(config.Library(), config.Sample(), workers=args.workers)
+    library = config.Library()
+    montecarlo.run_gate(library, select(library, args), workers=args.workers)
     print(f"Monte Carlo gate took {time.perf_counter() - started:.0f} s")
+
+
+def grid_study_command(args):
+    started = time.perf_counter()
+    rows = gridstudy.run_study(config.Library(), config.Sample(), workers=args.workers)
+    print(f"grid study took {time.perf_counter() - started:.0f} s, {len(rows)} rows in build/report/grid_study.csv")
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        raise gridstudy.GridStudyError(f"{len(misses)} tables interpolate over the bound from the thinned grid")
 
 
 def ring_command(args):
@@ -128,8 +144,16 @@ def parser():
                              help="compare every step rule with a reference on whole grids, with costs")
     step_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
-    mc_parser = commands.add_parser("mc", help="hold the sample's LVF against a fixed-seed Monte Carlo")
+    mc_parser = commands.add_parser("mc", help="hold LVF against a fixed-seed Monte Carlo")
+    mc_parser.add_argument("--sample", action="store_true", help="the CI sample's LVF cells and corners")
+    mc_parser.add_argument("--cells", nargs="+", metavar="CELL",
+                           help="full cell names (default: every built cell)")
+    mc_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
     mc_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
+    grid_parser = commands.add_parser("grid-study",
+                                      help="the sample's LVF device terms on the full grid against a thinned grid")
+    grid_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
     ring_parser = commands.add_parser("ring", help="a part of the inhomogeneous ring study, with its gates")
     ring_parser.add_argument("--sample", action="store_true", help="the ring gate of CI in config/sample.toml")
@@ -159,6 +183,8 @@ def main(argv=None):
                 monte_carlo_command(args)
             elif args.command == "ring":
                 ring_command(args)
+            elif args.command == "grid-study":
+                grid_study_command(args)
             else:
                 step_command(args)
         return 0

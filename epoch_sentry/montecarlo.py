@@ -43,24 +43,6 @@ def checked_points(slews_ps, loads_ff):
             (0.5 * (slews_ps[-2] + slews_ps[-1]), loads_ff[0])]
 
 
-def _bracket(index, value, axis):
-    if not index[0] <= value <= index[-1]:
-        raise MonteCarloError(f"{value} lies outside the {axis} index {index[0]} to {index[-1]}")
-    for position in range(len(index) - 1):
-        if value <= index[position + 1]:
-            return position
-    return len(index) - 2
-
-
-def interpolate(table, slews_ps, loads_ff, slew, load):
-    """Bilinear interpolation in the index values, as a Liberty reader does inside the grid."""
-    i, j = _bracket(slews_ps, slew, "slew"), _bracket(loads_ff, load, "load")
-    x = (slew - slews_ps[i]) / (slews_ps[i + 1] - slews_ps[i])
-    y = (load - loads_ff[j]) / (loads_ff[j + 1] - loads_ff[j])
-    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
-            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
-
-
 def sample_statistics(label, values, expected):
     """Mean, standard deviation (divisor N - 1) and skewness of exactly `expected` finite samples."""
     if len(values) != expected:
@@ -198,7 +180,7 @@ def gate_entries(library, plan, model, results, keys, samples):
         for point in checked_points(slews, loads):
             for name in variation.TIMING:
                 moments = arc.moments[name]
-                written = {moment: interpolate(moments[moment], slews, loads, *point)
+                written = {moment: nldm.interpolate(moments[moment], slews, loads, *point)
                            for moment in ("std_dev", "mean_shift", "skewness", "linear")}
                 state = latest_state(states, measured, conditional, name, slews, loads, point)
                 zero, values = by_state[state][(point, name)]
@@ -220,7 +202,7 @@ def latest_state(states, measured, conditional, name, slews, loads, point):
     best, best_late = None, None
     for label in states:
         moments = conditional[measured[label].when].moments[name]
-        late = sum(interpolate(moments[moment], slews, loads, *point) * weight
+        late = sum(nldm.interpolate(moments[moment], slews, loads, *point) * weight
                    for moment, weight in (("nominal", 1), ("mean_shift", 1), ("std_dev", 3)))
         if best_late is None or late > best_late:
             best, best_late = label, late
@@ -239,16 +221,16 @@ def figures_by_class(entries):
     return rows
 
 
-def run_gate(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
+def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
              report_dir=ROOT / "build" / "report", log=sys.stdout):
-    """The LVF of the sample's LVF cells against a fixed-seed Monte Carlo of every device."""
+    """The LVF of a selection's LVF cells (as characterise takes them) against a fixed-seed Monte Carlo of
+    every device."""
     settings = library.monte_carlo
-    selection = bench.sample_selection(library, sample)
     _, plans, results, models = bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir,
                                                    report_dir=report_dir, log=log, cost_report=False)
     lvf_plans = [plan for plan in plans if plan.lvf]
     if not lvf_plans:
-        raise MonteCarloError("the sample has no LVF cell to check")
+        raise MonteCarloError("the selection has no LVF cell to check")
     job_list, followers, keys = plan_jobs(library, lvf_plans, settings)
     print(f"Monte Carlo: {settings['samples']} whitened samples, seed {settings['seed']}, "
           f"{len(job_list)} arcs", file=log, flush=True)

@@ -8,6 +8,10 @@ class MeasurementError(Exception):
     pass
 
 
+class GridError(Exception):
+    pass
+
+
 def grid_cases(slews_ps, loads_ff):
     return [{"slew_ps": slew, "load_ff": load, "shifts": {}} for slew in slews_ps for load in loads_ff]
 
@@ -87,3 +91,26 @@ def pin_capacitance(rows, vdd):
     if rise <= 0 or fall <= 0:
         raise MeasurementError(f"input charge has the wrong sign (rise {rise:g} fF, fall {fall:g} fF)")
     return rise, fall
+
+
+def _bracket(index, value, axis):
+    if not index[0] <= value <= index[-1]:
+        raise GridError(f"{value} lies outside the {axis} index {index[0]} to {index[-1]}")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position
+    return len(index) - 2
+
+
+def interpolate(table, slews_ps, loads_ff, slew, load):
+    """Bilinear interpolation in the index values, as a Liberty reader does inside the grid."""
+    i, j = _bracket(slews_ps, slew, "slew"), _bracket(loads_ff, load, "load")
+    x = (slew - slews_ps[i]) / (slews_ps[i + 1] - slews_ps[i])
+    y = (load - loads_ff[j]) / (loads_ff[j + 1] - loads_ff[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
+            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
+
+
+def regrid(table, slews_ps, loads_ff, to_slews_ps, to_loads_ff):
+    """A table interpolated from its own grid onto another inside it."""
+    return [[interpolate(table, slews_ps, loads_ff, slew, load) for load in to_loads_ff] for slew in to_slews_ps]

@@ -22,6 +22,23 @@ states = [
   ["B", "negative_unate", {A1 = 1, A2 = 0}],
 ]
 
+[OAI22xp5]
+function = "!((A1 + A2) (B1 + B2))"
+states = [
+  ["A1", "negative_unate", {A2 = 0, B1 = 0, B2 = 1}],
+  ["A1", "negative_unate", {A2 = 0, B1 = 1, B2 = 0}],
+  ["A1", "negative_unate", {A2 = 0, B1 = 1, B2 = 1}],
+  ["A2", "negative_unate", {A1 = 0, B1 = 0, B2 = 1}],
+  ["A2", "negative_unate", {A1 = 0, B1 = 1, B2 = 0}],
+  ["A2", "negative_unate", {A1 = 0, B1 = 1, B2 = 1}],
+  ["B1", "negative_unate", {A1 = 0, A2 = 1, B2 = 0}],
+  ["B1", "negative_unate", {A1 = 1, A2 = 0, B2 = 0}],
+  ["B1", "negative_unate", {A1 = 1, A2 = 1, B2 = 0}],
+  ["B2", "negative_unate", {A1 = 0, A2 = 1, B1 = 0}],
+  ["B2", "negative_unate", {A1 = 1, A2 = 0, B1 = 0}],
+  ["B2", "negative_unate", {A1 = 1, A2 = 1, B1 = 0}],
+]
+
 [XNOR2xp5]
 function = "!(A ^ B)"
 states = [

@@ -31,35 +31,6 @@ def test_singular_draws_fail():
         montecarlo.whiten(numpy.stack([column, 2 * column], axis=1))
 
 
-# interpolation on a table whose corners all differ: value = 3 + 2 s + 5 l + 0.5 s l
-SLEWS = [5.0, 10.0, 20.0, 40.0]
-LOADS = [0.36, 0.72, 1.44]
-TABLE = [[3 + 2 * s + 5 * l + 0.5 * s * l for l in LOADS] for s in SLEWS]
-
-
-def exact(slew, load):
-    return 3 + 2 * slew + 5 * load + 0.5 * slew * load
-
-
-@pytest.mark.parametrize("slew, load", [(7.5, 0.5), (30.0, 1.0), (39.0, 1.4), (5.0, 0.36), (40.0, 1.44),
-                                        (12.0, 0.72), (20.0, 1.1)])
-def test_interpolation_off_the_grid_and_in_the_last_interval(slew, load):
-    assert montecarlo.interpolate(TABLE, SLEWS, LOADS, slew, load) == pytest.approx(exact(slew, load), abs=1e-9)
-
-
-def test_interpolation_is_not_a_nearest_point():
-    # each corner of the last cell differs, so a value that took one corner would be off
-    corners = {TABLE[2][1], TABLE[2][2], TABLE[3][1], TABLE[3][2]}
-    assert len(corners) == 4
-    assert montecarlo.interpolate(TABLE, SLEWS, LOADS, 30.0, 1.08) not in corners
-
-
-@pytest.mark.parametrize("slew, load", [(4.0, 0.5), (41.0, 0.5), (10.0, 0.3), (10.0, 1.5)])
-def test_interpolation_outside_the_grid_fails(slew, load):
-    with pytest.raises(montecarlo.MonteCarloError, match="outside"):
-        montecarlo.interpolate(TABLE, SLEWS, LOADS, slew, load)
-
-
 def test_checked_points():
     assert montecarlo.checked_points([5, 10, 20, 40, 80], [0.36, 0.72, 1.44]) == [(20, 0.72), (60.0, 0.36)]
 

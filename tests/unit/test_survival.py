@@ -160,8 +160,8 @@ def test_fine_step_job_finishes_inside_its_watchdog(tmp_path):
 
 def test_kind_without_committed_cost_fails():
     job = inverter_job()
-    job.kind = "MAJIxp5"
-    with pytest.raises(jobs.JobError, match="no committed cost per point for cell kind MAJIxp5"):
+    job.kind = "DFFHQNx1"
+    with pytest.raises(jobs.JobError, match="no committed cost per point for cell kind DFFHQNx1"):
         jobs.Watchdog().limit(job)
 
 
