@@ -70,6 +70,16 @@ def plans_of(library, cells, corners, lvf_cells, lvf_corners):
             for corner in corners for cell in cells]
 
 
+def zero_from_nominal(library, plan):
+    """The nominal job serves as the zero-shift run when the shifted rule integrates exactly as the nominal
+    rule does and the device runs cover the whole grid: its transients are then the same, with the same stop
+    times, and give the same figures to the last printed digit."""
+    nominal, shifted = library.rule("nominal"), library.rule("shifted")
+    same = all(nominal.get(name) == shifted.get(name) for name in ("method", "points", "retries", "retry_divisor"))
+    whole = plan.sensitivity == (library.slews_ps(plan.corner), library.loads_ff(plan.cell))
+    return same and whole and not shifted.get("window_corners")
+
+
 def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
     """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results.
 
@@ -91,9 +101,13 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
         if key not in lvf_arcs:
             return []
         plan, arc, slews, loads = lvf_arcs[key]
-        zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
-        plan.zero[arc.label] = zero.key
-        made = [zero]
+        made = []
+        if zero_from_nominal(library, plan):
+            plan.zero[arc.label] = key
+        else:
+            zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
+            plan.zero[arc.label] = zero.key
+            made.append(zero)
         for device, job in variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner,
                                                  slews, loads, stored):
             plan.shifted.setdefault(arc.label, {})[device.name] = job.key
@@ -213,7 +227,7 @@ def write_costs(path, plans, results):
     for plan in plans:
         groups = [("nominal", list(plan.nominal.values())),
                   ("shifted", [key for devices in plan.shifted.values() for key in devices.values()]
-                   + list(plan.zero.values()))]
+                   + [key for key in plan.zero.values() if key not in plan.nominal.values()])]
         for rule, keys in groups:
             for key in keys:
                 stored = results[key]

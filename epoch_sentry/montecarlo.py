@@ -101,7 +101,8 @@ def sample_cases(netlist, library, points, matrix, settings):
 
 def plan_jobs(library, plans, settings):
     """Nominal jobs at the checked points of every measured arc of the LVF plans, and their followers:
-    a zero-shift job and a job of every sample, both with the stop times of the nominal runs."""
+    a job of every sample and, unless the nominal job serves, a zero-shift job, both with the stop times of
+    the nominal runs."""
     job_list, waiting, keys = [], {}, {}
     for plan in plans:
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
@@ -124,11 +125,15 @@ def plan_jobs(library, plans, settings):
         zero = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **point_settings[(slew, load)]}
                 for slew, load in points]
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-        made = [decks.arc_job(f"{base}/zero", plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule),
-                decks.arc_job(f"{base}/samples", plan.netlist, arc, plan.output, plan.corner, slews, loads,
+        made = [decks.arc_job(f"{base}/samples", plan.netlist, arc, plan.output, plan.corner, slews, loads,
                               sample_cases(plan.netlist, library, points, matrix, point_settings), rule,
                               shift_params=plan.netlist.param_names)]
-        keys[(plan.cell, plan.corner.name, arc.label)] = (f"{base}/zero", f"{base}/samples", points)
+        # the nominal job is the zero-shift run where its transients are the shifted rule's
+        zero_key = key
+        if not bench.zero_from_nominal(library, plan):
+            zero_key = f"{base}/zero"
+            made.append(decks.arc_job(zero_key, plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule))
+        keys[(plan.cell, plan.corner.name, arc.label)] = (zero_key, f"{base}/samples", points)
         return made
 
     return job_list, followers, keys

@@ -145,9 +145,10 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
 
         # every run that the LVF moments at the checked points are made of
         for point in moment_points(*plan.sensitivity):
-            zero_case, zero_row = cases_at(zeros[id(plan)], point), rows_at(zeros[id(plan)], point)
+            zero_row = rows_at(zeros[id(plan)], point)
             if len(zero_row) != 1:
                 raise StepError(f"{plan.cell} {plan.corner.name}: {len(zero_row)} zero-shift runs at {point}")
+            zero_case = fixed_cases(zeros[id(plan)], [point])
             cases, bench_rows, labels = list(zero_case), list(zero_row), ["zero shift"]
             for device, device_stored in shifted[id(plan)].items():
                 pair_cases, pair_rows = cases_at(device_stored, point), rows_at(device_stored, point)

@@ -24,7 +24,7 @@ make install
 
 It writes build/lib/tt_0p70/epoch_asap7_R_tt_0p70.lib and keeps each job's deck, log and results under build/runs. Run it again and every job is reused. `epoch-sentry run --help` lists the options.
 
-`make library` builds only the cell kinds that exist so far (INVx2 and NAND2xp5, in R, L and SL, at all six corners, with LVF). The remaining kinds stand on signoff/pending.
+`make library` characterises all six kinds (INVx2, NAND2xp5, AOI21xp5, OAI22xp5, XNOR2xp5 and MAJIxp5) in R, L and SL at all six corners with LVF, holds the LVF against the Monte Carlo gate, and runs `signoff run signoff/phase1.toml`. It resumes from every finished job, so an interrupted run loses only the jobs that were running. Each finished job prints a line with its count, for example `[812/5904]`.
 
 ## Sign-off
 
@@ -40,7 +40,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 
 ## Runs that fail
 
-A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT and FLOW_HOME, the model files, the OSDI file, the kit netlists and the LEF. Every parameter of a model file must be a SPICE number with a known scale factor, because ngspice reads a garbled value such as `4.3r2` as some other number without a warning.
+A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT and FLOW_HOME, the model files, the OSDI file, the kit netlists and the LEF. Each cell's function is also evaluated against its transistor netlist at every input vector, at switch level through the extracted parasitic networks, and a cell whose netlist computes another function stops the run with the first vector where they differ. Every parameter of a model file must be a SPICE number with a known scale factor, because ngspice reads a garbled value such as `4.3r2` as some other number without a warning.
 
 | event | what the bench does |
 |---|---|
@@ -95,7 +95,7 @@ The threshold sigma of a one-fin device is an input (config/library.toml) and is
 
 BSIM-CMG subtracts DELVTRAND from the threshold of either polarity, so a threshold raised by dV is written as `delvtrand = -dV`. A unit test holds this sign with a simulation.
 
-Each device is shifted by +1 and -1 of its own sigma at every grid point, and a run without a shift (T0) is made with exactly the same stop time, step rule and windows. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device.
+Each device is shifted by +1 and -1 of its own sigma at every grid point, with the stop time of the nominal run at that point. The nominal run itself is T0, the run without a shift, because the shifted runs take the nominal step rule and so integrate exactly as it does (a build test reruns T0 at two points and finds the same figures). A step rule for the shifted runs that differs from the nominal one gets its own zero-shift job. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device.
 
 | Liberty group | value |
 |---|---|
@@ -103,7 +103,7 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, and a 
 | `ocv_mean_shift_*` | sum of c |
 | `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3), over the cube of the standard deviation |
 
-Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, every figure from the state whose T0 + mean shift + 3 sigma is largest.
+Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs can be made on a thinned sensitivity grid (config/library.toml [lvf]), every second slew and load of the NLDM grid with the last of each. Each device's slope and curvature are then interpolated to the other points, never the sigma, because a delay can cross zero and a device's change can reverse its sign between two points. `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's interpolated slope and curvature with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the table goes to build/report/grid_study.csv (reports/grid_study.md). The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, every figure from the state whose T0 + mean shift + 3 sigma is largest.
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 
