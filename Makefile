@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample steps step-study grid-study mc ring-gate build-tests pending library check clean
+.PHONY: install unit sample samples steps step-study grid-study mc ring-gate build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -19,6 +19,11 @@ unit: install
 
 sample: install
 	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
+
+# committed Liberty samples: the L flavour of the CI sample (NAND2xp5 with LVF, XNOR2xp5)
+samples: sample
+	mkdir -p samples
+	cp build/sample/lib/tt_0p70/epoch_asap7_L_tt_0p70.lib build/sample/lib/ss_0p50/epoch_asap7_L_ss_0p50.lib samples/
 
 steps: install
 	$(PYTHON) -m epoch_sentry steps --workers $(WORKERS)

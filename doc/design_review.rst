@@ -253,3 +253,53 @@ A study of the half-differences of the windowed rule, over all four figures, fou
      - low
      - The budget comes from a timed make check, with every LVF run at the nominal rule.
      - reports/monte_carlo.md (the timed make check).
+
+Review of the changes for the six cell kinds
+--------------------------------------------
+
+The plan for the six kinds covered the conditional and unconditional arcs, a switch-level check of each function against its netlist, the nominal job as the zero-shift run, the sensitivity grid study and the CI sample. One reviewer who saw only the specification and that plan worked cases through it with ngspice on the kit's netlists (rows 37 to 43). The reviewer found the settle time printed to 12 digits, the state counts, the switch-level rule and the moment formulas sound, and did not check the ring gate, the planted faults or the corners other than ss_0p50.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - INVx2_ASAP7_75t_R at ss_0p50, 160 ps and 2.88 fF: the written rise_transition sigma is 0.078 ps against 0.190 ps from 200 whitened Monte Carlo samples, and fall_transition 0.278 ps against 0.443 ps. The two fingers of each polarity share every net, their mixed second-order term is as large as their slopes, and the slopes nearly cancel there. The delay tables agree within 0.7%.
+     - high
+     - Not fixed yet. The model has no mixed terms, and measuring them for every pair of parallel fingers adds runs that CI has no room for. The case stays in as a listed miss, and the Monte Carlo gate's own points pass.
+     - tests/build/test_cross_terms.py (its two transition cases are expected failures), signoff/pending bench:lvf_cross_terms.
+   * - 38
+     - The plan's CI sample does not fit in 50 minutes on two cores. A timed make check on a clean clone took 1,546 s for the characterisation alone with AOI21xp5_ASAP7_75t_SL's LVF in it.
+     - high
+     - LVF and the Monte Carlo gate of AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L run in make library, and CI keeps them on INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L. The NLDM of all six sample cells stays in CI.
+     - The time printed by every make check, signoff/pending bench:ci_lvf_multi_state.
+   * - 39
+     - AOI21xp5_ASAP7_75t_SL pin B at ss_0p50 and 0.36 fF: the unconditional arc took every figure from the state that is latest at three sigma, so its fall_transition at 1,280 ps was 6.4 ps (2.8%) under the slowest state, while an arc without `when` must carry the slowest state's delay. At tt_0p70 and in cells with no LVF the choice was by nominal value, so the two rules disagreed.
+     - medium
+     - The unconditional arc takes, at each point and for each table, the nominal value and the LVF moments of the slowest nominal state, and the Monte Carlo gate checks that state.
+     - tests/unit/test_cells.py (the slowest state in both orders, whatever its sigma), tests/unit/test_montecarlo.py (the gate's state between grid points), signoff's arcs check.
+   * - 40
+     - The nominal job stands in for the zero-shift run only while its transients are those of the shifted runs. A run that stops short is retried at an eighth of the step, so a retried nominal point with unretried shifted runs would mix a step error into the curvature (MAJIxp5_SL at 1,280 ps and 23.04 fF: mean shift 3.65 ps against 5.58 ps with T0 at a finer step).
+     - medium
+     - Every shifted and Monte Carlo run must have taken the retries of its zero-shift run, and the job fails otherwise. No run of the 35,386 stored runs of the sample and the grid study was retried.
+     - tests/unit/test_variation.py (a retry on either side fails), tests/build/test_zero_shift.py.
+   * - 41
+     - INVx2_ASAP7_75t_R at 1,920 ps and 1.44 fF: the cell_rise mean shift is -0.296 ps from the device terms and -0.384 ps from Monte Carlo against a sigma of 65 ps, so a ratio of mean shifts would fail for a 0.1 ps difference.
+     - low
+     - No change. The gate holds the mean shift as a difference in units of the Monte Carlo sigma (0.2), and its T0 is the nominal job at the checked points, whose transients are those of the samples.
+     - tests/unit/test_montecarlo.py, tests/build/test_zero_shift.py.
+   * - 42
+     - XNOR2xp5_ASAP7_75t_L carries the only positive unate arcs, and the plan runs no LVF or Monte Carlo on it in CI.
+     - medium
+     - Not in CI for want of time (row 38). make library runs its LVF and the Monte Carlo gate at every corner.
+     - signoff/pending bench:ci_lvf_multi_state.
+   * - 43
+     - The switch-level check of the function overlaps signoff's logic check, which simulates every input vector of the written Liberty.
+     - low
+     - Not changed. The bench derives the side states, the arcs and the ring pairs from the function before its first job, so a wrong function must stop the run there. Signoff's logic check stays the sign-off of the written models.
+     - tests/unit/test_switch.py, signoff's logic check.

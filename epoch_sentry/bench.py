@@ -124,9 +124,12 @@ def device_terms(library, plan, arc, results):
     fraction = library.transient["settle_fraction"]
     zero_key = plan.zero[arc.label]
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
-    return {device: variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
-                                           fraction)
-            for device, key in plan.shifted[arc.label].items()}
+    terms = {}
+    for device, key in plan.shifted[arc.label].items():
+        variation.check_same_steps(results[zero_key], results[key])
+        terms[device] = variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
+                                               fraction)
+    return terms
 
 
 def lvf_moments(library, plan, arc, results):
@@ -136,14 +139,6 @@ def lvf_moments(library, plan, arc, results):
     terms = device_terms(library, plan, arc, results)
     slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
     return variation.moment_tables(variation.regrid_terms(terms, *plan.sensitivity, slews, loads))
-
-
-def late_values(nominal, moments):
-    """T0 + mean shift + 3 sigma at every point, or T0 where there is no LVF."""
-    if moments is None:
-        return nominal
-    return [[value + moments["mean_shift"][i][j] + 3 * moments["std_dev"][i][j] for j, value in enumerate(row)]
-            for i, row in enumerate(nominal)]
 
 
 def pick(chosen, tables_by_state):
@@ -159,7 +154,7 @@ def lvf_groups(pin, name, moments, exclusions):
 
 def assemble(library, plan, results, exclusions=()):
     """Cell model with every arc; an unconditional arc of several side states takes, at each point and for
-    each table, every figure from the state that is latest at three sigma.
+    each table, the nominal value and the LVF moments of the slowest state there.
 
     exclusions: (pin, table) pairs whose LVF groups are left out of the model.
     """
@@ -181,9 +176,7 @@ def assemble(library, plan, results, exclusions=()):
         labels = [cellfn.state_label(arc.pin, state) for state in arc.states] if len(arc.states) > 1 else [arc.label]
         tables, groups, picked = {}, {}, {}
         for name in nldm.TABLES:
-            late = {label: late_values(measured[label][name], moments[label][name] if plan.lvf else None)
-                    for label in labels}
-            chosen = cellfn.choose_states(late)
+            chosen = cellfn.choose_states({label: measured[label][name] for label in labels})
             tables[name] = pick(chosen, {label: measured[label][name] for label in labels})
             picked[name] = {"chosen": chosen, "nominal": tables[name]}
             if plan.lvf:

@@ -143,6 +143,7 @@ def state_samples(library, plan, arc, results, keys, samples):
     """T0 and the sample values of one measured arc, per point and table, in ps."""
     zero_key, samples_key, points = keys[(plan.cell, plan.corner.name, arc.label)]
     fraction = library.transient["settle_fraction"]
+    variation.check_same_steps(results[zero_key], results[samples_key])
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, plan.corner.vdd, fraction)
     rows = nldm.figures(samples_key, results[samples_key], arc.sense, plan.corner.vdd, fraction)
     if len(rows) != len(points) * samples:
@@ -187,7 +188,7 @@ def gate_entries(library, plan, model, results, keys, samples):
                 moments = arc.moments[name]
                 written = {moment: nldm.interpolate(moments[moment], slews, loads, *point)
                            for moment in ("std_dev", "mean_shift", "skewness", "linear")}
-                state = latest_state(states, measured, conditional, name, slews, loads, point)
+                state = slowest_state(states, measured, conditional, name, slews, loads, point)
                 zero, values = by_state[state][(point, name)]
                 label = f"{plan.cell} {plan.corner.name} {arc.pin}{' when ' + arc.when if arc.when else ''} " \
                         f"{name} at {point[0]:g} ps {point[1]:g} fF"
@@ -200,17 +201,15 @@ def gate_entries(library, plan, model, results, keys, samples):
     return entries
 
 
-def latest_state(states, measured, conditional, name, slews, loads, point):
-    """The state whose own tables are latest at three sigma at this point."""
+def slowest_state(states, measured, conditional, name, slews, loads, point):
+    """The state whose own nominal table is slowest at this point, as the unconditional arc takes it."""
     if len(states) == 1:
         return states[0]
-    best, best_late = None, None
+    best, best_value = None, None
     for label in states:
-        moments = conditional[measured[label].when].moments[name]
-        late = sum(nldm.interpolate(moments[moment], slews, loads, *point) * weight
-                   for moment, weight in (("nominal", 1), ("mean_shift", 1), ("std_dev", 3)))
-        if best_late is None or late > best_late:
-            best, best_late = label, late
+        value = nldm.interpolate(conditional[measured[label].when].moments[name]["nominal"], slews, loads, *point)
+        if best_value is None or value > best_value:
+            best, best_value = label, value
     return best
 
 

@@ -68,6 +68,22 @@ def zero_job(library, netlist, arc, output, corner, slews_ps, loads_ff, nominal)
     return decks.arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule)
 
 
+def check_same_steps(zero_stored, stored):
+    """Every shifted run must have stopped at the retry of its zero-shift run, because a retried transient
+    takes a finer step and its difference from T0 would be partly a step error."""
+    retries = {}
+    for case, row in zip(zero_stored["cases"], zero_stored["results"]):
+        retries[(case["slew_ps"], case["load_ff"])] = row["tries"]
+    for case, row in zip(stored["cases"], stored["results"]):
+        point = (case["slew_ps"], case["load_ff"])
+        if point not in retries:
+            raise VariationError(f"{stored['key']}: no zero-shift run at slew {point[0]} ps, load {point[1]} fF")
+        if row["tries"] != retries[point]:
+            raise VariationError(
+                f"{stored['key']}: at slew {point[0]} ps, load {point[1]} fF a shifted run took {row['tries']:g} "
+                f"retries and the zero-shift run {zero_stored['key']} {retries[point]:g}, so their steps differ")
+
+
 def device_terms(key, stored, zero_rows, sense, vdd, slews_ps, loads_ff, fraction):
     """Slope s = (T+ - T-) / 2 and curvature c = (T+ + T- - 2 T0) / 2 of one device, per table and point, in ps."""
     rows = nldm.figures(key, stored, sense, vdd, fraction)

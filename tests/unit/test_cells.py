@@ -63,31 +63,23 @@ def test_xnor2_arcs_are_conditional_both_senses():
         ("negative_unate", "!B", "~B", True), ("positive_unate", "B", "B", True)]
 
 
-def test_latest_state_in_both_orders():
+def test_slowest_state_in_both_orders():
     first = [[1.0, 5.0], [3.0, 2.0]]
     second = [[2.0, 4.0], [3.5, 1.0]]
     assert cells.choose_states({"s1": first, "s2": second}) == [["s2", "s1"], ["s2", "s1"]]
     assert cells.choose_states({"s2": second, "s1": first}) == [["s2", "s1"], ["s2", "s1"]]
 
 
-def test_nominally_faster_state_that_is_later_at_three_sigma_is_chosen():
-    # state P is 0.2 ps slower nominally, state Q has more sigma and is later at three sigma
-    nominal = {"P": [[80.0]], "Q": [[79.8]]}
-    moments = {"P": {"mean_shift": [[0.0]], "std_dev": [[4.0]]}, "Q": {"mean_shift": [[0.0]], "std_dev": [[4.64]]}}
+def test_slowest_nominal_state_is_chosen_whatever_its_sigma():
+    # state P is 0.2 ps slower nominally, state Q has more sigma and would be later at three sigma;
+    # the unconditional arc takes P, as its delay must be that of the slowest state
+    nominal = {"P": [[80.0, 50.0]], "Q": [[79.8, 50.5]]}
+    sigma = {"P": [[4.0, 3.0]], "Q": [[4.64, 2.0]]}
     for order in (["P", "Q"], ["Q", "P"]):
-        late = {state: bench.late_values(nominal[state], moments[state]) for state in order}
-        assert cells.choose_states(late) == [["Q"]]
-        assert bench.pick([["Q"]], {state: nominal[state] for state in order}) == [[79.8]]
-    # without LVF the nominally slower state is taken
-    assert cells.choose_states({state: bench.late_values(nominal[state], None) for state in ("Q", "P")}) == [["P"]]
-
-
-def test_mean_shift_counts_in_the_late_value():
-    nominal = {"P": [[80.0]], "Q": [[80.0]]}
-    moments = {"P": {"mean_shift": [[0.5]], "std_dev": [[4.0]]}, "Q": {"mean_shift": [[-0.5]], "std_dev": [[4.2]]}}
-    late = {state: bench.late_values(nominal[state], moments[state]) for state in ("Q", "P")}
-    assert late["P"] == [[92.5]] and late["Q"] == [[92.1]]
-    assert cells.choose_states(late) == [["P"]]
+        chosen = cells.choose_states({state: nominal[state] for state in order})
+        assert chosen == [["P", "Q"]]
+        assert bench.pick(chosen, {state: nominal[state] for state in order}) == [[80.0, 50.5]]
+        assert bench.pick(chosen, {state: sigma[state] for state in order}) == [[4.0, 2.0]]
 
 
 def test_choice_among_nothing_fails():

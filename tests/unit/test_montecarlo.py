@@ -98,3 +98,21 @@ def test_garbled_entry_fails(bad):
 def test_no_points_fail():
     with pytest.raises(montecarlo.MonteCarloError, match="no checked points"):
         montecarlo.class_figure([])
+
+
+# state of the unconditional arc at a checked point
+class _Arc:
+    def __init__(self, when, nominal):
+        self.when = when
+        self.moments = {"cell_rise": {"nominal": nominal}}
+
+
+@pytest.mark.parametrize("order", [["s1", "s2"], ["s2", "s1"]])
+def test_slowest_state_at_a_point_between_grid_points(order):
+    slews, loads = [10.0, 20.0], [1.0, 2.0]
+    # s1 is slower at the first corner, s2 at the others, and s2 wins halfway (2.75 ps against 2.5 ps)
+    tables = {"s1": [[7.0, 1.0], [1.0, 1.0]], "s2": [[2.0, 3.0], [3.0, 3.0]]}
+    measured = {label: _Arc(f"when_{label}", None) for label in order}
+    conditional = {f"when_{label}": _Arc(f"when_{label}", tables[label]) for label in order}
+    assert montecarlo.slowest_state(order, measured, conditional, "cell_rise", slews, loads, (15.0, 1.5)) == "s2"
+    assert montecarlo.slowest_state(order, measured, conditional, "cell_rise", slews, loads, (10.0, 1.0)) == "s1"

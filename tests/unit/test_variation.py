@@ -92,3 +92,31 @@ def test_class_left_out_by_the_gate_has_no_groups():
     assert bench.lvf_groups("A", "cell_fall", moments, exclusions) == {}
     assert len(bench.lvf_groups("A", "cell_rise", moments, exclusions)) == 4
     assert len(bench.lvf_groups("B", "cell_fall", moments, exclusions)) == 4
+
+
+# retries of shifted runs against their zero-shift run
+def _stored(key, tries_by_point, copies=1):
+    cases, results = [], []
+    for (slew, load), tries in tries_by_point.items():
+        for _ in range(copies):
+            cases.append({"slew_ps": slew, "load_ff": load, "shifts": {}})
+            results.append({"tries": tries})
+    return {"key": key, "cases": cases, "results": results}
+
+
+def test_shifted_runs_at_the_zero_shift_step_pass():
+    zero = _stored("nominal", {(5, 0.36): 0.0, (10, 0.36): 1.0})
+    variation.check_same_steps(zero, _stored("device", {(5, 0.36): 0.0, (10, 0.36): 1.0}, copies=2))
+
+
+@pytest.mark.parametrize("zero_tries, shifted_tries", [(1.0, 0.0), (0.0, 1.0)])
+def test_a_shifted_run_at_another_retry_fails(zero_tries, shifted_tries):
+    zero = _stored("nominal", {(5, 0.36): 0.0, (10, 0.36): zero_tries})
+    with pytest.raises(variation.VariationError, match="at slew 10 ps, load 0.36 fF a shifted run took"):
+        variation.check_same_steps(zero, _stored("device", {(5, 0.36): 0.0, (10, 0.36): shifted_tries}, copies=2))
+
+
+def test_a_shifted_run_without_its_zero_shift_run_fails():
+    zero = _stored("nominal", {(5, 0.36): 0.0})
+    with pytest.raises(variation.VariationError, match="no zero-shift run"):
+        variation.check_same_steps(zero, _stored("device", {(20, 0.36): 0.0}))
