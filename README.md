@@ -33,8 +33,11 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | file | contents |
 |---|---|
 | signoff/phase1_sample.toml | the CI sample's cells and planted faults |
+| signoff/phase1.toml | the 18 cells of the library at the six corners |
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
+
+The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF at ss_0p50 for INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L. LVF is most of the transients. With AOI21xp5_ASAP7_75t_SL's LVF added, the characterisation of a timed make check took 26 min on two cores by itself, so the LVF of the multi-state cells runs in `make library` only, and signoff/pending says so.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
@@ -133,3 +136,5 @@ The pair of a cell is found from its netlist. For each polarity, the bench follo
 | tests/cases, tests/faults | inputs written for the tests, planted faults |
 | doc/design_review.rst | the design review table |
 | reports/ | short reports of named runs |
+| samples/ | generated Liberty samples of the CI sample (`make samples`) |
+| scripts/ | the steps of make check and make library, and a summary of signoff's report by corner and flavour |
