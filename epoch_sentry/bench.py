@@ -28,6 +28,7 @@ class CellPlan:
     nominal: dict = field(default_factory=dict)
     shifted: dict = field(default_factory=dict)
     zero: dict = field(default_factory=dict)
+    mixed: dict = field(default_factory=dict)
     sensitivity: tuple = ()
 
 
@@ -112,6 +113,10 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
                                                  slews, loads, stored):
             plan.shifted.setdefault(arc.label, {})[device.name] = job.key
             made.append(job)
+        for pair, job in variation.mixed_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads,
+                                              stored):
+            plan.mixed.setdefault(arc.label, {})[pair] = job.key
+            made.append(job)
         return made
 
     return job_list, followers
@@ -132,13 +137,32 @@ def device_terms(library, plan, arc, results):
     return terms
 
 
+def mixed_terms(library, plan, arc, results):
+    """Mixed term tables of each pair of parallel devices of one measured arc on its sensitivity grid."""
+    corner = plan.corner
+    slews, loads = plan.sensitivity
+    fraction = library.transient["settle_fraction"]
+    zero_key = plan.zero[arc.label]
+    zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
+    shifted = plan.shifted[arc.label]
+    tables = {}
+    for (first, second), key in plan.mixed.get(arc.label, {}).items():
+        variation.check_same_steps(results[zero_key], results[key])
+        tables[(first, second)] = variation.mixed_term(key, results[key], results[shifted[first]],
+                                                       results[shifted[second]], zero_rows, arc.sense,
+                                                       corner.vdd, slews, loads, fraction)
+    return tables
+
+
 def lvf_moments(library, plan, arc, results):
     """Moment tables of one measured arc on the NLDM grid, from device terms interpolated off the sensitivity
     grid. The terms are interpolated, never sigma itself, because a device's change can reverse its sign
     between two points and a delay can cross zero."""
     terms = device_terms(library, plan, arc, results)
     slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-    return variation.moment_tables(variation.regrid_terms(terms, *plan.sensitivity, slews, loads))
+    mixed = {pair: {name: nldm.regrid(table, *plan.sensitivity, slews, loads) for name, table in tables.items()}
+             for pair, tables in mixed_terms(library, plan, arc, results).items()}
+    return variation.moment_tables(variation.regrid_terms(terms, *plan.sensitivity, slews, loads), mixed)
 
 
 def pick(chosen, tables_by_state):
@@ -220,6 +244,7 @@ def write_costs(path, plans, results):
     for plan in plans:
         groups = [("nominal", list(plan.nominal.values())),
                   ("shifted", [key for devices in plan.shifted.values() for key in devices.values()]
+                   + [key for pairs in plan.mixed.values() for key in pairs.values()]
                    + [key for key in plan.zero.values() if key not in plan.nominal.values()])]
         for rule, keys in groups:
             for key in keys:

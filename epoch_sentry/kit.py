@@ -46,6 +46,18 @@ class CellNetlist:
     def param_names(self):
         return [f"dvt_{device.name}" for device in self.devices]
 
+    def parallel_pairs(self):
+        """Pairs of devices of one polarity that share their gate and channel nets, such as the fingers of
+        one transistor. Their mixed second-order term is as large as their own curvatures."""
+        pairs = []
+        for index, one in enumerate(self.devices):
+            for two in self.devices[index + 1:]:
+                if one.polarity != two.polarity or self.net(one.gate) != self.net(two.gate):
+                    continue
+                if {self.net(one.drain), self.net(one.source)} == {self.net(two.drain), self.net(two.source)}:
+                    pairs.append((one.name, two.name))
+        return pairs
+
     def net(self, node):
         """The port or internal net of a device terminal, through the parasitic networks."""
         if node.upper() in ("VDD", "VSS"):

@@ -90,11 +90,14 @@ def cases_at(stored, point):
     return [case for case in stored["cases"] if (case["slew_ps"], case["load_ff"]) == point]
 
 
-def moments_of(zero, pairs, field):
-    """Standard deviation and mean shift of one figure, in ps, from a zero-shift run and (+, -) runs per device."""
+def moments_of(zero, pairs, field, mixed=()):
+    """Standard deviation and mean shift of one figure, in ps, from a zero-shift run, (+, -) runs per device
+    and a (+, +) run per pair of parallel devices, given as (device index, device index, run)."""
     terms = [(0.5 * (plus[field] - minus[field]) * 1e12, 0.5 * (plus[field] + minus[field] - 2 * zero[field]) * 1e12)
              for plus, minus in pairs]
-    moments = variation.point_moments(terms)
+    cross = [(first, second, (both[field] - pairs[first][0][field] - pairs[second][0][field] + zero[field]) * 1e12)
+             for first, second, both in mixed]
+    moments = variation.point_moments(terms, cross)
     return moments["std_dev"], moments["mean_shift"]
 
 
@@ -112,14 +115,15 @@ def bench_runs(library, plans, runs_dir, workers, log):
     """The bench's own jobs of the checked arc of every plan: reused when built, run otherwise."""
     job_list, followers = bench.build_jobs(library, plans, select=lambda arcs: cellfn.measured_arcs(arcs)[:1])
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
-    nominal, shifted, zeros = {}, {}, {}
+    nominal, shifted, zeros, mixed = {}, {}, {}, {}
     for plan in plans:
         label = first_arc(plan).label
         nominal[id(plan)] = results[plan.nominal[label]]
         if plan.lvf:
             zeros[id(plan)] = results[plan.zero[label]]
             shifted[id(plan)] = {device: results[key] for device, key in plan.shifted[label].items()}
-    return nominal, shifted, zeros
+            mixed[id(plan)] = {pair: results[key] for pair, key in plan.mixed.get(label, {}).items()}
+    return nominal, shifted, zeros, mixed
 
 
 def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
@@ -127,7 +131,7 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
     """Values of the bench's runs at fixed points against the same decks at a finer step."""
     settings = library.step_check
     plans = sample_plans(library, sample)
-    nominal, shifted, zeros = bench_runs(library, plans, runs_dir, workers, log)
+    nominal, shifted, zeros, mixed = bench_runs(library, plans, runs_dir, workers, log)
 
     fine_jobs, expected, lvf_points = [], [], []
     for plan in plans:
@@ -158,13 +162,23 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
                 cases += pair_cases
                 bench_rows += pair_rows
                 labels += [f"{device} +sigma", f"{device} -sigma"]
+            devices = list(shifted[id(plan)])
+            crossed = []
+            for (first, second), pair_stored in mixed[id(plan)].items():
+                both_cases, both_rows = cases_at(pair_stored, point), rows_at(pair_stored, point)
+                if len(both_rows) != 1:
+                    raise StepError(f"{pair_stored['key']}: {len(both_rows)} runs at {point}, one expected")
+                crossed.append((devices.index(first), devices.index(second), len(bench_rows)))
+                cases += both_cases
+                bench_rows += both_rows
+                labels.append(f"{first} and {second} +sigma")
             key = f"steps/{plan.corner.name}/{plan.cell}/{arc.label}/lvf_{point[0]:g}_{point[1]:g}"
             fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads, cases,
                                            finer(library.rule("shifted"), settings["refine"]),
                                            shift_params=plan.netlist.param_names))
             for index, (label, row) in enumerate(zip(labels, bench_rows)):
                 expected.append((plan, arc, label, key, index, row))
-            lvf_points.append((plan, arc, key, point, bench_rows))
+            lvf_points.append((plan, arc, key, point, bench_rows, crossed))
 
     print(f"step check: {len(fine_jobs)} fine-step jobs", file=log, flush=True)
     fine = jobs.run_all(fine_jobs, runs_dir, workers=workers, log=log)
@@ -180,14 +194,16 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
                               field, kind)
 
     # the written moments at the checked points
-    for plan, arc, key, point, bench_rows in lvf_points:
+    for plan, arc, key, point, bench_rows, crossed in lvf_points:
         fine_rows = fine[key]["results"]
         names = nldm.edge_names(arc.sense)
+        singles = 1 + 2 * len(shifted[id(plan)])
         for field in FIGURES:
             values = []
             for rows in (bench_rows, fine_rows):
-                pairs = list(zip(rows[1::2], rows[2::2]))
-                values.append(moments_of(rows[0], pairs, field))
+                pairs = list(zip(rows[1:singles:2], rows[2:singles:2]))
+                values.append(moments_of(rows[0], pairs, field,
+                                         [(first, second, rows[index]) for first, second, index in crossed]))
             own = settings["moment_of_sigma"] * values[1][0]
             for position, moment in enumerate(("std_dev", "mean_shift")):
                 label = (f"{plan.cell} {plan.corner.name} {arc.label} {moment} of {names[field]} "

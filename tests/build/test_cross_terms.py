@@ -13,8 +13,8 @@ POINT = (160, 2.88)
 BOUND = 0.15
 
 # At this point the two fingers of each polarity share every net, and their mixed second-order term is
-# as large as their slopes, which nearly cancel on the transitions. The model has no mixed terms.
-MISSES = {"rise_transition", "fall_transition"}
+# as large as their slopes, which nearly cancel on the transitions. Without the mixed terms the written
+# transition sigmas were 59% and 37% low.
 
 
 @pytest.fixture(scope="module")
@@ -60,9 +60,7 @@ def figures(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the model has no mixed terms of parallel fingers (bench:lvf_cross_terms)"))
-    if name in MISSES else name for name in variation.TIMING])
+@pytest.mark.parametrize("name", variation.TIMING)
 def test_written_sigma_against_monte_carlo(figures, name):
     written, sigma = figures[name]
     assert abs(written / sigma - 1) <= BOUND

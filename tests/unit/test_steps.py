@@ -135,3 +135,16 @@ def test_windowed_run_places_its_steps_at_the_nominal_crossings(tmp_path):
     corners = 2 * (RULE["window_corners"] + RULE["ramp_corners"])
     assert RULE["points"] + corners < fine["points"] < row["points"]
     assert fine["settle"] == pytest.approx(row["settle"], rel=1e-11)
+
+
+def test_moments_of_runs_with_a_pair_of_parallel_devices():
+    # zero 100 ps; M0 +/-: 103, 98; M1 +/-: 102, 99; both raised: 106.5 ps
+    row = lambda ps: {"d1": ps * 1e-12}
+    pairs = [(row(103.0), row(98.0)), (row(102.0), row(99.0))]
+    deviation, shift = steps.moments_of(row(100.0), pairs, "d1", [(0, 1, row(106.5))])
+    terms = [(2.5, 0.5), (1.5, 0.5)]
+    mixed = 106.5 - 103.0 - 102.0 + 100.0
+    assert deviation == pytest.approx(math.sqrt(2.5 ** 2 + 1.5 ** 2 + 2 * 0.25 + 2 * 0.25 + mixed ** 2), abs=1e-9)
+    assert shift == pytest.approx(1.0, abs=1e-9)
+    assert (deviation, shift) == pytest.approx(
+        (variation.point_moments(terms, [(0, 1, mixed)])["std_dev"], 1.0), abs=1e-9)

@@ -84,7 +84,7 @@ ngspice's truncation-error control does not limit the time step with the OSDI de
 
 A run that shifts a device therefore starts only after the nominal job of its arc has finished. Runs with fewer steps, placed by marker windows around the crossings, were tried and rejected. Their delays and slews met the step bound, but their device slopes and curvatures, and so the written sigma and mean shift, did not (reports/step_study.md).
 
-`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run and every device's +sigma and -sigma runs at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
 
 ## Variation
 
@@ -98,13 +98,13 @@ The threshold sigma of a one-fin device is an input (config/library.toml) and is
 
 BSIM-CMG subtracts DELVTRAND from the threshold of either polarity, so a threshold raised by dV is written as `delvtrand = -dV`. A unit test holds this sign with a simulation.
 
-Each device is shifted by +1 and -1 of its own sigma at every grid point, with the stop time of the nominal run at that point. The nominal run itself is T0, the run without a shift, because the shifted runs take the nominal step rule and so integrate exactly as it does (a build test reruns T0 at two points and finds the same figures). A step rule for the shifted runs that differs from the nominal one gets its own zero-shift job. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device.
+Each device is shifted by +1 and -1 of its own sigma at every grid point, with the stop time of the nominal run at that point. The nominal run itself is T0, the run without a shift, because the shifted runs take the nominal step rule and so integrate exactly as it does (a build test reruns T0 at two points and finds the same figures). A step rule for the shifted runs that differs from the nominal one gets its own zero-shift job. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device. Two devices of one polarity that share their gate and channel nets, such as the two fingers of each polarity in INVx2, also get a run with both raised by 1 sigma, which gives their mixed term m = T(+,+) - T(+,0) - T(0,+) + T0 and adds m x_i x_j to the model. Where the slopes of such fingers nearly cancel, as on INVx2_ASAP7_75t_R's transitions at ss_0p50, 160 ps and 2.88 fF, a model without the mixed terms wrote a sigma 59% under a Monte Carlo.
 
 | Liberty group | value |
 |---|---|
-| `ocv_sigma_*` (`sigma_type : early_and_late`) and `ocv_std_dev_*` | sqrt(sum of (s^2 + 2 c^2)) |
+| `ocv_sigma_*` (`sigma_type : early_and_late`) and `ocv_std_dev_*` | sqrt(sum of (s^2 + 2 c^2) + sum of m^2) |
 | `ocv_mean_shift_*` | sum of c |
-| `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3), over the cube of the standard deviation |
+| `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3) plus, for each pair, 6 m (s_i s_j + m (c_i + c_j)), and 6 m_ij m_jk m_ik for three devices that are pairwise parallel, over the cube of the standard deviation |
 
 Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs can be made on a thinned sensitivity grid (config/library.toml [lvf]), every second slew and load of the NLDM grid with the last of each. Each device's slope and curvature are then interpolated to the other points, never the sigma, because a delay can cross zero and a device's change can reverse its sign between two points. `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's interpolated slope and curvature with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the table goes to build/report/grid_study.csv (reports/grid_study.md). The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
 
