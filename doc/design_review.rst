@@ -286,8 +286,8 @@ The plan for the six kinds covered the conditional and unconditional arcs, a swi
    * - 40
      - The nominal job stands in for the zero-shift run only while its transients are those of the shifted runs. A run that stops short is retried at an eighth of the step, so a retried nominal point with unretried shifted runs would mix a step error into the curvature (MAJIxp5_SL at 1,280 ps and 23.04 fF: mean shift 3.65 ps against 5.58 ps with T0 at a finer step).
      - medium
-     - Every shifted and Monte Carlo run must have taken the retries of its zero-shift run, and the job fails otherwise. No run of the 35,386 stored runs of the sample and the grid study was retried.
-     - tests/unit/test_variation.py (a retry on either side fails), tests/build/test_zero_shift.py.
+     - Where a device's shifted runs and the zero-shift run of a point took unequal retries, the zero-shift run and both shifted runs of that point run again, all at the retry level of the most retried one, and the curvature takes those. Any other mismatch that is left fails the job. No run of the 35,386 stored runs of the sample and the grid study was retried, but AOI21xp5_ASAP7_75t_SL's LVF at ss_0p50 had four devices retried at 5 ps and 11.52 fF (state A1=1, B=0). A retried Monte Carlo sample is kept, because one sample at a finer step moves the mean of 200 by a two-hundredth of a step error.
+     - tests/unit/test_bench.py (a retry on either side is repaired at the higher level, and only at its point), tests/unit/test_variation.py (a mismatch left over fails), tests/build/test_zero_shift.py.
    * - 41
      - INVx2_ASAP7_75t_R at 1,920 ps and 1.44 fF: the cell_rise mean shift is -0.296 ps from the device terms and -0.384 ps from Monte Carlo against a sigma of 65 ps, so a ratio of mean shifts would fail for a 0.1 ps difference.
      - low

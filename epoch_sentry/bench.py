@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import config, jobs, kit, liberty, nldm, spice, switch, variation
+from . import config, decks, jobs, kit, liberty, nldm, spice, switch, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -29,6 +29,7 @@ class CellPlan:
     shifted: dict = field(default_factory=dict)
     zero: dict = field(default_factory=dict)
     mixed: dict = field(default_factory=dict)
+    repairs: dict = field(default_factory=dict)
     sensitivity: tuple = ()
 
 
@@ -98,10 +99,20 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
             if plan.lvf:
                 lvf_arcs[job.key] = (plan, arc, *plan.sensitivity)
 
+    devices, nominal_runs = {}, {}
+
     def followers(key, stored):
+        if key in devices:
+            plan, arc, device = devices[key]
+            repair = retry_repair(library, plan, arc, device, stored, nominal_runs[plan.zero[arc.label]])
+            if repair is None:
+                return []
+            plan.repairs[(arc.label, device.name)] = repair.key
+            return [repair]
         if key not in lvf_arcs:
             return []
         plan, arc, slews, loads = lvf_arcs[key]
+        nominal_runs[key] = stored
         made = []
         if zero_from_nominal(library, plan):
             plan.zero[arc.label] = key
@@ -112,6 +123,8 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
         for device, job in variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner,
                                                  slews, loads, stored):
             plan.shifted.setdefault(arc.label, {})[device.name] = job.key
+            if plan.zero[arc.label] == key:
+                devices[job.key] = (plan, arc, device)
             made.append(job)
         for pair, job in variation.mixed_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads,
                                               stored):
@@ -120,6 +133,47 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
         return made
 
     return job_list, followers
+
+
+def retry_repair(library, plan, arc, device, stored, zero_stored):
+    """A job that runs again every point where a device's shifted runs and the zero-shift run took unequal
+    retries: the zero-shift run and both shifted runs, all at the retry level of the most retried of them,
+    so that the curvature compares runs at one step. None when every point agrees."""
+    levels = defaultdict(set)
+    for source in (zero_stored, stored):
+        for case, row in zip(source["cases"], source["results"]):
+            levels[(case["slew_ps"], case["load_ff"])].add(int(row["tries"]))
+    unequal = [point for point, found in levels.items() if len(found) > 1]
+    if not unequal:
+        return None
+    param = f"dvt_{device.name}"
+    sigma = variation.device_sigma(library, plan.netlist, device)
+    settings = variation.point_settings(zero_stored, library.rule("shifted"))
+    cases = []
+    for point in unequal:
+        for shift in ({}, {param: variation.delvtrand(sigma)}, {param: variation.delvtrand(-sigma)}):
+            cases.append({"slew_ps": point[0], "load_ff": point[1], "shifts": shift, "level": max(levels[point]),
+                          **settings[point]})
+    return decks.arc_job(f"{stored['key']}/retried", plan.netlist, arc, plan.output, plan.corner, plan.sensitivity[0],
+                         plan.sensitivity[1], cases, library.rule("shifted"), shift_params=[param])
+
+
+def repaired_runs(zero_stored, stored, repair):
+    """The zero-shift and device runs of one device with the points of its retry repair replaced."""
+    zero = {"key": zero_stored["key"], "cases": list(zero_stored["cases"]), "results": list(zero_stored["results"])}
+    device = {"key": stored["key"], "cases": list(stored["cases"]), "results": list(stored["results"])}
+    for start in range(0, len(repair["cases"]), 3):
+        point = (repair["cases"][start]["slew_ps"], repair["cases"][start]["load_ff"])
+        zero_index = [index for index, case in enumerate(zero["cases"])
+                      if (case["slew_ps"], case["load_ff"]) == point]
+        device_index = [index for index, case in enumerate(device["cases"])
+                        if (case["slew_ps"], case["load_ff"]) == point]
+        if len(zero_index) != 1 or len(device_index) != 2:
+            raise BenchError(f"{repair['key']}: point {point} is not one zero-shift and two shifted runs")
+        zero["results"][zero_index[0]] = repair["results"][start]
+        for offset, index in enumerate(device_index):
+            device["results"][index] = repair["results"][start + 1 + offset]
+    return zero, device
 
 
 def device_terms(library, plan, arc, results):
@@ -131,9 +185,13 @@ def device_terms(library, plan, arc, results):
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
     terms = {}
     for device, key in plan.shifted[arc.label].items():
-        variation.check_same_steps(results[zero_key], results[key])
-        terms[device] = variation.device_terms(key, results[key], zero_rows, arc.sense, corner.vdd, slews, loads,
-                                               fraction)
+        zero_stored, stored = results[zero_key], results[key]
+        rows = zero_rows
+        if (arc.label, device) in plan.repairs:
+            zero_stored, stored = repaired_runs(zero_stored, stored, results[plan.repairs[(arc.label, device)]])
+            rows = nldm.figures(zero_key, zero_stored, arc.sense, corner.vdd, fraction)
+        variation.check_same_steps(zero_stored, stored)
+        terms[device] = variation.device_terms(key, stored, rows, arc.sense, corner.vdd, slews, loads, fraction)
     return terms
 
 
@@ -245,6 +303,7 @@ def write_costs(path, plans, results):
         groups = [("nominal", list(plan.nominal.values())),
                   ("shifted", [key for devices in plan.shifted.values() for key in devices.values()]
                    + [key for pairs in plan.mixed.values() for key in pairs.values()]
+                   + list(plan.repairs.values())
                    + [key for key in plan.zero.values() if key not in plan.nominal.values()])]
         for rule, keys in groups:
             for key in keys:

@@ -84,6 +84,16 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
     for name in shift_params:
         vectors[name] = [vector_entry(case["shifts"].get(name, 0.0)) for case in cases]
 
+    # a case may start at a retry level, with its largest step divided as often
+    levels = [case.get("level", 0) for case in cases]
+    for index, level in enumerate(levels):
+        if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level <= rule["retries"]:
+            raise DeckError(f"{key}: case {index} has the retry level {level!r}")
+    if any(levels):
+        cases = [{**case, "step_divisor": rule["retry_divisor"] ** level} for case, level in zip(cases, levels)]
+        vectors["start"] = [vector_entry(case["step_divisor"]) for case in cases]
+        vectors["level"] = [vector_entry(level) for level in levels]
+
     # ngspice takes a one-entry vector for a scalar that cannot be indexed, so
     # every case vector carries one spare copy of its last entry
     for values in vectors.values():
@@ -132,6 +142,7 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         method=rule["method"],
         retries=rule["retries"],
         retry_divisor=rule["retry_divisor"],
+        levels=any(levels),
         out_first=out_first,
         out_second="rise" if out_first == "fall" else "fall",
     )

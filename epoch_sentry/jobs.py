@@ -70,7 +70,8 @@ class Watchdog:
             raise JobError(f"{path}: cannot read the committed costs ({error})") from None
 
     def expected_points(self, job):
-        cases = len(job.cases) * (job.points + self.per_corner * job.marker_corners)
+        cases = sum(job.points * case.get("step_divisor", 1) + self.per_corner * job.marker_corners
+                    for case in job.cases)
         return cases + (job.expected_calibration_points if job.calibrated else 0)
 
     def limit(self, job):

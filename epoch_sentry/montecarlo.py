@@ -143,7 +143,6 @@ def state_samples(library, plan, arc, results, keys, samples):
     """T0 and the sample values of one measured arc, per point and table, in ps."""
     zero_key, samples_key, points = keys[(plan.cell, plan.corner.name, arc.label)]
     fraction = library.transient["settle_fraction"]
-    variation.check_same_steps(results[zero_key], results[samples_key])
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, plan.corner.vdd, fraction)
     rows = nldm.figures(samples_key, results[samples_key], arc.sense, plan.corner.vdd, fraction)
     if len(rows) != len(points) * samples:

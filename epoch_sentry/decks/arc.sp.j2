@@ -101,7 +101,11 @@ foreach case {{ case_indices | join(' ') }}
   alterparam {{ name }} = $&cur
 {%- endfor %}
   reset
+{%- if levels %}
+{{ transient("  ", 'tstop/' ~ points ~ '/c_start[$case]', retries, retry_divisor, 'c_level[$case]') }}
+{%- else %}
 {{ transient("  ", 'tstop/' ~ points, retries, retry_divisor) }}
+{%- endif %}
 {{ edges("", "  ") }}
   meas tran v_end1 find v({{ output | lower }}) at=$&end1
   meas tran v_end2 find v({{ output | lower }}) at=$&end2

@@ -1,7 +1,12 @@
 {#- A transient that stops short is run again with a finer largest step, at most `retries` times -#}
-{%- macro transient(indent, tmax, retries, retry_divisor) -%}
+{%- macro transient(indent, tmax, retries, retry_divisor, level="") -%}
 {{ indent }}let tmax = {{ tmax }}
+{% if level -%}
+{{ indent }}let tries_v = {{ level }}
+{{ indent }}set tries = "$&tries_v"
+{% else -%}
 {{ indent }}set tries = 0
+{% endif -%}
 {{ indent }}tran $&tmax $&tstop 0 $&tmax
 {{ indent }}let short = time[length(time)-1] lt 0.9999*tstop
 {{ indent }}while short

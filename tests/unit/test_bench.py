@@ -1,7 +1,7 @@
 # Slew range, cell plans and capacitance
 import pytest
 
-from epoch_sentry import bench, config, liberty, nldm
+from epoch_sentry import bench, cells, config, liberty, nldm
 
 
 def model(name, rise, fall):
@@ -59,3 +59,54 @@ def test_edges_follow_the_sense():
     assert nldm.edge_names("negative_unate")["d1"] == "cell_fall"
     assert nldm.edge_names("positive_unate")["d1"] == "cell_rise"
     assert nldm.edge_names("positive_unate")["s2"] == "fall_transition"
+
+
+# retry repair of a device's runs
+def _runs(key, rows):
+    return {"key": key, "cases": [{"slew_ps": slew, "load_ff": load, "shifts": {}} for slew, load, _, _ in rows],
+            "results": [{"tries": tries, "d1": value, "settle": 1e-10} for _, _, tries, value in rows]}
+
+
+def _repair_plan():
+    library = config.Library()
+    corner = {entry.name: entry for entry in config.read_corners(library.corners_file)}["ss_0p50"]
+    plan = bench.plan_cell(library, "NAND2xp5_ASAP7_75t_L", corner, lvf=True)
+    plan.sensitivity = ([5, 10], [0.36])
+    return library, plan
+
+
+def test_no_repair_where_every_point_took_the_same_retries():
+    library, plan = _repair_plan()
+    zero = _runs("nominal", [(5, 0.36, 0, 1.0), (10, 0.36, 1, 2.0)])
+    device = _runs("M0", [(5, 0.36, 0, 1.1), (5, 0.36, 0, 0.9), (10, 0.36, 1, 2.1), (10, 0.36, 1, 1.9)])
+    arc = cells.measured_arcs(plan.arcs)[0]
+    assert bench.retry_repair(library, plan, arc, plan.netlist.devices[0], device, zero) is None
+
+
+@pytest.mark.parametrize("zero_tries, shifted_tries", [(0, 1), (1, 0)])
+def test_repair_reruns_the_point_at_the_highest_retry(zero_tries, shifted_tries):
+    library, plan = _repair_plan()
+    zero = _runs("nominal", [(5, 0.36, 0, 1.0), (10, 0.36, zero_tries, 2.0)])
+    device = _runs("M0", [(5, 0.36, 0, 1.1), (5, 0.36, 0, 0.9), (10, 0.36, shifted_tries, 2.1), (10, 0.36, 0, 1.9)])
+    arc = cells.measured_arcs(plan.arcs)[0]
+    job = bench.retry_repair(library, plan, arc, plan.netlist.devices[0], device, zero)
+    assert [(case["slew_ps"], case["level"], sorted(case["shifts"])) for case in job.cases] == [
+        (10, 1, []), (10, 1, ["dvt_M0"]), (10, 1, ["dvt_M0"])]
+    assert job.cases[1]["shifts"]["dvt_M0"] == -job.cases[2]["shifts"]["dvt_M0"]
+    assert job.key == "M0/retried"
+
+    # the repaired runs replace that point only
+    repair = {"key": "M0/retried", "cases": job.cases,
+              "results": [{"tries": 1, "d1": 2.05}, {"tries": 1, "d1": 2.15}, {"tries": 1, "d1": 1.95}]}
+    zero_after, device_after = bench.repaired_runs(zero, device, repair)
+    assert [row["d1"] for row in zero_after["results"]] == [1.0, 2.05]
+    assert [row["d1"] for row in device_after["results"]] == [1.1, 0.9, 2.15, 1.95]
+    assert [row["d1"] for row in zero["results"]] == [1.0, 2.0]
+
+
+def test_repair_of_a_point_that_is_not_there_fails():
+    zero = _runs("nominal", [(5, 0.36, 0, 1.0)])
+    device = _runs("M0", [(5, 0.36, 0, 1.1), (5, 0.36, 0, 0.9)])
+    repair = {"key": "M0/retried", "cases": [{"slew_ps": 20, "load_ff": 0.36}] * 3, "results": [{}] * 3}
+    with pytest.raises(bench.BenchError, match="not one zero-shift and two shifted runs"):
+        bench.repaired_runs(zero, device, repair)
