@@ -272,7 +272,7 @@ The plan for the six kinds covered the conditional and unconditional arcs, a swi
      - INVx2_ASAP7_75t_R at ss_0p50, 160 ps and 2.88 fF: the written rise_transition sigma is 0.078 ps against 0.190 ps from 200 whitened Monte Carlo samples, and fall_transition 0.278 ps against 0.443 ps. The two fingers of each polarity share every net, their mixed second-order term is as large as their slopes, and the slopes nearly cancel there. The delay tables agree within 0.7%.
      - high
      - Each pair of devices of one polarity that share their gate and channel nets gets a run with both raised by 1 sigma, so the mixed term m = T(+,+) - T(+,0) - T(0,+) + T0 adds m^2 to the variance and its share to the third moment. INVx2 has two such pairs, and no other phase 1 cell has any. The case now gives 0.171 ps against 0.190 ps (rise_transition) and 0.418 ps against 0.443 ps (fall_transition).
-     - tests/build/test_cross_terms.py (all four tables within 15% of a Monte Carlo at the point), tests/unit/test_variation.py (the moments by hand and against a sampled model with mixed terms), the step check of INVx2_ASAP7_75t_R's moments.
+     - tests/build/test_cross_terms.py (all four tables within 15% of a Monte Carlo at the point), tests/unit/test_variation.py (the moments against a hand calculation and against a sampled model with mixed terms), the step check of INVx2_ASAP7_75t_R's moments.
    * - 38
      - The plan's CI sample does not fit in 50 minutes on two cores. A timed make check on a clean clone took 1,546 s for the characterisation alone with AOI21xp5_ASAP7_75t_SL's LVF in it.
      - high
