@@ -30,7 +30,6 @@ class CellPlan:
     zero: dict = field(default_factory=dict)
     mixed: dict = field(default_factory=dict)
     repairs: dict = field(default_factory=dict)
-    sensitivity: tuple = ()
 
 
 def preflight(cells, corners):
@@ -72,32 +71,27 @@ def plans_of(library, cells, corners, lvf_cells, lvf_corners):
             for corner in corners for cell in cells]
 
 
-def zero_from_nominal(library, plan):
+def zero_from_nominal(library):
     """The nominal job serves as the zero-shift run when the shifted rule integrates exactly as the nominal
-    rule does and the device runs cover the whole grid: its transients are then the same, with the same stop
-    times, and give the same figures to the last printed digit."""
+    rule does: its transients are then the same, with the same stop times, and give the same figures to the
+    last printed digit."""
     nominal, shifted = library.rule("nominal"), library.rule("shifted")
     same = all(nominal.get(name) == shifted.get(name) for name in ("method", "points", "retries", "retry_divisor"))
-    whole = plan.sensitivity == (library.slews_ps(plan.corner), library.loads_ff(plan.cell))
-    return same and whole and not shifted.get("window_corners")
+    return same and not shifted.get("window_corners")
 
 
-def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
-    """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results.
-
-    The shifted jobs run on the sensitivity grid of the given step (default: the library's).
-    """
+def build_jobs(library, plans, select=cellfn.measured_arcs):
+    """Nominal jobs of the selected arcs, and a follower that makes an arc's shifted jobs from its nominal results."""
     job_list, lvf_arcs = [], {}
     for plan in plans:
         slews = library.slews_ps(plan.corner)
         loads = library.loads_ff(plan.cell)
-        plan.sensitivity = library.sensitivity_axes(plan.corner, plan.cell, step)
         for arc in select(plan.arcs):
             job = nldm.nominal_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads)
             plan.nominal[arc.label] = job.key
             job_list.append(job)
             if plan.lvf:
-                lvf_arcs[job.key] = (plan, arc, *plan.sensitivity)
+                lvf_arcs[job.key] = (plan, arc, slews, loads)
 
     devices, nominal_runs = {}, {}
 
@@ -114,7 +108,7 @@ def build_jobs(library, plans, select=cellfn.measured_arcs, step=None):
         plan, arc, slews, loads = lvf_arcs[key]
         nominal_runs[key] = stored
         made = []
-        if zero_from_nominal(library, plan):
+        if zero_from_nominal(library):
             plan.zero[arc.label] = key
         else:
             zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
@@ -154,8 +148,9 @@ def retry_repair(library, plan, arc, device, stored, zero_stored):
         for shift in ({}, {param: variation.delvtrand(sigma)}, {param: variation.delvtrand(-sigma)}):
             cases.append({"slew_ps": point[0], "load_ff": point[1], "shifts": shift, "level": max(levels[point]),
                           **settings[point]})
-    return decks.arc_job(f"{stored['key']}/retried", plan.netlist, arc, plan.output, plan.corner, plan.sensitivity[0],
-                         plan.sensitivity[1], cases, library.rule("shifted"), shift_params=[param])
+    return decks.arc_job(f"{stored['key']}/retried", plan.netlist, arc, plan.output, plan.corner,
+                         library.slews_ps(plan.corner), library.loads_ff(plan.cell), cases, library.rule("shifted"),
+                         shift_params=[param])
 
 
 def repaired_runs(zero_stored, stored, repair):
@@ -177,9 +172,9 @@ def repaired_runs(zero_stored, stored, repair):
 
 
 def device_terms(library, plan, arc, results):
-    """Each device's slope and curvature tables of one measured arc on its sensitivity grid."""
+    """Each device's slope and curvature tables of one measured arc."""
     corner = plan.corner
-    slews, loads = plan.sensitivity
+    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
     fraction = library.transient["settle_fraction"]
     zero_key = plan.zero[arc.label]
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
@@ -196,9 +191,9 @@ def device_terms(library, plan, arc, results):
 
 
 def mixed_terms(library, plan, arc, results):
-    """Mixed term tables of each pair of parallel devices of one measured arc on its sensitivity grid."""
+    """Mixed term tables of each pair of parallel devices of one measured arc."""
     corner = plan.corner
-    slews, loads = plan.sensitivity
+    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
     fraction = library.transient["settle_fraction"]
     zero_key = plan.zero[arc.label]
     zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
@@ -213,14 +208,9 @@ def mixed_terms(library, plan, arc, results):
 
 
 def lvf_moments(library, plan, arc, results):
-    """Moment tables of one measured arc on the NLDM grid, from device terms interpolated off the sensitivity
-    grid. The terms are interpolated, never sigma itself, because a device's change can reverse its sign
-    between two points and a delay can cross zero."""
-    terms = device_terms(library, plan, arc, results)
-    slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-    mixed = {pair: {name: nldm.regrid(table, *plan.sensitivity, slews, loads) for name, table in tables.items()}
-             for pair, tables in mixed_terms(library, plan, arc, results).items()}
-    return variation.moment_tables(variation.regrid_terms(terms, *plan.sensitivity, slews, loads), mixed)
+    """Moment tables of one measured arc from its device, pair and zero-shift runs."""
+    return variation.moment_tables(device_terms(library, plan, arc, results),
+                                   mixed_terms(library, plan, arc, results))
 
 
 def pick(chosen, tables_by_state):

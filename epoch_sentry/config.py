@@ -51,13 +51,6 @@ def read_corners(limits_path):
     return corners
 
 
-def thinned(index, step):
-    kept = list(index[::step])
-    if kept[-1] != index[-1]:
-        kept.append(index[-1])
-    return kept
-
-
 class Library:
     def __init__(self, path=ROOT / "config" / "library.toml"):
         self.path = Path(path)
@@ -75,7 +68,6 @@ class Library:
             self.step_study = data["step_study"]
             self.monte_carlo = data["monte_carlo"]
             self.ring = data["ring"]
-            self.lvf = data["lvf"]
             self.grid_study = data["grid_study"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
@@ -110,13 +102,6 @@ class Library:
     def loads_ff(self, cell):
         drive = self.kinds[self.kind_of(cell)]["drive"]
         return list(self.grid["load_ff"][drive])
-
-    def sensitivity_axes(self, corner, cell, step=None):
-        """Slew and load index of the LVF runs: every step-th value from the first, and the last."""
-        step = self.lvf["sensitivity_step"] if step is None else step
-        if not isinstance(step, int) or isinstance(step, bool) or step < 1:
-            raise ConfigError(f"{self.path}: sensitivity step {step!r} is not a positive whole number")
-        return thinned(self.slews_ps(corner), step), thinned(self.loads_ff(cell), step)
 
     def sigma_vt(self, flavour, polarity, nfin):
         # one-fin threshold sigma in volts, scaled by 1/sqrt(nfin)

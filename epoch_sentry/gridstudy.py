@@ -6,17 +6,33 @@ from pathlib import Path
 
 from . import bench, jobs, nldm, variation
 from . import cells as cellfn
-from .config import ROOT, thinned
+from .config import ROOT
 
 
 class GridStudyError(Exception):
     pass
 
 
+def thinned(index, step):
+    kept = list(index[::step])
+    if kept[-1] != index[-1]:
+        kept.append(index[-1])
+    return kept
+
+
 def _picked(table, slews_ps, loads_ff, kept_slews, kept_loads):
     rows = [slews_ps.index(slew) for slew in kept_slews]
     columns = [loads_ff.index(load) for load in kept_loads]
     return [[table[i][j] for j in columns] for i in rows]
+
+
+def regrid_terms(terms_by_device, slews_ps, loads_ff, to_slews_ps, to_loads_ff):
+    """Slope and curvature tables of every device interpolated onto the NLDM grid."""
+    if (slews_ps, loads_ff) == (to_slews_ps, to_loads_ff):
+        return terms_by_device
+    return {device: {name: tuple(nldm.regrid(table, slews_ps, loads_ff, to_slews_ps, to_loads_ff) for table in pair)
+                     for name, pair in terms.items()}
+            for device, terms in terms_by_device.items()}
 
 
 def compare_terms(terms_by_device, slews_ps, loads_ff, step, bound):
@@ -33,7 +49,7 @@ def compare_terms(terms_by_device, slews_ps, loads_ff, step, bound):
     sparse = {device: {name: tuple(_picked(table, slews_ps, loads_ff, kept_slews, kept_loads) for table in pair)
                        for name, pair in terms.items()}
               for device, terms in terms_by_device.items()}
-    rebuilt = variation.regrid_terms(sparse, kept_slews, kept_loads, slews_ps, loads_ff)
+    rebuilt = regrid_terms(sparse, kept_slews, kept_loads, slews_ps, loads_ff)
     interpolated = variation.moment_tables(rebuilt)
 
     rows = []
@@ -70,7 +86,7 @@ def run_study(library, sample, workers=None, runs_dir=ROOT / "build" / "runs", r
               log=sys.stdout):
     settings = library.grid_study
     plans = study_plans(library, sample)
-    job_list, followers = bench.build_jobs(library, plans, step=1)
+    job_list, followers = bench.build_jobs(library, plans)
     print(f"grid study: {len(plans)} cell corners on the full grid, thinned by {settings['step']}", file=log,
           flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)

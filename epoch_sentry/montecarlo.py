@@ -130,7 +130,7 @@ def plan_jobs(library, plans, settings):
                               shift_params=plan.netlist.param_names)]
         # the nominal job is the zero-shift run where its transients are the shifted rule's
         zero_key = key
-        if not bench.zero_from_nominal(library, plan):
+        if not bench.zero_from_nominal(library):
             zero_key = f"{base}/zero"
             made.append(decks.arc_job(zero_key, plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule))
         keys[(plan.cell, plan.corner.name, arc.label)] = (zero_key, f"{base}/samples", points)

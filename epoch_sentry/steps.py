@@ -56,8 +56,7 @@ def grid_points(slews_ps, loads_ff):
 
 
 def moment_points(slews_ps, loads_ff):
-    """Points of the LVF moment check on the sensitivity grid: a middle point, and the largest slew at the
-    lightest load."""
+    """Points of the LVF moment check: a middle point, and the largest slew at the lightest load."""
     points = grid_points(slews_ps, loads_ff)
     return [points[1], points[3]]
 
@@ -148,7 +147,7 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
             continue
 
         # every run that the LVF moments at the checked points are made of
-        for point in moment_points(*plan.sensitivity):
+        for point in moment_points(slews, loads):
             zero_row = rows_at(zeros[id(plan)], point)
             if len(zero_row) != 1:
                 raise StepError(f"{plan.cell} {plan.corner.name}: {len(zero_row)} zero-shift runs at {point}")

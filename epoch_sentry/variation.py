@@ -136,15 +136,6 @@ def point_moments(terms, mixed=()):
             "skewness": third / deviation ** 3, "linear": math.sqrt(sum(slope ** 2 for slope, _ in terms))}
 
 
-def regrid_terms(terms_by_device, slews_ps, loads_ff, to_slews_ps, to_loads_ff):
-    """Slope and curvature tables of every device interpolated onto the NLDM grid."""
-    if (slews_ps, loads_ff) == (to_slews_ps, to_loads_ff):
-        return terms_by_device
-    return {device: {name: tuple(nldm.regrid(table, slews_ps, loads_ff, to_slews_ps, to_loads_ff) for table in pair)
-                     for name, pair in terms.items()}
-            for device, terms in terms_by_device.items()}
-
-
 def moment_tables(terms_by_device, mixed_by_pair=None):
     """Per timing table, a table of each moment over the grid.
 

@@ -16,8 +16,7 @@ def test_nominal_job_gives_the_zero_shift_figures(cell, tmp_path):
     corners = {entry.name: entry for entry in config.read_corners(ROOT / "signoff" / "phase1_sample.limits.toml")}
     corner = corners[CORNER]
     plan = bench.plan_cell(library, cell, corner, lvf=True)
-    plan.sensitivity = (library.slews_ps(corner), library.loads_ff(cell))
-    assert bench.zero_from_nominal(library, plan), "the shifted rule no longer integrates as the nominal one"
+    assert bench.zero_from_nominal(library), "the shifted rule no longer integrates as the nominal one"
 
     # run a zero-shift job at two corners of the grid with the stop times of the stored nominal job
     arc = cells.measured_arcs(plan.arcs)[0]

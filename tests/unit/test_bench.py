@@ -71,7 +71,6 @@ def _repair_plan():
     library = config.Library()
     corner = {entry.name: entry for entry in config.read_corners(library.corners_file)}["ss_0p50"]
     plan = bench.plan_cell(library, "NAND2xp5_ASAP7_75t_L", corner, lvf=True)
-    plan.sensitivity = ([5, 10], [0.36])
     return library, plan
 
 

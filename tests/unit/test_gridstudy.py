@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from epoch_sentry import config, gridstudy, variation
+from epoch_sentry import gridstudy, variation
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]
 LOADS = [1.0, 2.0, 4.0]
@@ -22,9 +22,9 @@ def bumped(size, at=(10.0, 1.0)):
 
 
 def test_thinned_axes_keep_the_last_value():
-    assert config.thinned(SLEWS, 2) == [5.0, 20.0, 80.0]
-    assert config.thinned([5, 10, 20, 40], 2) == [5, 20, 40]
-    assert config.thinned(LOADS, 1) == LOADS
+    assert gridstudy.thinned(SLEWS, 2) == [5.0, 20.0, 80.0]
+    assert gridstudy.thinned([5, 10, 20, 40], 2) == [5, 20, 40]
+    assert gridstudy.thinned(LOADS, 1) == LOADS
 
 
 def test_bilinear_terms_interpolate_exactly():

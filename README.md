@@ -106,7 +106,7 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, with t
 | `ocv_mean_shift_*` | sum of c |
 | `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3) plus, for each pair, 6 m (s_i s_j + m (c_i + c_j)), and 6 m_ij m_jk m_ik for three devices that are pairwise parallel, over the cube of the standard deviation |
 
-Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs can be made on a thinned sensitivity grid (config/library.toml [lvf]), every second slew and load of the NLDM grid with the last of each. Each device's slope and curvature are then interpolated to the other points, never the sigma, because a delay can cross zero and a device's change can reverse its sign between two points. `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's interpolated slope and curvature with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the table goes to build/report/grid_study.csv (reports/grid_study.md). The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
+Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs cover the whole NLDM grid. A thinned grid, every second slew and load with the last of each, was studied and rejected: `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's slope and curvature, interpolated from the thinned grid, with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the interpolated terms missed it by far (reports/grid_study.md, table in build/report/grid_study.csv). Sigma itself is never interpolated between sensitivity points, because a delay can cross zero and a device's change can reverse its sign between two points. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 

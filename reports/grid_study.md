@@ -8,7 +8,7 @@ The sample's LVF ran on the full grid at both sample corners at commit 212502f w
 
 ## Result
 
-The thinned grid is not allowed, and every LVF run stays on the full grid (config/library.toml [lvf] sensitivity_step = 1).
+The thinned grid is not allowed, and every LVF run stays on the full grid.
 
 | corner | table | worst error, share of sigma | where |
 |---|---|---|---|
