@@ -171,17 +171,22 @@ def repaired_runs(zero_stored, stored, repair):
     return zero, device
 
 
+def zero_rows(library, plan, arc, results):
+    """Key and figures of the zero-shift run of one measured arc."""
+    key = plan.zero[arc.label]
+    return key, nldm.figures(key, results[key], arc.sense, plan.corner.vdd, library.transient["settle_fraction"])
+
+
 def device_terms(library, plan, arc, results):
     """Each device's slope and curvature tables of one measured arc."""
     corner = plan.corner
     slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
     fraction = library.transient["settle_fraction"]
-    zero_key = plan.zero[arc.label]
-    zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
+    zero_key, rows_of_zero = zero_rows(library, plan, arc, results)
     terms = {}
     for device, key in plan.shifted[arc.label].items():
         zero_stored, stored = results[zero_key], results[key]
-        rows = zero_rows
+        rows = rows_of_zero
         if (arc.label, device) in plan.repairs:
             zero_stored, stored = repaired_runs(zero_stored, stored, results[plan.repairs[(arc.label, device)]])
             rows = nldm.figures(zero_key, zero_stored, arc.sense, corner.vdd, fraction)
@@ -192,18 +197,16 @@ def device_terms(library, plan, arc, results):
 
 def mixed_terms(library, plan, arc, results):
     """Mixed term tables of each pair of parallel devices of one measured arc."""
-    corner = plan.corner
-    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
-    fraction = library.transient["settle_fraction"]
-    zero_key = plan.zero[arc.label]
-    zero_rows = nldm.figures(zero_key, results[zero_key], arc.sense, corner.vdd, fraction)
+    zero_key, rows_of_zero = zero_rows(library, plan, arc, results)
     shifted = plan.shifted[arc.label]
     tables = {}
     for (first, second), key in plan.mixed.get(arc.label, {}).items():
-        variation.check_same_steps(results[zero_key], results[key])
-        tables[(first, second)] = variation.mixed_term(key, results[key], results[shifted[first]],
-                                                       results[shifted[second]], zero_rows, arc.sense,
-                                                       corner.vdd, slews, loads, fraction)
+        for runs in (key, shifted[first], shifted[second]):
+            variation.check_same_steps(results[zero_key], results[runs])
+        tables[(first, second)] = variation.mixed_term(
+            key, results[key], results[shifted[first]], results[shifted[second]], rows_of_zero, arc.sense,
+            plan.corner.vdd, library.slews_ps(plan.corner), library.loads_ff(plan.cell),
+            library.transient["settle_fraction"])
     return tables
 
 
