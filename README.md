@@ -24,7 +24,7 @@ make install
 
 It writes build/lib/tt_0p70/epoch_asap7_R_tt_0p70.lib and keeps each job's deck, log and results under build/runs. Run it again and every job is reused. `epoch-sentry run --help` lists the options.
 
-`make library` characterises all six kinds (INVx2, NAND2xp5, AOI21xp5, OAI22xp5, XNOR2xp5 and MAJIxp5) in R, L and SL at all six corners with LVF, holds the LVF against the Monte Carlo gate, and runs `signoff run signoff/phase1.toml`. It resumes from every finished job, so an interrupted run loses only the jobs that were running. Each finished job prints a line with its count, for example `[812/5904]`.
+`make library` characterises all six kinds (INVx2, NAND2xp5, AOI21xp5, OAI22xp5, XNOR2xp5 and MAJIxp5) in R, L and SL at all six corners with LVF, holds the LVF against the Monte Carlo gate, and runs `signoff run signoff/phase1.toml`. It resumes from every finished job, so an interrupted run loses only the jobs that were running. Each finished job prints a line with the number of finished jobs and of the jobs known so far, which grows as nominal jobs finish and their LVF jobs are made.
 
 ## Sign-off
 
@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF at ss_0p50 for INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L. LVF is most of the transients. With AOI21xp5_ASAP7_75t_SL's LVF added, the characterisation of a timed make check took 26 min on two cores by itself, so the LVF of the multi-state cells runs in `make library` only, and signoff/pending says so.
+The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF at ss_0p50 for INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L. LVF is most of the transients. With AOI21xp5_ASAP7_75t_SL's LVF added, the characterisation of a timed make check at commit 2df1f64 took 26 min on two cores by itself, so the LVF of the multi-state cells runs in `make library` only, and signoff/pending says so.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
