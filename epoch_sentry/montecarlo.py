@@ -122,8 +122,6 @@ def plan_jobs(library, plans, settings):
         plan, arc, points, matrix, base = waiting[key]
         rule = library.rule("shifted")
         point_settings = variation.point_settings(stored, rule)
-        zero = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **point_settings[(slew, load)]}
-                for slew, load in points]
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
         made = [decks.arc_job(f"{base}/samples", plan.netlist, arc, plan.output, plan.corner, slews, loads,
                               sample_cases(plan.netlist, library, points, matrix, point_settings), rule,
@@ -132,6 +130,8 @@ def plan_jobs(library, plans, settings):
         zero_key = key
         if not bench.zero_from_nominal(library):
             zero_key = f"{base}/zero"
+            zero = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **point_settings[(slew, load)]}
+                    for slew, load in points]
             made.append(decks.arc_job(zero_key, plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule))
         keys[(plan.cell, plan.corner.name, arc.label)] = (zero_key, f"{base}/samples", points)
         return made

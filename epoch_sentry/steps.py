@@ -100,6 +100,12 @@ def moments_of(zero, pairs, field, mixed=()):
     return moments["std_dev"], moments["mean_shift"]
 
 
+def repaired_devices(plan, arc, point, repairs):
+    """Devices of an arc whose runs at a point were rerun at one retry level."""
+    return [device for (label, device), key in plan.repairs.items()
+            if label == arc.label and point in {(case["slew_ps"], case["load_ff"]) for case in repairs[key]["cases"]}]
+
+
 def sample_plans(library, sample):
     selection = bench.sample_selection(library, sample)
     return bench.plans_of(library, selection["cells"], selection["corners"], selection["lvf_cells"],
@@ -115,6 +121,7 @@ def bench_runs(library, plans, runs_dir, workers, log):
     job_list, followers = bench.build_jobs(library, plans, select=lambda arcs: cellfn.measured_arcs(arcs)[:1])
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
     nominal, shifted, zeros, mixed = {}, {}, {}, {}
+    repairs = {key: results[key] for plan in plans for key in plan.repairs.values()}
     for plan in plans:
         label = first_arc(plan).label
         nominal[id(plan)] = results[plan.nominal[label]]
@@ -122,7 +129,7 @@ def bench_runs(library, plans, runs_dir, workers, log):
             zeros[id(plan)] = results[plan.zero[label]]
             shifted[id(plan)] = {device: results[key] for device, key in plan.shifted[label].items()}
             mixed[id(plan)] = {pair: results[key] for pair, key in plan.mixed.get(label, {}).items()}
-    return nominal, shifted, zeros, mixed
+    return nominal, shifted, zeros, mixed, repairs
 
 
 def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
@@ -130,7 +137,7 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
     """Values of the bench's runs at fixed points against the same decks at a finer step."""
     settings = library.step_check
     plans = sample_plans(library, sample)
-    nominal, shifted, zeros, mixed = bench_runs(library, plans, runs_dir, workers, log)
+    nominal, shifted, zeros, mixed, repairs = bench_runs(library, plans, runs_dir, workers, log)
 
     fine_jobs, expected, lvf_points = [], [], []
     for plan in plans:
@@ -161,6 +168,11 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
                 cases += pair_cases
                 bench_rows += pair_rows
                 labels += [f"{device} +sigma", f"{device} -sigma"]
+            # a point rerun at one retry level holds other runs than the ones checked here
+            repaired = repaired_devices(plan, arc, point, repairs)
+            if repaired:
+                raise StepError(f"{plan.cell} {plan.corner.name} {arc.label}: the runs of {repaired} at {point} were "
+                                f"rerun at one retry level, which the step check does not hold")
             devices = list(shifted[id(plan)])
             crossed = []
             for (first, second), pair_stored in mixed[id(plan)].items():

@@ -148,3 +148,18 @@ def test_moments_of_runs_with_a_pair_of_parallel_devices():
     assert shift == pytest.approx(1.0, abs=1e-9)
     assert (deviation, shift) == pytest.approx(
         (variation.point_moments(terms, [(0, 1, mixed)])["std_dev"], 1.0), abs=1e-9)
+
+
+def test_devices_rerun_at_one_retry_level_are_found_at_their_point_only():
+    class Plan:
+        repairs = {("A", "M1"): "M1/retried", ("A", "M3"): "M3/retried", ("B_A1", "M1"): "B/M1/retried"}
+
+    class Arc:
+        label = "A"
+
+    repairs = {"M1/retried": {"cases": [{"slew_ps": 5, "load_ff": 11.52}] * 3},
+               "M3/retried": {"cases": [{"slew_ps": 160, "load_ff": 2.88}] * 3},
+               "B/M1/retried": {"cases": [{"slew_ps": 160, "load_ff": 2.88}] * 3}}
+    assert steps.repaired_devices(Plan, Arc, (160, 2.88), repairs) == ["M3"]
+    assert steps.repaired_devices(Plan, Arc, (5, 11.52), repairs) == ["M1"]
+    assert steps.repaired_devices(Plan, Arc, (2560, 0.36), repairs) == []
