@@ -84,7 +84,7 @@ ngspice's truncation-error control does not limit the time step with the OSDI de
 
 A run that shifts a device therefore starts only after the nominal job of its arc has finished. Where a shifted run and the nominal run of a point took unequal retries, the bench runs that point again (the run without a shift and both shifted runs) with every transient starting at the finer step of the most retried one, because the curvature is a small difference of three runs and must not mix steps. Runs with fewer steps, placed by marker windows around the crossings, were tried and rejected. Their delays and slews met the step bound, but their device slopes and curvatures, and so the written sigma and mean shift, did not (reports/step_study.md).
 
-`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. A checked point whose runs were rerun at one retry level fails the check, because the written moments there come from other runs than the ones it compares. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
 
 ## Variation
 
