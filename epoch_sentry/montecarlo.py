@@ -99,16 +99,22 @@ def sample_cases(netlist, library, points, matrix, settings):
     return cases
 
 
-def plan_jobs(library, plans, settings):
-    """Nominal jobs at the checked points of every measured arc of the LVF plans, and their followers:
+def plan_jobs(library, plans, settings, needed=None):
+    """Nominal jobs at the checked points of the measured arcs of the LVF plans, and their followers:
     a job of every sample and, unless the nominal job serves, a zero-shift job, both with the stop times of
-    the nominal runs."""
+    the nominal runs.
+
+    needed: {(cell, corner name): labels of the measured arcs that the gate reads}; every measured arc
+    when it is None.
+    """
     job_list, waiting, keys = [], {}, {}
     for plan in plans:
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
         points = checked_points(slews, loads)
         matrix = draws(settings["seed"], settings["samples"], len(plan.netlist.devices))
         for arc in cellfn.measured_arcs(plan.arcs):
+            if needed is not None and arc.label not in needed[(plan.cell, plan.corner.name)]:
+                continue
             cases = [{"slew_ps": slew, "load_ff": load, "shifts": {}} for slew, load in points]
             key = f"mc/{plan.corner.name}/{plan.cell}/{arc.label}"
             job = decks.arc_job(f"{key}/nominal", plan.netlist, arc, plan.output, plan.corner, slews, loads,
@@ -172,31 +178,51 @@ def checked_arcs(model):
     return chosen
 
 
-def gate_entries(library, plan, model, results, keys, samples):
-    """One entry per checked arc, point and table, with the written figures and the Monte Carlo ones."""
+def gate_picks(library, plan, model):
+    """Every checked arc, point and table with the measured arc (side state) whose samples judge it: the
+    arc's own state, or for an unconditional arc the state whose nominal table is slowest at that point."""
     slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
     measured = {arc.label: arc for arc in cellfn.measured_arcs(plan.arcs)}
-    by_state = {label: state_samples(library, plan, arc, results, keys, samples) for label, arc in measured.items()}
     conditional = {arc.when: arc for arc in model.arcs if arc.when}
-    entries = []
+    picks = []
     for arc in checked_arcs(model):
         states = [label for label, state in measured.items() if state.pin == arc.pin and state.sense == arc.sense
                   and (not arc.when or state.when == arc.when)]
+        if not states:
+            raise MonteCarloError(f"{plan.cell} {plan.corner.name}: no measured state for the arc of {arc.pin}"
+                                  f"{' when ' + arc.when if arc.when else ''}")
         for point in checked_points(slews, loads):
             for name in variation.TIMING:
-                moments = arc.moments[name]
-                written = {moment: nldm.interpolate(moments[moment], slews, loads, *point)
-                           for moment in ("std_dev", "mean_shift", "skewness", "linear")}
-                state = slowest_state(states, measured, conditional, name, slews, loads, point)
-                zero, values = by_state[state][(point, name)]
-                label = f"{plan.cell} {plan.corner.name} {arc.pin}{' when ' + arc.when if arc.when else ''} " \
-                        f"{name} at {point[0]:g} ps {point[1]:g} fF"
-                mean, deviation, skewness = sample_statistics(label, values, samples)
-                entries.append({"cell": plan.cell, "corner": plan.corner.name, "pin": arc.pin, "table": name,
-                                "arc": arc.when or "unconditional", "state": state, "point": point, "label": label,
-                                "written": written["std_dev"], "linear": written["linear"],
-                                "written_mean": written["mean_shift"], "written_skewness": written["skewness"],
-                                "mc_sigma": deviation, "mc_shift": mean - zero, "mc_skewness": skewness})
+                picks.append((arc, point, name, slowest_state(states, measured, conditional, name, slews, loads,
+                                                              point)))
+    return picks
+
+
+def needed_states(picks):
+    """Labels of the measured arcs that a cell's picks read, the only ones whose samples are run."""
+    return {state for _, _, _, state in picks}
+
+
+def gate_entries(library, plan, picks, results, keys, samples):
+    """One entry per checked arc, point and table, with the written figures and the Monte Carlo ones."""
+    slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+    measured = {arc.label: arc for arc in cellfn.measured_arcs(plan.arcs)}
+    by_state = {label: state_samples(library, plan, measured[label], results, keys, samples)
+                for label in sorted(needed_states(picks))}
+    entries = []
+    for arc, point, name, state in picks:
+        moments = arc.moments[name]
+        written = {moment: nldm.interpolate(moments[moment], slews, loads, *point)
+                   for moment in ("std_dev", "mean_shift", "skewness", "linear")}
+        zero, values = by_state[state][(point, name)]
+        label = f"{plan.cell} {plan.corner.name} {arc.pin}{' when ' + arc.when if arc.when else ''} " \
+                f"{name} at {point[0]:g} ps {point[1]:g} fF"
+        mean, deviation, skewness = sample_statistics(label, values, samples)
+        entries.append({"cell": plan.cell, "corner": plan.corner.name, "pin": arc.pin, "table": name,
+                        "arc": arc.when or "unconditional", "state": state, "point": point, "label": label,
+                        "written": written["std_dev"], "linear": written["linear"],
+                        "written_mean": written["mean_shift"], "written_skewness": written["skewness"],
+                        "mc_sigma": deviation, "mc_shift": mean - zero, "mc_skewness": skewness})
     return entries
 
 
@@ -234,15 +260,22 @@ def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
     lvf_plans = [plan for plan in plans if plan.lvf]
     if not lvf_plans:
         raise MonteCarloError("the selection has no LVF cell to check")
-    job_list, followers, keys = plan_jobs(library, lvf_plans, settings)
+    picks = {}
+    for plan in lvf_plans:
+        model = next(model for model in models[plan.corner.name] if model.name == plan.cell)
+        picks[(plan.cell, plan.corner.name)] = gate_picks(library, plan, model)
+    needed = {key: needed_states(found) for key, found in picks.items()}
+    job_list, followers, keys = plan_jobs(library, lvf_plans, settings, needed)
+    measured = sum(len(cellfn.measured_arcs(plan.arcs)) for plan in lvf_plans)
     print(f"Monte Carlo: {settings['samples']} whitened samples, seed {settings['seed']}, "
-          f"{len(job_list)} arcs", file=log, flush=True)
+          f"{len(job_list)} of {measured} measured arcs (the states that the checked arcs read)", file=log,
+          flush=True)
     mc_results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
 
     entries = []
     for plan in lvf_plans:
-        model = next(model for model in models[plan.corner.name] if model.name == plan.cell)
-        entries.extend(gate_entries(library, plan, model, mc_results, keys, settings["samples"]))
+        entries.extend(gate_entries(library, plan, picks[(plan.cell, plan.corner.name)], mc_results, keys,
+                                    settings["samples"]))
     rows = figures_by_class(entries)
     write_report(report_dir, rows, entries, settings)
     print_table(rows, settings, log)

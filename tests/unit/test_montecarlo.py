@@ -116,3 +116,44 @@ def test_slowest_state_at_a_point_between_grid_points(order):
     conditional = {f"when_{label}": _Arc(f"when_{label}", tables[label]) for label in order}
     assert montecarlo.slowest_state(order, measured, conditional, "cell_rise", slews, loads, (15.0, 1.5)) == "s2"
     assert montecarlo.slowest_state(order, measured, conditional, "cell_rise", slews, loads, (10.0, 1.0)) == "s1"
+
+
+# states whose samples the gate reads
+def _aoi21_b(slowest):
+    """Plan and model of AOI21xp5's pin B alone, whose state `slowest` has the slowest nominal tables
+    everywhere; the other two states are equal."""
+    from types import SimpleNamespace
+
+    from epoch_sentry import cells, liberty
+
+    arcs = cells.arcs_of(cells.Function("!((A1 A2) + B)"), pins=["B"])
+    slews, loads = [10.0, 20.0, 40.0], [1.0, 2.0, 4.0]
+    model_arcs = []
+    for arc in arcs:
+        value = 5.0 if arc.label == slowest else 3.0
+        table = [[value + i + j for j in range(3)] for i in range(3)]
+        moments = {name: {"nominal": table} for name in ("cell_rise", "cell_fall", "rise_transition",
+                                                          "fall_transition")}
+        model_arcs.append(liberty.TimingArc(arc.pin, arc.sense, arc.when if arc.conditional else "", "",
+                                            moments=moments))
+    library = SimpleNamespace(slews_ps=lambda corner: slews, loads_ff=lambda cell: loads)
+    plan = SimpleNamespace(cell="AOI21xp5_ASAP7_75t_SL", corner=SimpleNamespace(name="ss_0p50"), arcs=arcs)
+    model = SimpleNamespace(arcs=model_arcs)
+    return library, plan, model
+
+
+@pytest.mark.parametrize("slowest", ["B_A10_A21", "B_A11_A20"])
+def test_needed_states_are_the_first_conditional_and_the_slowest(slowest):
+    library, plan, model = _aoi21_b(slowest)
+    picks = montecarlo.gate_picks(library, plan, model)
+    # the unconditional arc and the first conditional arc, two points, four tables
+    assert len(picks) == 2 * 2 * 4
+    assert montecarlo.needed_states(picks) == {"B_A10_A20", slowest}
+    assert {state for arc, _, _, state in picks if not arc.when} == {slowest}
+
+
+def test_a_checked_arc_without_a_measured_state_fails():
+    library, plan, model = _aoi21_b("B_A10_A21")
+    plan.arcs = [arc for arc in plan.arcs if arc.label != "B_A10_A20"]
+    with pytest.raises(montecarlo.MonteCarloError, match="no measured state"):
+        montecarlo.gate_picks(library, plan, model)
