@@ -93,32 +93,49 @@ def build_jobs(library, plans, select=cellfn.measured_arcs):
             if plan.lvf:
                 lvf_arcs[job.key] = (plan, arc, slews, loads)
 
-    devices, nominal_runs = {}, {}
+    devices, zeros, zero_runs, waiting = {}, set(), {}, defaultdict(list)
+
+    def repair(plan, arc, device, stored, zero_stored):
+        job = retry_repair(library, plan, arc, device, stored, zero_stored)
+        if job is None:
+            return []
+        plan.repairs[(arc.label, device.name)] = job.key
+        return [job]
 
     def followers(key, stored):
+        # a device job waits for its zero-shift run before its retries are compared
         if key in devices:
             plan, arc, device = devices[key]
-            repair = retry_repair(library, plan, arc, device, stored, nominal_runs[plan.zero[arc.label]])
-            if repair is None:
+            zero_key = plan.zero[arc.label]
+            if zero_key not in zero_runs:
+                waiting[zero_key].append((key, stored))
                 return []
-            plan.repairs[(arc.label, device.name)] = repair.key
-            return [repair]
+            return repair(plan, arc, device, stored, zero_runs[zero_key])
+        if key in zeros:
+            zero_runs[key] = stored
+            made = []
+            for device_key, device_stored in waiting.pop(key, []):
+                plan, arc, device = devices[device_key]
+                made += repair(plan, arc, device, device_stored, stored)
+            return made
         if key not in lvf_arcs:
             return []
+
+        # shifted jobs of a nominal run
         plan, arc, slews, loads = lvf_arcs[key]
-        nominal_runs[key] = stored
         made = []
         if zero_from_nominal(library):
             plan.zero[arc.label] = key
+            zero_runs[key] = stored
         else:
             zero = variation.zero_job(library, plan.netlist, arc, plan.output, plan.corner, slews, loads, stored)
             plan.zero[arc.label] = zero.key
+            zeros.add(zero.key)
             made.append(zero)
         for device, job in variation.device_jobs(library, plan.netlist, arc, plan.output, plan.corner,
                                                  slews, loads, stored):
             plan.shifted.setdefault(arc.label, {})[device.name] = job.key
-            if plan.zero[arc.label] == key:
-                devices[job.key] = (plan, arc, device)
+            devices[job.key] = (plan, arc, device)
             made.append(job)
         for pair, job in variation.mixed_jobs(library, plan.netlist, arc, plan.output, plan.corner, slews, loads,
                                               stored):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import jobs, kit
+from . import crossing, jobs, kit
 
 _ENV = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
@@ -45,8 +45,14 @@ def node_list(netlist, vdd_node="vdd"):
     return nodes
 
 
-def fields_of(charges):
-    return EDGE_FIELDS + (CHARGE_FIELDS if charges else []) + RUN_FIELDS
+def fields_of(charges, cubic=False):
+    return EDGE_FIELDS + (CHARGE_FIELDS if charges else []) + (crossing.sample_fields() if cubic else []) + RUN_FIELDS
+
+
+def crossing_levels(out_first, out_second):
+    """Name, level vector and edge of every output crossing whose samples a cubic deck prints."""
+    levels = {"m": "vhalf", "h": "vhigh", "l": "vlow"}
+    return [(name, levels[name[0]], out_first if name.endswith("1") else out_second) for name in crossing.CROSSINGS]
 
 
 def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, shift_params=(),
@@ -109,8 +115,10 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
     if windowed:
         initial.update({name: f"{cases[0]['window'][name]:.12g}" for name in WINDOW_PARAMS})
     charges = bool(rule.get("charges", False))
+    cubic = cubic_crossings(key, rule)
     out_first = "fall" if arc.sense == "negative_unate" else "rise"
-    fields = fields_of(charges)
+    out_second = "rise" if out_first == "fall" else "fall"
+    fields = fields_of(charges, cubic)
     deck = render(
         "arc.sp.j2",
         cell=netlist.cell,
@@ -144,12 +152,22 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         retry_divisor=rule["retry_divisor"],
         levels=any(levels),
         out_first=out_first,
-        out_second="rise" if out_first == "fall" else "fall",
+        out_second=out_second,
+        cubic=cubic,
+        crossings=crossing_levels(out_first, out_second),
     )
     markers = 2 * (rule["window_corners"] + rule["ramp_corners"]) if windowed else 0
     return jobs.Job(key=key, deck=deck, netlist=netlist.text, model=corner.model, cases=cases, fields=fields,
                     calibrated=calibration is not None, points=rule["points"], kind=kit.kind_of(netlist.cell),
                     marker_corners=markers)
+
+
+def cubic_crossings(key, rule):
+    """Whether a rule's decks print the samples around each output crossing for a cubic crossing."""
+    kind = rule.get("crossings", "linear")
+    if kind not in ("linear", "cubic"):
+        raise DeckError(f"{key}: rule {rule['name']} has crossings = {kind!r}, not 'linear' or 'cubic'")
+    return kind == "cubic"
 
 
 def crossing_times(case, row):

@@ -1,5 +1,5 @@
 # Nominal tables from arc runs
-from . import decks
+from . import crossing, decks
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
@@ -43,16 +43,32 @@ def check_settled(key, case, row, sense, vdd, fraction):
                 f"(slew {case['slew_ps']} ps, load {case['load_ff']} fF)")
 
 
+def edge_times(key, case, row, sense, vdd):
+    """Delays and slews d1, d2, s1 and s2 of one run in seconds, from cubic crossings where the deck printed
+    their samples."""
+    if crossing.sample_fields()[0] not in row:
+        return {field: row[field] for field in ("d1", "d2", "s1", "s2")}
+    try:
+        return crossing.refine(row, sense, vdd)
+    except crossing.CrossingError as error:
+        raise MeasurementError(f"{key}: {error} (slew {case['slew_ps']} ps, load {case['load_ff']} fF)") from None
+
+
+def edge_rows(stored, sense, vdd):
+    return [edge_times(stored["key"], case, row, sense, vdd) for case, row in zip(stored["cases"], stored["results"])]
+
+
 def figures(key, stored, sense, vdd, fraction):
     """Per-case delay and slew in ps by Liberty table name, after the settle check."""
     names = edge_names(sense)
     rows = []
     for case, row in zip(stored["cases"], stored["results"]):
         check_settled(key, case, row, sense, vdd, fraction)
-        entry = {names[field]: row[field] * 1e12 for field in names}
+        edges = edge_times(key, case, row, sense, vdd)
+        entry = {names[field]: edges[field] * 1e12 for field in names}
         for field in ("s1", "s2"):
-            if row[field] <= 0:
-                raise MeasurementError(f"{key}: non-positive slew {row[field]:g} s at {case}")
+            if edges[field] <= 0:
+                raise MeasurementError(f"{key}: non-positive slew {edges[field]:g} s at {case}")
         if "q_in1" in row:
             entry["q_in_rise"] = -row["q_in1"]
             entry["q_in_fall"] = row["q_in2"]

@@ -81,8 +81,10 @@ def fixed_cases(stored, points):
     return cases
 
 
-def rows_at(stored, point):
-    return [row for case, row in zip(stored["cases"], stored["results"]) if (case["slew_ps"], case["load_ff"]) == point]
+def rows_at(stored, point, sense, vdd):
+    """Delays and slews of every run of a job at one point."""
+    return [nldm.edge_times(stored["key"], case, row, sense, vdd) for case, row in zip(stored["cases"], stored["results"])
+            if (case["slew_ps"], case["load_ff"]) == point]
 
 
 def cases_at(stored, point):
@@ -149,19 +151,22 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
         fine_jobs.append(decks.arc_job(key, plan.netlist, arc, plan.output, plan.corner, slews, loads,
                                        fixed_cases(stored, points), finer(library.rule("nominal"), settings["refine"])))
         for index, point in enumerate(points):
-            expected.append((plan, arc, "nominal", key, index, row_at(stored, point)[1]))
+            case, row = row_at(stored, point)
+            expected.append((plan, arc, "nominal", key, index, nldm.edge_times(stored["key"], case, row, arc.sense,
+                                                                               plan.corner.vdd)))
         if not plan.lvf:
             continue
 
         # every run that the LVF moments at the checked points are made of
         for point in moment_points(slews, loads):
-            zero_row = rows_at(zeros[id(plan)], point)
+            zero_row = rows_at(zeros[id(plan)], point, arc.sense, plan.corner.vdd)
             if len(zero_row) != 1:
                 raise StepError(f"{plan.cell} {plan.corner.name}: {len(zero_row)} zero-shift runs at {point}")
             zero_case = fixed_cases(zeros[id(plan)], [point])
             cases, bench_rows, labels = list(zero_case), list(zero_row), ["zero shift"]
             for device, device_stored in shifted[id(plan)].items():
-                pair_cases, pair_rows = cases_at(device_stored, point), rows_at(device_stored, point)
+                pair_cases = cases_at(device_stored, point)
+                pair_rows = rows_at(device_stored, point, arc.sense, plan.corner.vdd)
                 if len(pair_rows) != 2:
                     raise StepError(f"{device_stored['key']}: {len(pair_rows)} runs at {point}, a +sigma and a "
                                     f"-sigma run expected")
@@ -176,7 +181,8 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
             devices = list(shifted[id(plan)])
             crossed = []
             for (first, second), pair_stored in mixed[id(plan)].items():
-                both_cases, both_rows = cases_at(pair_stored, point), rows_at(pair_stored, point)
+                both_cases = cases_at(pair_stored, point)
+                both_rows = rows_at(pair_stored, point, arc.sense, plan.corner.vdd)
                 if len(both_rows) != 1:
                     raise StepError(f"{pair_stored['key']}: {len(both_rows)} runs at {point}, one expected")
                 crossed.append((devices.index(first), devices.index(second), len(bench_rows)))
@@ -197,16 +203,17 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
     items, context = [], {}
     for plan, arc, run, key, index, row in expected:
         case = fine[key]["cases"][index]
+        fine_row = nldm.edge_times(key, case, fine[key]["results"][index], arc.sense, plan.corner.vdd)
         for field, kind in FIGURES.items():
             label = (f"{plan.cell} {plan.corner.name} {arc.label} {run} {case['slew_ps']:g} ps "
                      f"{case['load_ff']:g} fF {field}")
-            items.append((label, row[field] * 1e12, fine[key]["results"][index][field] * 1e12))
+            items.append((label, row[field] * 1e12, fine_row[field] * 1e12))
             context[label] = (plan.cell, plan.corner.name, arc.label, run, case["slew_ps"], case["load_ff"],
                               field, kind)
 
     # the written moments at the checked points
     for plan, arc, key, point, bench_rows, crossed in lvf_points:
-        fine_rows = fine[key]["results"]
+        fine_rows = nldm.edge_rows(fine[key], arc.sense, plan.corner.vdd)
         names = nldm.edge_names(arc.sense)
         singles = 1 + 2 * len(shifted[id(plan)])
         for field in FIGURES:
@@ -290,7 +297,7 @@ def run_study(library, workers=None, runs_dir=ROOT / "build" / "runs" / "study",
     corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
     rules = [library.rule(name) for name in study["rules"]]
     reference = {**library.rule("nominal"), "points": study["reference_points"], "charges": False,
-                 "name": "reference"}
+                 "crossings": "cubic", "name": "reference"}
     if runs_dir.exists():
         shutil.rmtree(runs_dir)
 
@@ -332,26 +339,30 @@ def run_study(library, workers=None, runs_dir=ROOT / "build" / "runs" / "study",
 
 def study_rows(layout, results, rule_names, bound):
     """Per cell, corner and rule: points, cost against the first rule, errors against the reference."""
-    grouped = {}
+    grouped, senses = {}, {}
     for plan, arc, rule, repeat, key in layout:
         grouped.setdefault((plan.cell, plan.corner.name, arc.label), {}).setdefault(rule, []).append(results[key])
+        senses[(plan.cell, plan.corner.name, arc.label)] = (arc.sense, plan.corner.vdd)
     rows = []
     for (cell, corner, arc), runs in grouped.items():
         reference = runs["reference"][0]
+        sense, vdd = senses[(cell, corner, arc)]
         grid = [index for index, case in enumerate(reference["cases"]) if not case["shifts"]]
         baseline_cost = _median([run["cpu_s"] for run in runs[rule_names[0]]])
+        reference_rows = nldm.edge_rows(reference, sense, vdd)
         for rule in rule_names:
             first = runs[rule][0]
+            first_rows = nldm.edge_rows(first, sense, vdd)
             delays, slews, over = [], [], 0
             for index in grid:
                 for field, kind in FIGURES.items():
-                    value = first["results"][index][field] * 1e12
-                    fine = reference["results"][index][field] * 1e12
+                    value = first_rows[index][field] * 1e12
+                    fine = reference_rows[index][field] * 1e12
                     error = 100.0 * (value - fine) / fine
                     (delays if kind == "delay" else slews).append((abs(error), error, value - fine))
                     if abs(value - fine) > allowed_ps(fine, bound["bound_pct"], bound["floor_ps"]):
                         over += 1
-            pairs = pair_errors(first, reference)
+            pairs = pair_errors(first, reference, sense, vdd)
             cost = _median([run["cpu_s"] for run in runs[rule]])
             transients = len(first["cases"])
             worst_delay = max(delays)
@@ -374,12 +385,12 @@ def study_rows(layout, results, rule_names, bound):
     return rows
 
 
-def pair_errors(run, reference):
+def pair_errors(run, reference, sense, vdd):
     """Worst errors over the pair points and all four figures: each device's slope and curvature as a share
     of the point's linear sigma in the reference, and the standard deviation, mean shift and skewness."""
     def collect(stored):
         pairs, zero = {}, {}
-        for case, row in zip(stored["cases"], stored["results"]):
+        for case, row in zip(stored["cases"], nldm.edge_rows(stored, sense, vdd)):
             point = (case["slew_ps"], case["load_ff"])
             if case["shifts"]:
                 pairs.setdefault((point, case["device"]), {})[case["sign"]] = row

@@ -10,6 +10,19 @@
 {{ indent }}meas tran {{ prefix }}s2 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
 {%- endif %}
 {%- endmacro -%}
+{%- macro samples(indent) -%}
+{%- for name, level, edge in crossings %}
+{{ indent }}meas tran x{{ name }} when v({{ output | lower }})=$&{{ level }} {{ edge }}=1
+{{ indent }}let k = floor(mean(time lt x{{ name }})*length(time) + 0.5) - 2
+{%- for index in range(4) %}
+{{ indent }}let x{{ name }}_t{{ index }} = time[$&k]
+{{ indent }}let x{{ name }}_v{{ index }} = v({{ output | lower }})[$&k]
+{%- if not loop.last %}
+{{ indent }}let k = k + 1
+{%- endif %}
+{%- endfor %}
+{%- endfor %}
+{%- endmacro -%}
 {%- macro marker(name, start, spacing, count) -%}
 v{{ name }} {{ name }} 0 pwl({% for k in range(count) %}{{ ' ' if k else '' }}{ {{- start }}+{{ k }}*{{ spacing -}} } {{ k % 2 }}{% endfor %})
 r{{ name }} {{ name }} 0 1meg
@@ -109,6 +122,9 @@ foreach case {{ case_indices | join(' ') }}
 {{ edges("", "  ") }}
   meas tran v_end1 find v({{ output | lower }}) at=$&end1
   meas tran v_end2 find v({{ output | lower }}) at=$&end2
+{%- if cubic %}
+{{ samples("  ") }}
+{%- endif %}
 {%- if charges %}
   meas tran q_in1 integ i(vin) from={{ lead }} to=$&end1
   meas tran q_in2 integ i(vin) from=$&end1 to=$&tstop

@@ -109,3 +109,37 @@ def test_repair_of_a_point_that_is_not_there_fails():
     repair = {"key": "M0/retried", "cases": [{"slew_ps": 20, "load_ff": 0.36}] * 3, "results": [{}] * 3}
     with pytest.raises(bench.BenchError, match="not one zero-shift and two shifted runs"):
         bench.repaired_runs(zero, device, repair)
+
+
+# a device job and its zero-shift job may finish in either order
+def _grid_runs(plan, library, key, shifted, tries_at_first):
+    slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
+    cases, results = [], []
+    for slew in slews:
+        for load in loads:
+            for _ in range(2 if shifted else 1):
+                tries = tries_at_first if (slew, load) == (slews[0], loads[0]) else 0
+                cases.append({"slew_ps": slew, "load_ff": load, "shifts": {}})
+                results.append({"tries": tries, "settle": 1e-10})
+    return {"key": key, "cases": cases, "results": results}
+
+
+@pytest.mark.parametrize("zero_first", [True, False])
+def test_repair_waits_for_the_zero_shift_run(zero_first):
+    library, plan = _repair_plan()
+    assert not bench.zero_from_nominal(library)
+    job_list, followers = bench.build_jobs(library, [plan])
+    nominal = job_list[0]
+    made = followers(nominal.key, _grid_runs(plan, library, nominal.key, False, 0))
+    arc = cells.measured_arcs(plan.arcs)[0]
+    zero_key = plan.zero[arc.label]
+    device_key = plan.shifted[arc.label]["M0"]
+    assert {job.key for job in made} >= {zero_key, device_key}
+
+    zero = _grid_runs(plan, library, zero_key, False, 1)
+    device = _grid_runs(plan, library, device_key, True, 0)
+    first, second = ((zero_key, zero), (device_key, device)) if zero_first else ((device_key, device), (zero_key, zero))
+    assert followers(*first) == []
+    repairs = followers(*second)
+    assert [job.key for job in repairs] == [f"{device_key}/retried"]
+    assert plan.repairs[(arc.label, "M0")] == f"{device_key}/retried"

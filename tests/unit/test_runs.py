@@ -1,6 +1,8 @@
 # Simulated unit tests: threshold-shift sign and job reuse
 import shutil
 
+import pytest
+
 from epoch_sentry import cells, config, decks, jobs, kit, nldm, variation
 
 LIBRARY = config.Library()
@@ -97,3 +99,29 @@ def test_changed_start_up_script_changes_the_stamp(monkeypatch):
     monkeypatch.setattr(spice, "spinit_path", lambda: config.ROOT / "pyproject.toml")
     assert spice.ngspice_identity() != before
     spice.ngspice_identity.cache_clear()
+
+
+def test_cubic_crossings_against_a_fine_linear_run(tmp_path):
+    netlist = kit.read_cell("INVx2_ASAP7_75t_R")
+    arc = cells.arcs_of(cells.Function("!A"))[0]
+    corner = CORNERS["ss_0p50"]
+    cases = [{"slew_ps": 20, "load_ff": 5.76, "shifts": {}, "settle_s": 300e-12}]
+    shifted = LIBRARY.rule("shifted")
+    assert decks.cubic_crossings("shifted", shifted)
+    fine = {**LIBRARY.rule("nominal"), "points": 20 * shifted["points"], "charges": False, "name": "fine"}
+    rows = {}
+    for name, rule in (("cubic", shifted), ("fine", fine)):
+        job = decks.arc_job(name, netlist, arc, "Y", corner, [20], [5.76], cases, rule)
+        _, stored = jobs.run_job(job, tmp_path)
+        rows[name] = nldm.edge_rows(stored, arc.sense, corner.vdd)[0]
+        raw = stored["results"][0]
+        print(f"{name}: " + ", ".join(f"{field} {rows[name][field] * 1e12:.4f} ps (meas {raw[field] * 1e12:.4f})"
+                                      for field in ("d1", "d2", "s1", "s2")))
+    for field in ("d1", "d2", "s1", "s2"):
+        assert rows["cubic"][field] == pytest.approx(rows["fine"][field], rel=1e-3)
+
+
+def test_unknown_crossing_kind_fails():
+    rule = {**LIBRARY.rule("shifted"), "crossings": "spline"}
+    with pytest.raises(decks.DeckError, match="spline"):
+        decks.cubic_crossings("key", rule)
