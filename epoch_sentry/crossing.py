@@ -1,16 +1,12 @@
 # Output crossings between samples
-#
-# ngspice's meas interpolates a crossing linearly between the two samples around
-# it. The error of that line changes with where the crossing falls between two
-# samples, so it does not cancel between runs that shift a device by plus and
-# minus sigma, and it dominates their curvature. A deck with cubic crossings
-# also prints the four samples around each output crossing, and the crossing
-# is moved to the root of the cubic through them.
 
 # output crossings of both edges: 50%, 90% and 10% of the supply
 CROSSINGS = ["m1", "h1", "l1", "m2", "h2", "l2"]
 LEVELS = {"m": 0.5, "h": 0.9, "l": 0.1}
 STENCIL = 4
+
+# meas keeps seven significant digits of a crossing time
+ROUNDING = 1e-6
 
 
 class CrossingError(Exception):
@@ -18,7 +14,8 @@ class CrossingError(Exception):
 
 
 def sample_fields():
-    return [f"x{name}_{axis}{index}" for name in CROSSINGS for axis in "tv" for index in range(STENCIL)]
+    return [f"x{name}" for name in CROSSINGS] + [f"x{name}_{axis}{index}" for name in CROSSINGS for axis in "tv"
+                                                 for index in range(STENCIL)]
 
 
 def bracket(times, values, level):
@@ -80,15 +77,27 @@ def cubic_time(times, values, level):
     return low + 0.5 * (left + right) * scale
 
 
+# meas puts a crossing on the line between two samples, and the error of that
+# line moves with the crossing's place between two steps, so it does not cancel
+# between the +sigma and -sigma runs of a device
 def correction(row, name, vdd):
     """Cubic crossing time minus the linear one of one output crossing, in seconds."""
     try:
+        found = row[f"x{name}"]
         times = [row[f"x{name}_t{index}"] for index in range(STENCIL)]
         values = [row[f"x{name}_v{index}"] for index in range(STENCIL)]
     except KeyError as error:
         raise CrossingError(f"no sample {error} of crossing {name}") from None
     level = LEVELS[name[0]] * vdd
-    return cubic_time(times, values, level) - linear_time(times, values, level)
+    linear = linear_time(times, values, level)
+
+    # samples left over from another crossing would still bracket their own level
+    start = bracket(times, values, level)
+    slack = ROUNDING * abs(found)
+    if not times[start] - slack <= found <= times[start + 1] + slack:
+        raise CrossingError(f"crossing {name} at {found:.7g} s lies outside its samples "
+                            f"{times[start]:.7g} s to {times[start + 1]:.7g} s")
+    return cubic_time(times, values, level) - linear
 
 
 def refine(row, sense, vdd):

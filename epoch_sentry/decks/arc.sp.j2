@@ -13,12 +13,12 @@
 {%- macro samples(indent) -%}
 {%- for name, level, edge in crossings %}
 {{ indent }}meas tran x{{ name }} when v({{ output | lower }})=$&{{ level }} {{ edge }}=1
-{{ indent }}let k = floor(mean(time lt x{{ name }})*length(time) + 0.5) - 2
+{{ indent }}let k_{{ name }} = floor(mean(time lt x{{ name }})*length(time) + 0.5) - 2
 {%- for index in range(4) %}
-{{ indent }}let x{{ name }}_t{{ index }} = time[$&k]
-{{ indent }}let x{{ name }}_v{{ index }} = v({{ output | lower }})[$&k]
+{{ indent }}let x{{ name }}_t{{ index }} = time[$&k_{{ name }}]
+{{ indent }}let x{{ name }}_v{{ index }} = v({{ output | lower }})[$&k_{{ name }}]
 {%- if not loop.last %}
-{{ indent }}let k = k + 1
+{{ indent }}let k_{{ name }} = k_{{ name }} + 1
 {%- endif %}
 {%- endfor %}
 {%- endfor %}

@@ -76,6 +76,7 @@ def _row(sense):
         slope = -1e10 if falling else 1e10
         times = [100e-12 + index * 1e-12 for index in range(4)]
         values = [level + slope * (time - 101.5e-12) for time in times]
+        row[f"x{name}"] = 101.5e-12
         row.update({f"x{name}_t{index}": time for index, time in enumerate(times)})
         row.update({f"x{name}_v{index}": value for index, value in enumerate(values)})
     return row
@@ -119,3 +120,20 @@ def test_rows_without_samples_keep_meas_values():
     row = {"d1": 1e-12, "d2": 2e-12, "s1": 3e-12, "s2": 4e-12, "v_end1": 0.0}
     assert nldm.edge_times("key", {"slew_ps": 5, "load_ff": 1}, row, "negative_unate", 0.5) == {
         "d1": 1e-12, "d2": 2e-12, "s1": 3e-12, "s2": 4e-12}
+
+
+def test_samples_of_another_crossing_fail():
+    # a failed index in the deck would leave the samples of an earlier crossing
+    row = _row("negative_unate")
+    row["xl2"] = 150e-12
+    with pytest.raises(crossing.CrossingError, match="outside its samples"):
+        crossing.refine(row, "negative_unate", 0.5)
+
+
+def test_crossing_time_rounded_to_seven_digits_passes_and_beyond_fails():
+    row = _row("negative_unate")
+    row["xl2"] = 102e-12 * (1 + 0.9e-6)
+    crossing.refine(row, "negative_unate", 0.5)
+    row["xl2"] = 102e-12 * (1 + 1.1e-6)
+    with pytest.raises(crossing.CrossingError, match="outside its samples"):
+        crossing.refine(row, "negative_unate", 0.5)
