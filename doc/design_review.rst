@@ -303,3 +303,38 @@ The plan for the six kinds covered the conditional and unconditional arcs, a swi
      - low
      - Not changed. The bench derives the side states, the arcs and the ring pairs from the function before its first job, so a wrong function must stop the run there. Signoff's logic check stays the sign-off of the written models.
      - tests/unit/test_switch.py, signoff's logic check.
+
+Review of the cubic crossings of the runs that shift a device
+-------------------------------------------------------------
+
+The plan moved the runs that shift a device, their zero-shift runs and the Monte Carlo samples to a largest step of a 750th of the stop time with cubic output crossings, gave each LVF arc its own zero-shift job, and added AOI21xp5_ASAP7_75t_SL's LVF to CI. One reviewer who saw only the specification and that plan worked cases through it with small ngspice decks of plain R, C and behavioural sources and with numpy (rows 44 to 47). The reviewer found the index arithmetic, the choice of the interval around a crossing within rounding of a sample, an output overshoot of 676 mV before a falling edge, the exact input crossings and the step check's catch of a step at a 300th sound, and did not simulate the largest slew at the largest load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - ngspice 45 has no ``round`` and reads ``<`` in ``let`` as a redirection, and in both cases carries on with exit code 0. A failed ``let`` keeps the vector it had, so a shared index would print the samples of the crossing before, and an index past the end is clamped with a warning, which repeats the last sample.
+     - high
+     - The deck takes ``floor(x + 0.5)`` and ``lt``, gives each crossing its own index vector, and prints meas's crossing time beside its four samples. The bench fails a run whose samples do not rise, do not cross the level in any interval, or do not surround meas's crossing time within its seven digits. Any line with "error" in ngspice's output already fails the job.
+     - tests/unit/test_crossing.py (samples of another crossing, a crossing time just inside and just past the rounding, repeated times, no crossing, a missing sample), tests/unit/test_runs.py (a cubic job against a linear run at a 15,000th of the stop time).
+   * - 45
+     - The plan does not show that CI stays within 50 minutes. Counted in transients, AOI21xp5's five arcs with six devices and a zero-shift job each raise the device runs from 1,400 to 3,080 units of a 1,500th transient over 70 points, the Monte Carlo from 1,200 to 1,608 and the step check from 920 to 1,760.
+     - medium
+     - A timed make check on a clean clone with two workers before landing (the README names the run and its time).
+     - The time printed by every make check.
+   * - 46
+     - A +1 sigma run retried at a finer step while its zero-shift run was not, or the other way round, and a zero-shift job that fails, leave the plan's retry comparison undefined.
+     - medium
+     - No change of design. The repair already reruns the zero-shift run and both shifted runs of the point at the retry level of the most retried one, whichever side was retried, and each device's curvature takes its own repaired T0. The comparison now waits for whichever of the device job and the zero-shift job ends last, and a failed job stops the run.
+     - tests/unit/test_bench.py (a retry on either side, and a zero-shift job that ends before or after its device job).
+   * - 47
+     - The step divisor rests on one grid point, and the errors grow quickly with the step (mean shift 0.3% of sigma at a 750th, 1.3% at a 500th). A behavioural inverter with 3.6 samples over its falling edge gave a fall_transition sigma 2.1% off.
+     - medium
+     - The step study ran every rule at four points of each grid on four cells at both sample corners. The shifted rule's worst sigma error was 1.3% at ss_0p50 and 3.0% at tt_0p70 (INVx2_ASAP7_75t_R at 640 ps and 1.44 fF), against 2.9% for the former rule. The bench's stop times give 15 to 42 steps over an output edge at a 750th on INVx2_R, NAND2xp5_L and AOI21xp5_SL at ss_0p50. The step check also checks the moments at the grid point with the fewest steps over an output edge.
+     - reports/step_study.md, the step check (tests/unit/test_steps.py holds the choice of that point in both orders), signoff/pending bench:step_check_library for tt_0p70.

@@ -61,6 +61,22 @@ def moment_points(slews_ps, loads_ff):
     return [points[1], points[3]]
 
 
+def fewest_samples_point(stored, rule):
+    """Grid point of a nominal job whose faster output edge spans the fewest largest steps of a rule."""
+    best, best_count = None, None
+    for case, row in zip(stored["cases"], stored["results"]):
+        step = decks.stop_time({"slew_ps": case["slew_ps"], "settle_s": row["settle"]}) / rule["points"]
+        count = min(row["s1"], row["s2"]) / step
+        if not count > 0:
+            raise StepError(f"{stored['key']}: an output slew of {min(row['s1'], row['s2']):g} s at {case['slew_ps']} "
+                            f"ps, {case['load_ff']} fF")
+        if best_count is None or count < best_count:
+            best, best_count = (case["slew_ps"], case["load_ff"]), count
+    if best is None:
+        raise StepError(f"{stored['key']}: no runs")
+    return best
+
+
 def finer(rule, refine):
     return {**rule, "points": rule["points"] * refine, "name": f"{rule['name']} at 1/{refine} of its step"}
 
@@ -158,7 +174,12 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
             continue
 
         # every run that the LVF moments at the checked points are made of
-        for point in moment_points(slews, loads):
+        # the point with the fewest steps over an output edge as well, where a coarse step shows first
+        checked = moment_points(slews, loads)
+        fewest = fewest_samples_point(stored, library.rule("shifted"))
+        if fewest not in checked:
+            checked.append(fewest)
+        for point in checked:
             zero_row = rows_at(zeros[id(plan)], point, arc.sense, plan.corner.vdd)
             if len(zero_row) != 1:
                 raise StepError(f"{plan.cell} {plan.corner.name}: {len(zero_row)} zero-shift runs at {point}")

@@ -163,3 +163,30 @@ def test_devices_rerun_at_one_retry_level_are_found_at_their_point_only():
     assert steps.repaired_devices(Plan, Arc, (160, 2.88), repairs) == ["M3"]
     assert steps.repaired_devices(Plan, Arc, (5, 11.52), repairs) == ["M1"]
     assert steps.repaired_devices(Plan, Arc, (2560, 0.36), repairs) == []
+
+
+# point with the fewest steps over an output edge
+def _nominal(entries):
+    return {"key": "nominal", "cases": [{"slew_ps": slew, "load_ff": load} for slew, load, _, _, _ in entries],
+            "results": [{"s1": s1, "s2": s2, "settle": settle} for _, _, s1, s2, settle in entries]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewest_samples_point_in_both_orders(order):
+    rule = {"points": 750}
+    # equal stop times, so the shorter edge has the fewer steps; the second point's fall is shortest
+    entries = [(5, 0.36, 20e-12, 30e-12, 200e-12), (10, 0.36, 40e-12, 15e-12, 196.875e-12)][::order]
+    assert steps.fewest_samples_point(_nominal(entries), rule) == (10, 0.36)
+
+
+def test_fewest_samples_point_weighs_the_stop_time():
+    rule = {"points": 750}
+    # the same slew over a stop time three times longer spans a third of the steps
+    entries = [(5, 0.36, 20e-12, 20e-12, 200e-12), (5, 23.04, 20e-12, 20e-12, 600e-12)]
+    assert steps.fewest_samples_point(_nominal(entries), rule) == (5, 23.04)
+
+
+@pytest.mark.parametrize("entries", [[], [(5, 0.36, 0.0, 20e-12, 200e-12)]])
+def test_fewest_samples_point_of_bad_runs_fails(entries):
+    with pytest.raises(steps.StepError):
+        steps.fewest_samples_point(_nominal(entries), {"points": 750})

@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF at ss_0p50 for INVx2_ASAP7_75t_R and NAND2xp5_ASAP7_75t_L. LVF is most of the transients. With AOI21xp5_ASAP7_75t_SL's LVF added, the characterisation of a timed make check at commit 2df1f64 took 26 min on two cores by itself, so the LVF of the multi-state cells runs in `make library` only, and signoff/pending says so.
+The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL. XNOR2xp5_ASAP7_75t_L's LVF has about as many transients as the other three cells' LVF together, so it runs in `make library` only, and signoff/pending says so. On a clean clone of commit 84ac824, pinned to two cores with two workers, `make check` took 43 min 34 s, of which 1,107 s were the characterisation, 171 s the step check, 201 s the Monte Carlo gate and 974 s the ring gate. It must end within 50 minutes.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
@@ -79,12 +79,16 @@ ngspice's truncation-error control does not limit the time step with the OSDI de
 
 | runs | integration | largest step |
 |---|---|---|
-| nominal tables, pin capacitance | trapezoidal | stop time / 1500 |
-| one device shifted (LVF), zero-shift and Monte Carlo runs | trapezoidal | stop time / 1500, with the stop time of the nominal run at the same point |
+| runs | integration | largest step | output crossings |
+|---|---|---|---|
+| nominal tables, pin capacitance | trapezoidal | stop time / 1500 | linear (ngspice `meas`) |
+| one device shifted (LVF), zero-shift and Monte Carlo runs | trapezoidal | stop time / 750, with the stop time of the nominal run at the same point | cubic |
 
-A run that shifts a device therefore starts only after the nominal job of its arc has finished. Where a shifted run and the nominal run of a point took unequal retries, the bench runs that point again (the run without a shift and both shifted runs) with every transient starting at the finer step of the most retried one, because the curvature is a small difference of three runs and must not mix steps. Runs with fewer steps, placed by marker windows around the crossings, were tried and rejected. Their delays and slews met the step bound, but their device slopes and curvatures, and so the written sigma and mean shift, did not (reports/step_study.md).
+ngspice's `meas` places a crossing on the line between the two samples around it. The error of that line depends on where the crossing falls between two steps, so it does not cancel between the +sigma and -sigma runs of a device, and it was most of the error of the curvature. A deck with cubic crossings therefore also prints the four samples around each 10%, 50% and 90% output crossing, and the bench moves each crossing to the root of the cubic through those samples (epoch_sentry/crossing.py). The input crossings need no correction, because the input is a ramp with breakpoints at its corners. At AOI21xp5_ASAP7_75t_SL, ss_0p50, 160 ps and 2.88 fF, against a run at a 30,000th of the stop time, the fall_transition mean shift was 2.6% of sigma off with linear crossings at a 1,500th and 0.3% off with cubic crossings at a 750th.
 
-`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point and at the largest slew with the lightest load. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. A checked point whose runs were rerun at one retry level fails the check, because the written moments there come from other runs than the ones it compares. `make step-study` compares every rule with a reference at a 20,000th of the stop time on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+A run that shifts a device starts only after the nominal job of its arc has finished, and each LVF arc has its own zero-shift job under the shifted rule. Where a shifted run and the zero-shift run of a point took unequal retries, the bench runs that point again (the run without a shift and both shifted runs) with every transient starting at the finer step of the most retried one, because the curvature is a small difference of three runs and must not mix steps. Runs placed by marker windows around the crossings were tried and rejected, because their device slopes and curvatures missed (reports/step_study.md).
+
+`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point, at the largest slew with the lightest load, and at the point whose faster output edge spans the fewest largest steps of the shifted rule. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. A checked point whose runs were rerun at one retry level fails the check, because the written moments there come from other runs than the ones it compares. `make step-study` compares every rule with a reference at a 20,000th of the stop time with cubic crossings on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
 
 ## Variation
 
@@ -98,7 +102,7 @@ The threshold sigma of a one-fin device is an input (config/library.toml) and is
 
 BSIM-CMG subtracts DELVTRAND from the threshold of either polarity, so a threshold raised by dV is written as `delvtrand = -dV`. A unit test holds this sign with a simulation.
 
-Each device is shifted by +1 and -1 of its own sigma at every grid point, with the stop time of the nominal run at that point. The nominal run itself is T0, the run without a shift, because the shifted runs take the nominal step rule and so integrate exactly as it does (a build test reruns T0 at two points and finds the same figures). A step rule for the shifted runs that differs from the nominal one gets its own zero-shift job. With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device. Two devices of one polarity that share their gate and channel nets, such as the two fingers of each polarity in INVx2, also get a run with both raised by 1 sigma, which gives their mixed term m = T(+,+) - T(+,0) - T(0,+) + T0 and adds m x_i x_j to the model. Where the slopes of such fingers nearly cancel, as on INVx2_ASAP7_75t_R's transitions at ss_0p50, 160 ps and 2.88 fF, a model without the mixed terms wrote a sigma 59% under a Monte Carlo.
+Each device is shifted by +1 and -1 of its own sigma at every grid point, with the stop time of the nominal run at that point. T0 is the zero-shift run of the same rule, which agrees with the nominal tables within the step check's bound (a build test runs it at two points). With T+ and T- the shifted figures, a device gives the slope s = (T+ - T-) / 2 and the curvature c = (T+ + T- - 2 T0) / 2, and the figure is modelled as T0 plus the sum over the devices of (s x + c x^2), where x is a standard normal draw for each device. Two devices of one polarity that share their gate and channel nets, such as the two fingers of each polarity in INVx2, also get a run with both raised by 1 sigma, which gives their mixed term m = T(+,+) - T(+,0) - T(0,+) + T0 and adds m x_i x_j to the model. Where the slopes of such fingers nearly cancel, as on INVx2_ASAP7_75t_R's transitions at ss_0p50, 160 ps and 2.88 fF, a model without the mixed terms wrote a sigma 59% under a Monte Carlo.
 
 | Liberty group | value |
 |---|---|
@@ -108,7 +112,7 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, with t
 
 Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs cover the whole NLDM grid. A thinned grid, every second slew and load with the last of each, was studied and rejected: `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's slope and curvature, interpolated from the thinned grid, with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the interpolated terms missed it by far (reports/grid_study.md, table in build/report/grid_study.csv). Sigma itself is never interpolated between sensitivity points, because a delay can cross zero and a device's change can reverse its sign between two points. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
 
-`make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
+`make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. Only the side states that the checked arcs read are sampled, which are the state of each checked conditional arc and, for an unconditional arc, the state whose nominal table is slowest at each checked point. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 
 ## Ring study
 
