@@ -2,12 +2,18 @@
 started=$(date +%s)
 failed=()
 
-# run one step, and keep going when it fails
+# run one step, and keep going when it fails, but not after an interrupt
 step() {
   local name=$1
   shift
   echo "== $name"
-  if ! "$@"; then
+  "$@"
+  local status=$?
+  if [ "$status" -eq 130 ] || [ "$status" -eq 143 ]; then
+    echo "== $name stopped by a signal, so the steps after it do not run"
+    exit "$status"
+  fi
+  if [ "$status" -ne 0 ]; then
     failed+=("$name")
     echo "== $name FAILED"
   fi

@@ -24,7 +24,7 @@ make install
 
 It writes build/lib/tt_0p70/epoch_asap7_R_tt_0p70.lib and keeps each job's deck, log and results under build/runs. Run it again and every job is reused. `epoch-sentry run --help` lists the options.
 
-`make library` characterises all six kinds (INVx2, NAND2xp5, AOI21xp5, OAI22xp5, XNOR2xp5 and MAJIxp5) in R, L and SL at all six corners with LVF, holds the LVF against the Monte Carlo gate, and runs `signoff run signoff/phase1.toml`. It resumes from every finished job, so an interrupted run loses only the jobs that were running. Each finished job prints a line with the number of finished jobs and of the jobs known so far, which grows as nominal jobs finish and their LVF jobs are made.
+`make library` characterises all six kinds (INVx2, NAND2xp5, AOI21xp5, OAI22xp5, XNOR2xp5 and MAJIxp5) in R, L and SL at all six corners with LVF, holds the LVF against the Monte Carlo gate, and runs `signoff run signoff/phase1.toml`. It takes one corner at a time, characterisation and then the Monte Carlo gate, so an interrupted run leaves whole corners behind. It resumes from every finished job, so an interrupted run loses only the jobs that were running. A failed step does not stop the later ones, but an interrupt (Ctrl-C, or SIGTERM to the process group) stops the whole run. Each finished job prints a line with the number of finished jobs and of the jobs known so far, which grows as nominal jobs finish and their LVF jobs are made.
 
 ## Sign-off
 
