@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample samples steps step-study grid-study mc ring-gate build-tests pending library check clean
+.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests pending library check clean
 
 install: $(VENV)/installed
 
@@ -33,6 +33,9 @@ step-study: install
 
 grid-study: install
 	$(PYTHON) -m epoch_sentry grid-study --workers $(WORKERS)
+
+state-choice: install
+	$(PYTHON) -m epoch_sentry state-choice --workers $(WORKERS)
 
 mc: install
 	$(PYTHON) -m epoch_sentry mc --sample --workers $(WORKERS)

@@ -73,6 +73,13 @@ def monte_carlo_command(args):
     print(f"Monte Carlo gate took {time.perf_counter() - started:.0f} s")
 
 
+def state_choice_command(args):
+    started = time.perf_counter()
+    library = config.Library()
+    montecarlo.state_choice_study(library, library.state_choice, workers=args.workers)
+    print(f"state choice study took {time.perf_counter() - started:.0f} s, table in build/report/state_choice.csv")
+
+
 def grid_study_command(args):
     started = time.perf_counter()
     rows = gridstudy.run_study(config.Library(), config.Sample(), workers=args.workers)
@@ -151,6 +158,11 @@ def parser():
     mc_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
     mc_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    choice_parser = commands.add_parser("state-choice",
+                                        help="Monte Carlo of both side states where the unconditional arc's state "
+                                             "changes")
+    choice_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
     grid_parser = commands.add_parser("grid-study",
                                       help="the sample's LVF device terms on the full grid against a thinned grid")
     grid_parser.add_argument("--workers", type=workers_count, help=workers_help)
@@ -185,6 +197,8 @@ def main(argv=None):
                 ring_command(args)
             elif args.command == "grid-study":
                 grid_study_command(args)
+            elif args.command == "state-choice":
+                state_choice_command(args)
             else:
                 step_command(args)
         return 0

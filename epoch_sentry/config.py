@@ -69,6 +69,7 @@ class Library:
             self.monte_carlo = data["monte_carlo"]
             self.ring = data["ring"]
             self.grid_study = data["grid_study"]
+            self.state_choice = data["state_choice"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:

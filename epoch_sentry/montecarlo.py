@@ -6,7 +6,7 @@ from collections import defaultdict
 
 import numpy
 
-from . import bench, decks, jobs, nldm, variation
+from . import bench, config, decks, jobs, nldm, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -99,24 +99,24 @@ def sample_cases(netlist, library, points, matrix, settings):
     return cases
 
 
-def plan_jobs(library, plans, settings, needed=None):
+def plan_jobs(library, plans, settings, needed=None, points_of=checked_points, prefix="mc"):
     """Nominal jobs at the checked points of the measured arcs of the LVF plans, and their followers:
     a job of every sample and, unless the nominal job serves, a zero-shift job, both with the stop times of
     the nominal runs.
 
     needed: {(cell, corner name): labels of the measured arcs that the gate reads}; every measured arc
-    when it is None.
+    when it is None. points_of(slews, loads) gives the points, and prefix starts every job key.
     """
     job_list, waiting, keys = [], {}, {}
     for plan in plans:
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-        points = checked_points(slews, loads)
+        points = points_of(slews, loads)
         matrix = draws(settings["seed"], settings["samples"], len(plan.netlist.devices))
         for arc in cellfn.measured_arcs(plan.arcs):
             if needed is not None and arc.label not in needed[(plan.cell, plan.corner.name)]:
                 continue
             cases = [{"slew_ps": slew, "load_ff": load, "shifts": {}} for slew, load in points]
-            key = f"mc/{plan.corner.name}/{plan.cell}/{arc.label}"
+            key = f"{prefix}/{plan.corner.name}/{plan.cell}/{arc.label}"
             job = decks.arc_job(f"{key}/nominal", plan.netlist, arc, plan.output, plan.corner, slews, loads,
                                 cases, library.rule("nominal"), calibration=library.transient)
             job_list.append(job)
@@ -327,3 +327,98 @@ def write_report(report_dir, rows, entries, settings):
                              f"{entry['linear']:.5f}", f"{entry['mc_sigma']:.5f}", f"{entry['written_mean']:.5f}",
                              f"{entry['mc_shift']:.5f}", f"{entry['written_skewness']:.4f}",
                              f"{entry['mc_skewness']:.4f}"])
+
+
+# Monte Carlo of the states around a change of the unconditional arc's state
+def choice_change(chosen, slews_ps, loads_ff):
+    """The first pair of neighbouring grid points, along the slews and then along the loads, whose slowest
+    states differ: the point halfway between them, and the two states."""
+    for i in range(len(slews_ps) - 1):
+        for j in range(len(loads_ff)):
+            if chosen[i][j] != chosen[i + 1][j]:
+                return (0.5 * (slews_ps[i] + slews_ps[i + 1]), loads_ff[j]), [chosen[i][j], chosen[i + 1][j]]
+    for i in range(len(slews_ps)):
+        for j in range(len(loads_ff) - 1):
+            if chosen[i][j] != chosen[i][j + 1]:
+                return (slews_ps[i], 0.5 * (loads_ff[j] + loads_ff[j + 1])), [chosen[i][j], chosen[i][j + 1]]
+    raise MonteCarloError("the slowest state is the same at every grid point")
+
+
+def late_value(nominal, mean_shift, deviation):
+    """Value at three sigma on the late side."""
+    return nominal + mean_shift + 3 * deviation
+
+
+def state_choice_study(library, study, workers=None, runs_dir=ROOT / "build" / "runs",
+                       report_dir=ROOT / "build" / "report", log=sys.stdout):
+    """Both states around the first change of the unconditional arc's state of one table, by Monte Carlo,
+    against the late value that the unconditional arc writes there."""
+    missing = [name for name in ("cell", "corner", "pin", "table") if name not in study]
+    if missing:
+        raise MonteCarloError(f"the state choice study has no {missing[0]}")
+    corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
+    if study["corner"] not in corners:
+        raise MonteCarloError(f"the state choice study's corner {study['corner']} is not in {library.corners_file}")
+    if study["table"] not in nldm.TABLES:
+        raise MonteCarloError(f"the state choice study's table {study['table']} is not one of {nldm.TABLES}")
+    corner = corners[study["corner"]]
+    selection = {"cells": [study["cell"]], "corners": [corner], "lib_dir": ROOT / "build" / "state_choice" / "lib",
+                 "lvf_cells": [study["cell"]], "lvf_corners": [corner.name]}
+    _, plans, _, models = bench.characterise(library, **selection, workers=workers, runs_dir=runs_dir,
+                                             report_dir=report_dir, log=log, cost_report=False)
+    plan, model = plans[0], models[corner.name][0]
+    table = study["table"]
+    slews, loads = library.slews_ps(corner), library.loads_ff(plan.cell)
+    unconditional = [arc for arc in model.arcs if arc.pin == study["pin"] and not arc.when]
+    if len(unconditional) != 1:
+        raise MonteCarloError(f"{plan.cell} pin {study['pin']} has {len(unconditional)} unconditional arcs, one expected")
+    picked = unconditional[0].moments[table]
+    point, states = choice_change(picked["chosen"], slews, loads)
+
+    settings = library.monte_carlo
+    job_list, followers, keys = plan_jobs(library, plans, settings, {(plan.cell, corner.name): set(states)},
+                                          points_of=lambda *_: [point], prefix="state_choice")
+    print(f"state choice: {plan.cell} {corner.name} pin {study['pin']} {table}, {states[0]} and {states[1]} around "
+          f"{point[0]:g} ps and {point[1]:g} fF", file=log, flush=True)
+    results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
+
+    measured = {arc.label: arc for arc in cellfn.measured_arcs(plan.arcs)}
+    conditional = {arc.when: arc for arc in model.arcs if arc.when}
+    rows = []
+    for state in states:
+        zero, values = state_samples(library, plan, measured[state], results, keys, settings["samples"])[(point, table)]
+        mean, deviation, _ = sample_statistics(f"{plan.cell} {state} {table}", values, settings["samples"])
+        own = conditional[measured[state].when].moments[table]
+        written = [nldm.interpolate(own[name], slews, loads, *point) for name in ("nominal", "mean_shift", "std_dev")]
+        rows.append({"state": state, "t0": zero, "mc_shift": mean - zero, "mc_sigma": deviation,
+                     "mc_late": late_value(zero, mean - zero, deviation), "written_late": late_value(*written)})
+    unconditional_late = late_value(*[nldm.interpolate(picked[name], slews, loads, *point)
+                                      for name in ("nominal", "mean_shift", "std_dev")])
+    latest = max(rows, key=lambda row: row["mc_late"])
+    summary = {"cell": plan.cell, "corner": corner.name, "pin": study["pin"], "table": table, "point": point,
+               "unconditional_late": unconditional_late, "latest": latest,
+               "gap_of_sigma": (unconditional_late - latest["mc_late"]) / latest["mc_sigma"]}
+    write_state_choice(report_dir, rows, summary, settings, log)
+    return rows, summary
+
+
+def write_state_choice(report_dir, rows, summary, settings, log):
+    report_dir.mkdir(parents=True, exist_ok=True)
+    with open(report_dir / "state_choice.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "pin", "table", "slew_ps", "load_ff", "state", "samples", "seed", "t0_ps",
+                         "mc_mean_shift_ps", "mc_sigma_ps", "mc_late_ps", "state_written_late_ps",
+                         "unconditional_written_late_ps"])
+        for row in rows:
+            writer.writerow([summary["cell"], summary["corner"], summary["pin"], summary["table"],
+                             f"{summary['point'][0]:g}", f"{summary['point'][1]:g}", row["state"], settings["samples"],
+                             settings["seed"], f"{row['t0']:.4f}", f"{row['mc_shift']:.4f}", f"{row['mc_sigma']:.4f}",
+                             f"{row['mc_late']:.4f}", f"{row['written_late']:.4f}",
+                             f"{summary['unconditional_late']:.4f}"])
+    print(f"  {'state':12s} {'T0':>9s} {'MC shift':>9s} {'MC sigma':>9s} {'MC late':>9s} {'own late':>9s}", file=log)
+    for row in rows:
+        print(f"  {row['state']:12s} {row['t0']:9.3f} {row['mc_shift']:9.3f} {row['mc_sigma']:9.3f} "
+              f"{row['mc_late']:9.3f} {row['written_late']:9.3f}", file=log)
+    print(f"  unconditional arc's late value {summary['unconditional_late']:.3f} ps, the latest state "
+          f"{summary['latest']['state']} {summary['latest']['mc_late']:.3f} ps by Monte Carlo "
+          f"({summary['gap_of_sigma']:+.2f} of its sigma)", file=log, flush=True)

@@ -157,3 +157,41 @@ def test_a_checked_arc_without_a_measured_state_fails():
     plan.arcs = [arc for arc in plan.arcs if arc.label != "B_A10_A20"]
     with pytest.raises(montecarlo.MonteCarloError, match="no measured state"):
         montecarlo.gate_picks(library, plan, model)
+
+
+# change of the unconditional arc's state
+@pytest.mark.parametrize("first, second", [("s1", "s2"), ("s2", "s1")])
+def test_choice_change_along_the_slews(first, second):
+    chosen = [[first, first], [first, first], [second, first]]
+    point, states = montecarlo.choice_change(chosen, [10.0, 20.0, 40.0], [1.0, 2.0])
+    assert point == (30.0, 1.0)
+    assert states == [first, second]
+
+
+def test_choice_change_along_the_loads():
+    chosen = [["s1", "s1", "s2"], ["s1", "s1", "s2"]]
+    point, states = montecarlo.choice_change(chosen, [10.0, 20.0], [1.0, 2.0, 4.0])
+    assert point == (10.0, 3.0)
+    assert states == ["s1", "s2"]
+
+
+def test_no_choice_change_fails():
+    with pytest.raises(montecarlo.MonteCarloError, match="same at every grid point"):
+        montecarlo.choice_change([["s1", "s1"], ["s1", "s1"]], [10.0, 20.0], [1.0, 2.0])
+
+
+def test_late_value_by_hand():
+    # 40 ps nominal, 0.5 ps mean shift, 2 ps sigma: 40 + 0.5 + 6
+    assert montecarlo.late_value(40.0, 0.5, 2.0) == pytest.approx(46.5)
+
+
+@pytest.mark.parametrize("study, message", [
+    ({"cell": "AOI21xp5_ASAP7_75t_SL", "corner": "ss_0p50", "pin": "B"}, "no table"),
+    ({"cell": "AOI21xp5_ASAP7_75t_SL", "corner": "nokit_0p50", "pin": "B", "table": "cell_fall"}, "nokit_0p50"),
+    ({"cell": "AOI21xp5_ASAP7_75t_SL", "corner": "ss_0p50", "pin": "B", "table": "cell_late"}, "cell_late"),
+])
+def test_bad_state_choice_study_fails(study, message):
+    from epoch_sentry import config
+
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.state_choice_study(config.Library(), study)

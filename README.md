@@ -114,6 +114,8 @@ Each is written for cell_rise, cell_fall, rise_transition and fall_transition. T
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. Only the side states that the checked arcs read are sampled, which are the state of each checked conditional arc and, for an unconditional arc, the state whose nominal table is slowest at each checked point. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 
+An unconditional arc takes, at each grid point, the nominal value and the LVF moments of its slowest state there, so between two grid points whose slowest states differ a reader interpolates between two states. `make state-choice` (part of `make check`) finds the first such pair of points of one table ([state_choice] in config/library.toml, AOI21xp5_ASAP7_75t_SL pin B cell_fall at ss_0p50), runs the Monte Carlo of both states halfway between them, and prints each state's late value (T0 + mean shift + 3 sigma) beside the one the unconditional arc writes there (build/report/state_choice.csv, reports/state_choice.md). It is a study with no bound.
+
 ## Ring study
 
 The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting two periods of settling and measuring five at node n3. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
