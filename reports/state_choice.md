@@ -1,6 +1,6 @@
 # Late value where the unconditional arc changes state
 
-AOI21xp5_ASAP7_75t_SL pin B has three side states, and its unconditional arc takes at each grid point the nominal value and the LVF moments of the state whose nominal table is slowest there. On cell_fall at ss_0p50 and 0.36 fF that is A1=1, A2=0 at 160 ps and A1=0, A2=0 at 320 ps, so a reader interpolating at 240 ps mixes two states. This report records one run of the study behind `make state-choice` at commit 3bd9c0c on 2026-12-20, with one worker on an eight-core host, through the function that the command calls (the command itself waited for another run's lock on build/). It ran a Monte Carlo of each state at 240 ps and 0.36 fF with 200 whitened samples (seed 1207) under the shifted rule.
+AOI21xp5_ASAP7_75t_SL pin B has three side states, and its unconditional arc takes at each grid point the nominal value and the LVF moments of the state whose nominal table is slowest there. On cell_fall at ss_0p50 and 0.36 fF that is A1=1, A2=0 at 160 ps and A1=0, A2=0 at 320 ps, so a reader interpolating at 240 ps mixes two states. This report records one run of the study behind `make state-choice` at commit 3bd9c0c on 2026-12-20, with one worker on an eight-core host, through the function that the command calls (the command itself could not take the lock on build/, which another run held). It ran a Monte Carlo of each state at 240 ps and 0.36 fF with 200 whitened samples (seed 1207) under the shifted rule.
 
 | state | T0 (ps) | Monte Carlo mean shift (ps) | Monte Carlo sigma (ps) | late value, Monte Carlo (ps) | late value of the state's own arc (ps) |
 |---|---|---|---|---|---|
