@@ -52,6 +52,9 @@ vin {{ pin | lower }} 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd} {lead+ramp+settle} {v
 
 xdut {{ nodes | join(' ') }} {{ cell }}{% for name in shift_params %} {{ name }}={ {{- name -}} }{% endfor %}
 cload {{ output | lower }} 0 {cl}
+{%- if nodeset %}
+.nodeset v({{ output | lower }})={{ corner.vdd if out_first == 'fall' else 0 }}
+{%- endif %}
 {%- if windowed %}
 
 * step markers: unconnected sources whose corners are breakpoints, dense

@@ -125,3 +125,48 @@ def test_unknown_crossing_kind_fails():
     rule = {**LIBRARY.rule("shifted"), "crossings": "spline"}
     with pytest.raises(decks.DeckError, match="spline"):
         decks.cubic_crossings("key", rule)
+
+
+def _majority_sample_job(key, nodeset):
+    """Sample 185 of the Monte Carlo gate of MAJIxp5_ASAP7_75t_R A (B low, C high) at ss_0p50, 160 ps, 2.88 fF."""
+    from epoch_sentry import montecarlo
+
+    netlist = kit.read_cell("MAJIxp5_ASAP7_75t_R")
+    arc = next(arc for arc in cells.measured_arcs(cells.arcs_of(cells.Function("!((A B) + (B C) + (A C))")))
+               if arc.label == "A_B0_C1")
+    settings = LIBRARY.monte_carlo
+    row = montecarlo.draws(settings["seed"], settings["samples"], len(netlist.devices))[185]
+    shifts = {f"dvt_{device.name}": variation.delvtrand(float(draw) * variation.device_sigma(LIBRARY, netlist, device))
+              for device, draw in zip(netlist.devices, row)}
+    cases = [{"slew_ps": 160, "load_ff": 2.88, "shifts": shifts, "settle_s": 1.2e-9}]
+    return arc, decks.arc_job(key, netlist, arc, "Y", CORNERS["ss_0p50"], [160], [2.88], cases,
+                              LIBRARY.rule("shifted"), shift_params=netlist.param_names, nodeset=nodeset)
+
+
+def test_operating_point_of_a_monte_carlo_sample_starts_from_the_output_level(tmp_path):
+    arc, job = _majority_sample_job("with_nodeset", True)
+    assert ".nodeset v(y)=0.5" in job.deck
+    _, stored = jobs.run_job(job, tmp_path)
+    row = nldm.figures("with_nodeset", stored, arc.sense, 0.5, LIBRARY.transient["settle_fraction"])[0]
+    print(f"MAJIxp5_ASAP7_75t_R sample 185: cell_fall {row['cell_fall']:.3f} ps, fall_transition "
+          f"{row['fall_transition']:.3f} ps")
+    assert 50 < row["cell_fall"] < 200
+
+    # without the nodeset ngspice finds an operating point far outside the supply
+    _, bare = _majority_sample_job("without_nodeset", False)
+    with pytest.raises(jobs.JobError):
+        jobs.run_job(bare, tmp_path)
+
+
+def test_nodeset_follows_the_output_level_before_the_first_edge():
+    netlist = kit.read_cell("XNOR2xp5_ASAP7_75t_L")
+    cases = [{"slew_ps": 20, "load_ff": 1.44, "shifts": {}, "settle_s": 1e-10}]
+    levels = {}
+    for arc in cells.measured_arcs(cells.arcs_of(cells.Function("!(A ^ B)"), pins=["A"])):
+        job = decks.arc_job("key", netlist, arc, "Y", CORNERS["tt_0p70"], [20], [1.44], cases,
+                            LIBRARY.rule("shifted"), nodeset=True)
+        levels[arc.sense] = [line for line in job.deck.splitlines() if line.startswith(".nodeset")]
+    # the input rises first, so a negative unate output starts high and a positive unate one low
+    assert levels == {"negative_unate": [".nodeset v(y)=0.7"], "positive_unate": [".nodeset v(y)=0"]}
+    plain = decks.arc_job("key", netlist, arc, "Y", CORNERS["tt_0p70"], [20], [1.44], cases, LIBRARY.rule("shifted"))
+    assert ".nodeset" not in plain.deck
