@@ -52,7 +52,7 @@ A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT
 | SIGINT or SIGTERM | queued jobs are cancelled, running ngspice processes are ended, finished jobs are kept, and the run exits with one line |
 | a second run into the same build folder | it stops at once, because build/.lock is held |
 | a run fails | it names every Liberty file of its corners that it did not rewrite, so a stale file is not taken for fresh |
-| a Monte Carlo sample whose operating point lies far outside the supply | the sample and zero-shift decks of the Monte Carlo set a nodeset on the output at its level before the first edge, because one MAJIxp5_ASAP7_75t_R sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it; other samples gave the same figures to seven digits with and without it |
+| a Monte Carlo sample whose operating point lies far outside the supply | the sample and zero-shift decks of the Monte Carlo set a nodeset on the output at its level before the first edge, because one MAJIxp5_ASAP7_75t_R sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it; three other samples at that point gave the same delays and slews to seven digits with and without it |
 
 Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a windowed run in the step study, so a job at a twentieth of the normal step gets a limit twenty times longer.
 
