@@ -1,6 +1,6 @@
-# Phase 1 library: NLDM of all 18 cells and the Monte Carlo gate of the sample at ss_0p50
+# Phase 1 library: NLDM of all 18 cells, and LVF with the Monte Carlo gate at ss_0p50
 
-`make library` characterises the six kinds in R, L and SL at the six corners with LVF, holds the LVF against the Monte Carlo gate, and signs off signoff/phase1.toml. This report records the part of it that has run so far. The NLDM tables of all 18 cells at all six corners were written and signed off, and LVF with the Monte Carlo gate ran on the six cells of the CI sample at ss_0p50. The LVF and the Monte Carlo gate of the other cells and corners have not run yet, and signoff/pending says so (bench:library).
+`make library` characterises the six kinds in R, L and SL at the six corners with LVF, holds the LVF against the Monte Carlo gate one corner at a time, and signs off signoff/phase1.toml. This report records the part of it that has run so far. The NLDM tables of all 18 cells at all six corners were written and signed off, and LVF with the Monte Carlo gate ran on all 18 cells at ss_0p50. The LVF and the Monte Carlo gate of the other five corners have not finished, and signoff/pending says so (bench:library).
 
 ## Runs
 
@@ -8,7 +8,10 @@
 |---|---|---|---|---|
 | `epoch-sentry run --no-lvf --workers 6` | 540 nominal jobs (60 of them reused from the sample), 18 cells at 6 corners | 86e9002 | 6 of 8, pinned | 1,887 s |
 | `signoff run signoff/phase1.toml` | the Liberty of that run | 86e9002 | 6 of 8, pinned | about 4 min |
-| the Monte Carlo gate (`epoch-sentry mc`'s code) on the six sample cells at ss_0p50 | 238 LVF device jobs (most reused from the grid study and a make check), 4 retry repairs, 60 Monte Carlo jobs | 16c85a7 | 6 of 8, pinned | 763 s for the Monte Carlo jobs |
+| `epoch-sentry run --corners ss_0p50 --workers 6` | 942 jobs at ss_0p50 with LVF under the shifted rule (those of INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL reused from the sample runs), 42 of them retry repairs | 7c0e958 | 6 of 8, pinned | 3,767 s |
+| `epoch-sentry mc --corners ss_0p50 --workers 6` | 255 Monte Carlo jobs, then the Liberty rewritten without the class that missed | 8fc34eb | 6 of 8, pinned | 1,154 s for the Monte Carlo jobs |
+
+The NLDM tables come from the nominal rule, which has not changed since 86e9002, so the signoff of that run still holds for them. The LVF runs shift each device by plus and minus its sigma at a 750th of the stop time with cubic crossings (reports/step_study.md). An earlier Monte Carlo run of the same corner at 694ba8d failed on two jobs of MAJIxp5_ASAP7_75t_R, whose sample 185 had its operating point at 8.5e16 V on the output; the Monte Carlo decks now start it from the output's level.
 
 ## Signoff of signoff/phase1.toml
 
@@ -41,15 +44,29 @@ The closest item to its bound is XNOR2xp5_ASAP7_75t_SL B to Y (A low) cell_fall 
 
 ## Monte Carlo gate at ss_0p50
 
-Every class of the six sample cells passed: 200 whitened samples per point, seed 1207, at 160 ps and the lightest load times eight (an interior grid point) and in the middle of the last slew interval (1,920 ps) at the lightest load. The figures are root mean squares over the checked points of every unconditional arc, every conditional arc of a pin and sense that has no unconditional arc, and the first conditional arc of each other pin and sense (15% on sigma, 0.2 of the Monte Carlo sigma on the mean shift).
+200 whitened samples per point, seed 1207, at 160 ps and the lightest load times eight (an interior grid point) and in the middle of the last slew interval (1,920 ps) at the lightest load. The figures are root mean squares over the checked points of every unconditional arc, every conditional arc of a pin and sense that has no unconditional arc, and the first conditional arc of each other pin and sense (15% on sigma, 0.2 of the Monte Carlo sigma on the mean shift). 179 of the 180 classes passed.
 
-| cell | worst sigma figure | linear sigma there | worst mean-shift figure |
-|---|---|---|---|
-| INVx2_ASAP7_75t_R | 1.1% (A cell_fall) | 2.3% | 0.00 |
-| NAND2xp5_ASAP7_75t_L | 8.6% (A rise_transition) | 17.0% | 0.01 |
-| AOI21xp5_ASAP7_75t_SL | 8.0% (B fall_transition) | 11.8% | 0.03 |
-| OAI22xp5_ASAP7_75t_R | 2.1% (A1 fall_transition) | 3.3% | 0.01 |
-| XNOR2xp5_ASAP7_75t_L | 7.4% (A rise_transition) | 9.8% | 0.15 (B fall_transition) |
-| MAJIxp5_ASAP7_75t_SL | 2.8% (B fall_transition) | 2.1% | 0.03 |
+| cell | classes | worst sigma figure | linear sigma there | worst mean-shift figure |
+|---|---|---|---|---|
+| INVx2_ASAP7_75t_R | 4 | 1.1% (A cell_fall) | 2.3% | 0.01 (A fall_transition) |
+| INVx2_ASAP7_75t_L | 4 | 4.3% (A rise_transition) | 26.9% | 0.03 (A rise_transition) |
+| INVx2_ASAP7_75t_SL | 4 | 15.0% (A fall_transition), missed | 53.2% | 0.03 (A fall_transition) |
+| NAND2xp5_ASAP7_75t_R | 8 | 2.7% (B rise_transition) | 3.6% | 0.01 (A fall_transition) |
+| NAND2xp5_ASAP7_75t_L | 8 | 8.6% (A rise_transition) | 17.3% | 0.01 (B rise_transition) |
+| NAND2xp5_ASAP7_75t_SL | 8 | 3.5% (A rise_transition) | 1.8% | 0.02 (B fall_transition) |
+| AOI21xp5_ASAP7_75t_R | 12 | 4.7% (B fall_transition) | 8.0% | 0.00 (A1 cell_fall) |
+| AOI21xp5_ASAP7_75t_L | 12 | 7.7% (A1 rise_transition) | 11.0% | 0.01 (A1 rise_transition) |
+| AOI21xp5_ASAP7_75t_SL | 12 | 7.4% (B fall_transition) | 11.7% | 0.02 (B fall_transition) |
+| OAI22xp5_ASAP7_75t_R | 16 | 2.0% (A1 fall_transition) | 3.3% | 0.01 (B1 fall_transition) |
+| OAI22xp5_ASAP7_75t_L | 16 | 10.5% (A2 rise_transition) | 14.0% | 0.01 (A1 rise_transition) |
+| OAI22xp5_ASAP7_75t_SL | 16 | 2.8% (A2 fall_transition) | 3.1% | 0.03 (A2 fall_transition) |
+| XNOR2xp5_ASAP7_75t_R | 8 | 1.8% (A fall_transition) | 2.5% | 0.02 (B fall_transition) |
+| XNOR2xp5_ASAP7_75t_L | 8 | 7.1% (A rise_transition) | 9.8% | 0.10 (B rise_transition) |
+| XNOR2xp5_ASAP7_75t_SL | 8 | 2.6% (A fall_transition) | 3.2% | 0.05 (A fall_transition) |
+| MAJIxp5_ASAP7_75t_R | 12 | 5.0% (C rise_transition) | 4.9% | 0.02 (C rise_transition) |
+| MAJIxp5_ASAP7_75t_L | 12 | 4.2% (C rise_transition) | 8.9% | 0.01 (A fall_transition) |
+| MAJIxp5_ASAP7_75t_SL | 12 | 2.9% (B fall_transition) | 2.2% | 0.04 (A fall_transition) |
 
-NAND2xp5_ASAP7_75t_L A rise_transition is the one class whose linear sigma alone misses 15% (signoff/pending bench:linear_sigma). The LVF of AOI21xp5_ASAP7_75t_SL needed four retry repairs, at 5 ps and 11.52 fF in the state A1=1, B=0, where the +sigma or -sigma run of devices M1, M3, M4 and M5 stopped short once.
+INVx2_ASAP7_75t_SL A fall_transition missed with 15.01%. Its written sigma at 160 ps and 11.52 fF is 0.182 ps against 0.231 ps by Monte Carlo (-21.0%), and at 1,920 ps and 1.44 fF it is 3.1% under. The linear sigma there is only 0.058 ps, because the slopes of the two nMOS fingers nearly cancel, so the spread comes from second and higher orders (Monte Carlo skewness 3.6, written 2.3). Runs with both devices of every pair raised by 1 sigma at that point, not only the parallel fingers, left the written sigma at 0.183 ps, so the missing part is of higher order than the model's. The gate left this class's LVF groups out of build/lib/ss_0p50/epoch_asap7_SL_ss_0p50.lib, and it stands in signoff/pending by name with this figure.
+
+The linear sigma alone misses 15% on four classes (signoff/pending bench:linear_sigma). The written second-order sigma passes on three of them.
