@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, the step check, the Monte Carlo and ring gates, signoff and the pending list
+make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, the state choice study, the ring gate, signoff and the pending list
 ```
 
 Both install the Python packages (Jinja2, NumPy, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
