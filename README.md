@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL. XNOR2xp5_ASAP7_75t_L's LVF has about as many transients as the other three cells' LVF together, so it runs in `make library` only, and signoff/pending says so. On a clean clone of commit 84ac824, pinned to two cores with two workers, `make check` took 43 min 34 s, of which 1,107 s were the characterisation, 171 s the step check, 201 s the Monte Carlo gate and 974 s the ring gate. It must end within 50 minutes.
+The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL. XNOR2xp5_ASAP7_75t_L's LVF has about as many transients as the other three cells' LVF together, so it runs in `make library` only, and signoff/pending says so. On a clean clone of commit 19b202d, pinned to two cores with two workers while the host's other six cores ran `make library`, `make check` took 46 min 11 s, of which 1,087 s were the characterisation, 217 s the step check, 245 s the Monte Carlo gate, 44 s the state choice study and 1,001 s the ring gate. It must end within 50 minutes.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
