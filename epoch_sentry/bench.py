@@ -1,12 +1,13 @@
 # Characterisation of cells at corners
 import csv
+import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import config, decks, jobs, kit, liberty, nldm, spice, switch, variation
+from . import config, decks, files, jobs, kit, liberty, nldm, physical, spice, switch, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -32,20 +33,54 @@ class CellPlan:
     repairs: dict = field(default_factory=dict)
 
 
-def preflight(cells, corners):
+def preflight(cells, corners, folder=ROOT / "build" / "preflight"):
     """Every tool, variable and file that the jobs need, checked before the first job."""
     try:
         spice.ngspice_binary()
-        kit.osdi_path()
-        for process in sorted({corner.process for corner in corners}):
-            kit.scan_model(kit.model_path(process))
-        for flavour in sorted({kit.flavour_of(cell) for cell in cells}):
+        spice.launcher()
+        osdi = kit.osdi_path()
+        flavours = sorted({kit.flavour_of(cell) for cell in cells})
+        for flavour in flavours:
             if not kit.netlist_path(flavour).is_file():
                 raise BenchError(f"kit netlist {kit.netlist_path(flavour)} does not exist")
         for cell in cells:
             liberty.cell_area(cell)
-    except (spice.SpiceError, kit.KitError, liberty.LibertyError) as error:
+        cards = [f"{polarity}mos_{kit.FLAVOURS[flavour]}" for flavour in flavours for polarity in "np"]
+        for corner in {corner.process: corner for corner in corners}.values():
+            model = kit.model_path(corner.process)
+            found = kit.scan_model(model)
+            missing = [card for card in cards if card not in found]
+            if missing:
+                raise BenchError(f"{model} has no card {missing[0]}, which the cells use")
+            load_cards(folder / corner.process, osdi, model, cards, corner)
+    except (spice.SpiceError, kit.KitError, liberty.LibertyError, BenchError) as error:
         raise BenchError(f"before any job: {error}") from None
+
+
+# the first line that names why ngspice could not load a file or card
+_CAUSES = [re.compile(pattern) for pattern in (r"Error opening osdi lib.*", r".*: Fatal: .*", r".*out of bounds.*",
+                                               r".*can't find model.*", r"(?i).*\berror\b.*")]
+
+
+def load_cards(folder, osdi, model, cards, corner):
+    """ngspice loads the OSDI file and every card in a one-device deck, so that a bad OSDI file, card or
+    parameter is named here rather than as an empty netlist in every job."""
+    folder.mkdir(parents=True, exist_ok=True)
+    files.write_text(folder / ".spiceinit", spice.spiceinit_text(osdi))
+    files.write_text(folder / "deck.sp", decks.render("preflight.sp.j2", model=str(model), model_name=model.name,
+                                                      osdi_name=osdi.name, cards=cards, vdd=corner.vdd,
+                                                      temp=corner.temp))
+    try:
+        output, _ = spice.run_ngspice(folder, limit_s=60)
+        spice.check_messages((folder / "stderr.log").read_text(errors="replace"), model)
+        spice.parse_output(output, [0], [f"i_{card}" for card in cards])
+    except spice.MessageError as error:
+        raise BenchError(str(error)) from None
+    except spice.SpiceError as error:
+        text = [line.strip() for name in ("stdout.log", "stderr.log") if (folder / name).is_file()
+                for line in (folder / name).read_text(errors="replace").splitlines()]
+        cause = next((line for pattern in _CAUSES for line in text if pattern.fullmatch(line)), str(error))
+        raise BenchError(f"ngspice could not load {model} through {osdi}: {cause}") from None
 
 
 def plan_cell(library, cell, corner, lvf):
@@ -325,7 +360,7 @@ def write_costs(path, plans, results):
                 entry[1] += stored["transients"]
                 entry[2] += stored["points"]
                 entry[3] += stored["elapsed_s"]
-    with open(path, "w", newline="") as handle:
+    with files.replacing(path, newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "rule", "jobs", "transients", "points", "seconds",
                          "points_per_transient", "seconds_per_transient", "microseconds_per_point"])
@@ -352,7 +387,8 @@ def sample_selection(library, sample, corner_names=None):
 def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, workers=None,
                  runs_dir=ROOT / "build" / "runs", report_dir=ROOT / "build" / "report", log=sys.stdout,
                  exclusions=None, cost_report=True):
-    """Run or reuse every job and write one Liberty file per flavour and corner.
+    """Run or reuse every job, hold the nominal tables to rising with load (physical.py), and write one Liberty
+    file per flavour and corner.
 
     exclusions: {(cell, corner name): {(pin, table)}} whose LVF groups are left out. The cost report
     is written unless cost_report is false (a caller that only reuses the jobs).
@@ -361,11 +397,13 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     unknown = [cell for cell in cells if not library.is_built(cell)]
     if unknown:
         raise BenchError(f"cells {unknown} are not of a built kind ({library.built})")
-    preflight(cells, corners)
+    preflight(cells, corners, Path(runs_dir).parent / "preflight")
     plans = plans_of(library, cells, corners, lvf_cells, lvf_corners)
     job_list, followers = build_jobs(library, plans)
     print(f"{len(plans)} cell corners, {len(job_list)} nominal jobs", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
+    physical.check(library, plans, results, runs_dir, Path(report_dir) / "physical.csv" if cost_report else None,
+                   workers=workers, log=log)
 
     written, models_by_corner = [], {}
     for corner in corners:

@@ -3,14 +3,14 @@ import argparse
 import sys
 import time
 
-from . import (bench, config, decks, gridstudy, jobs, kit, liberty, montecarlo, nldm, pending, ring, spice, steps,
-               variation)
+from . import (bench, config, decks, gridstudy, jobs, kit, liberty, montecarlo, nldm, pending, physical, ring, spice,
+               steps, stops, variation)
 
 BUILD = config.ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
           montecarlo.MonteCarloError, variation.VariationError, ring.RingError, gridstudy.GridStudyError,
-          nldm.GridError)
+          nldm.GridError, physical.PhysicalError)
 
 
 def _corners(limits, names):
@@ -122,9 +122,9 @@ def ring_command(args):
 
 def workers_count(text):
     try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+        value = jobs.whole_number(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} workers: at least 1 is needed")
     return value
@@ -183,9 +183,28 @@ def parser():
     return top
 
 
+class ArgumentConflict(Exception):
+    pass
+
+
+def check_arguments(args):
+    """Options that another option would override, and names given twice, stop the run before anything."""
+    sample = getattr(args, "sample", False)
+    for option in ("cells", "cell", "corner"):
+        if sample and getattr(args, option, None):
+            raise ArgumentConflict(f"--sample and --{option} conflict: --sample takes its "
+                                   f"{'cells' if option.startswith('cell') else 'corner'} from config/sample.toml")
+    for option in ("cells", "corners"):
+        names = getattr(args, option, None) or []
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise ArgumentConflict(f"--{option} names {', '.join(twice)} more than once")
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        check_arguments(args)
         if args.command == "pending":
             return pending.main(args.path)
         with jobs.build_lock(BUILD):
@@ -202,9 +221,11 @@ def main(argv=None):
             else:
                 step_command(args)
         return 0
-    except jobs.Interrupted as error:
+    except ArgumentConflict as error:
         print(f"epoch-sentry: {error}", file=sys.stderr)
-        return 128 + error.signum
+        return 2
+    except (jobs.Interrupted, stops.Stopped) as error:
+        return stops.report(error)
     except KeyboardInterrupt:
         print("epoch-sentry: stopped by SIGINT", file=sys.stderr)
         return 130

@@ -39,6 +39,10 @@ def _read(path):
 
 def read_corners(limits_path):
     data = _read(limits_path)
+    # the corners are simulated with the one kit the bench reads, so a limits file for another fails here
+    named = data.get("kit")
+    if named != kit.KIT_NAME:
+        raise ConfigError(f"{limits_path}: kit = {named!r}, but the bench runs only {kit.KIT_NAME!r}")
     corners = []
     for entry in data.get("corner", []):
         try:
@@ -48,6 +52,10 @@ def read_corners(limits_path):
             raise ConfigError(f"{limits_path}: corner entry {entry} lacks {error}") from None
     if not corners:
         raise ConfigError(f"{limits_path}: no [[corner]]")
+    names = [corner.name for corner in corners]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ConfigError(f"{limits_path}: corners {twice} are listed more than once")
     return corners
 
 

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import bench, jobs, nldm, variation
+from . import bench, files, jobs, nldm, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -104,8 +104,7 @@ def run_study(library, sample, workers=None, runs_dir=ROOT / "build" / "runs", r
 
 
 def write_study(path, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
+    with files.replacing(path, newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "arc", "table", "worst_share_of_sigma", "device", "term", "slew_ps",
                          "load_ff", "full_grid_ps", "interpolated_ps", "std_dev_ps", "sigma_change", "passed"])

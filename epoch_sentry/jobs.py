@@ -4,6 +4,7 @@ import fcntl
 import hashlib
 import json
 import os
+import re
 import shutil
 import signal
 import sys
@@ -14,7 +15,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, spice
+from . import files, kit, spice, stops
 
 CALIBRATION_FIELDS = ["span", "points", "tries", "short"]
 COSTS = Path(__file__).resolve().parent.parent / "config" / "costs.toml"
@@ -153,6 +154,10 @@ def run_job(job, root, watchdog=None, running=None):
         raise JobError(f"{job.key}: {error}") from None
     elapsed = time.perf_counter() - start
     try:
+        spice.check_messages((folder / "stderr.log").read_text(errors="replace"), job.model)
+    except spice.SpiceError as error:
+        raise JobError(f"{job.key}: {error} (see {folder}/stderr.log)") from None
+    try:
         results, calibration = spice.parse_output(output, list(range(len(job.cases))), job.fields,
                                                   (job.calibration_fields or CALIBRATION_FIELDS)
                                                   if job.calibrated else None)
@@ -169,8 +174,8 @@ def run_job(job, root, watchdog=None, running=None):
         "transients": job.transients,
         "points": int(sum(row["points"] for row in results.values()) + (calibration["points"] if calibration else 0)),
     }
-    (folder / "results.json").write_text(json.dumps(stored))
-    (folder / "stamp").write_text(f"{stamp}\n{_digest(folder / 'results.json')}\n")
+    files.write_text(folder / "results.json", json.dumps(stored))
+    files.write_text(folder / "stamp", f"{stamp}\n{_digest(folder / 'results.json')}\n")
     stored["reused"] = False
     stored["rerun_reason"] = reason
     return job.key, stored
@@ -182,11 +187,18 @@ def check_workers(workers):
     return workers
 
 
+def whole_number(text):
+    """Digits only: Python's int() also takes '1_0' as 10, ' 4 ' and '+4'."""
+    if not re.fullmatch(r"[0-9]+", text):
+        raise ValueError(f"'{text}' is not a whole number")
+    return int(text)
+
+
 def default_workers():
     value = os.environ.get("WORKERS")
     if value:
         try:
-            workers = int(value)
+            workers = whole_number(value)
         except ValueError:
             raise JobError(f"WORKERS={value} is not a whole number") from None
         if workers < 1:
@@ -222,11 +234,11 @@ def build_lock(folder):
 
 @contextlib.contextmanager
 def interrupts(on_signal):
-    """Route SIGINT and SIGTERM to on_signal while a run lasts, where this thread may take signals."""
+    """Route SIGINT, SIGTERM and SIGHUP to on_signal while a run lasts, where this thread may take signals."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
-    previous = {number: signal.signal(number, on_signal) for number in (signal.SIGINT, signal.SIGTERM)}
+    previous = {number: signal.signal(number, on_signal) for number in stops.SIGNALS}
     try:
         yield
     finally:

@@ -1,4 +1,5 @@
 # Kit netlist access
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -71,7 +72,8 @@ def kit_root(kit=KIT_NAME):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    path = Path(root) / kit
+    # every deck runs in its own folder, so a relative PDK_ROOT would point elsewhere there
+    path = Path(root).resolve() / kit
     if not path.is_dir():
         raise KitError(f"kit folder {path} does not exist")
     return path
@@ -99,21 +101,26 @@ def osdi_path(kit=KIT_NAME):
 
 # a SPICE number with an optional known scale factor and nothing after it
 _SPICE_NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|mil|[tgkmunpfa])?$", re.I)
+_SCALED = re.compile(r"(meg|mil|[tgkmunpfa])$", re.I)
 _PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
 def scan_model(path):
-    """Every parameter value of a model file must be a SPICE number.
+    """Cards of a model file with their parameter names, after a check of every value.
 
     ngspice reads a garbled value such as 4.3r2 as some other number without a
-    warning, so the run stops here with the file, line and text instead.
+    warning, so the run stops here with the file, line and text instead. The
+    kit writes every value in plain or exponent form, so a scale factor (4.372meg)
+    is refused as well. A card that lacks a parameter which every other card of
+    its file sets has most likely lost a continuation line, which ngspice would
+    fill with the model's default without a word.
     """
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"model file {path} cannot be read ({error})") from None
-    models = 0
+    cards, current = {}, None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -122,21 +129,42 @@ def scan_model(path):
             parts = line.split(None, 3)
             if len(parts) < 3:
                 raise KitError(f"{path}:{number}: garbled model card '{line}'")
+            current = parts[1].lower()
+            if current in cards:
+                raise KitError(f"{path}:{number}: a second card named {parts[1]}")
+            cards[current] = {}
             body = parts[3] if len(parts) == 4 else ""
-            models += 1
-        elif line.startswith("+") and models:
+        elif line.startswith("+") and current:
             body = line[1:]
         else:
             raise KitError(f"{path}:{number}: unexpected line '{line}'")
         for name, value in _PARAMETER.findall(body):
             if not _SPICE_NUMBER.match(value):
                 raise KitError(f"{path}:{number}: {name} = {value} is not a SPICE number")
+            if _SCALED.search(value):
+                raise KitError(f"{path}:{number}: {name} = {value} carries a scale factor, which no card of the "
+                               f"kit uses")
+            if not math.isfinite(float(value)):
+                raise KitError(f"{path}:{number}: {name} = {value} is not a finite number")
+            if name.lower() in cards[current]:
+                raise KitError(f"{path}:{number}: {name} is set twice in card {current}")
+            cards[current][name.lower()] = number
         leftover = _PARAMETER.sub("", body).strip()
         if leftover:
             raise KitError(f"{path}:{number}: cannot read '{leftover}' as name = value")
-    if not models:
+    if not cards:
         raise KitError(f"{path}: no .model card")
-    return models
+    for name, parameters in cards.items():
+        others = [set(other) for key, other in cards.items() if key != name]
+        shared = set.intersection(*others) if others else set()
+        lacking = sorted(shared - set(parameters))
+        if lacking:
+            extra = sorted(set(parameters) - set.union(*others))
+            why = (f" and sets {', '.join(extra[:4])}, which no other card does" if extra
+                   else ", so a continuation line may have been cut")
+            raise KitError(f"{path}: card {name} lacks {len(lacking)} parameters that every other card sets "
+                           f"({', '.join(lacking[:4])}){why}")
+    return {name: sorted(parameters) for name, parameters in cards.items()}
 
 
 def flavour_of(cell):

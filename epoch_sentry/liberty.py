@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 
 
 class LibertyError(Exception):
@@ -171,7 +171,4 @@ def write_library(path, name, corner, slews_ps, cells, generator):
         lines.append("    }")
         lines.append("  }")
     lines.append("}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return files.write_text(path, "\n".join(lines) + "\n")

@@ -6,7 +6,7 @@ from collections import defaultdict
 
 import numpy
 
-from . import bench, config, decks, jobs, nldm, variation
+from . import bench, config, decks, files, jobs, nldm, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -318,7 +318,7 @@ def print_table(rows, settings, log):
 
 def write_report(report_dir, rows, entries, settings):
     report_dir.mkdir(parents=True, exist_ok=True)
-    with open(report_dir / "monte_carlo.csv", "w", newline="") as handle:
+    with files.replacing(report_dir / "monte_carlo.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "pin", "arc", "state", "table", "corner", "slew_ps", "load_ff", "samples", "seed",
                          "written_sigma_ps", "linear_sigma_ps", "mc_sigma_ps", "written_mean_shift_ps",
@@ -407,7 +407,7 @@ def state_choice_study(library, study, workers=None, runs_dir=ROOT / "build" / "
 
 def write_state_choice(report_dir, rows, summary, settings, log):
     report_dir.mkdir(parents=True, exist_ok=True)
-    with open(report_dir / "state_choice.csv", "w", newline="") as handle:
+    with files.replacing(report_dir / "state_choice.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "pin", "table", "slew_ps", "load_ff", "state", "samples", "seed", "t0_ps",
                          "mc_mean_shift_ps", "mc_sigma_ps", "mc_late_ps", "state_written_late_ps",

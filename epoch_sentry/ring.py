@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from . import cells as cellfn
-from . import decks, jobs, kit, nldm, variation
+from . import bench, decks, files, jobs, kit, nldm, variation
 from .config import ROOT
 RUN_FIELDS = ["period_found", "points", "tries", "short"]
 CALIBRATION_FIELDS = ["span", "start", "points", "tries", "short"]
@@ -341,6 +341,7 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
              log=sys.stdout):
     """Slopes of every device of the ring with stage 0 in each pair state, and the Monte Carlo of both states
     at every stage; stored as CSV for the recovery."""
+    bench.preflight([cell], [corner], Path(runs_dir).parent / "preflight")
     ring = Ring(library, cell, corner)
     pair, reason = find_pair(ring.netlist, ring.function, ring.output, ring.pin, *ring.configurations)
     if pair is None:
@@ -370,7 +371,7 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
 
     where = folder(cell, corner.name, out_dir)
     where.mkdir(parents=True, exist_ok=True)
-    with open(where / "pair_slopes.csv", "w", newline="") as handle:
+    with files.replacing(where / "pair_slopes.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["configuration", "stage", "device", "polarity", "sigma_v", "f0_hz", "f_plus_hz",
                          "f_minus_hz"])
@@ -381,7 +382,7 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
             for (position, device), (plus, minus) in pairs.items():
                 writer.writerow([configuration, position, device, ring.netlist.device(device).polarity,
                                  f"{ring.sigma[device]:.9g}", f"{f0:.12g}", f"{plus:.12g}", f"{minus:.12g}"])
-    with open(where / "pair_samples.csv", "w", newline="") as handle:
+    with files.replacing(where / "pair_samples.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["sample", "stage", "f_first_hz", "f_second_hz"])
         for job, (kind, sample, _, _) in zip(job_list, layout):
@@ -391,7 +392,7 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
             for offset in range(ring.stages):
                 writer.writerow([sample, offset, f"{frequencies[2 * offset]:.12g}",
                                  f"{frequencies[2 * offset + 1]:.12g}"])
-    with open(where / "pair.csv", "w", newline="") as handle:
+    with files.replacing(where / "pair.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "polarity", "first", "second", "sigma_v", "samples", "seed"])
         writer.writerow([cell, corner.name, pair[0], pair[1], pair[2], f"{ring.sigma[pair[1]]:.9g}",
@@ -497,6 +498,7 @@ def capacitance_job(library, ring):
 def run_scan(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "runs", out_dir=ROOT / "build" / "ring",
              log=sys.stdout):
     """Load search on the input node of stage 0, slopes at every position, and the Monte Carlo of the scan."""
+    bench.preflight([cell], [corner], Path(runs_dir).parent / "preflight")
     ring = Ring(library, cell, corner)
     settings = ring.settings
     base = f"ring/{corner.name}/{cell}/scan"
@@ -557,19 +559,19 @@ def run_scan(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
 
     where = folder(cell, corner.name, out_dir)
     where.mkdir(parents=True, exist_ok=True)
-    with open(where / "scan_steps.csv", "w", newline="") as handle:
+    with files.replacing(where / "scan_steps.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["load_ff", "frequency_hz", "loaded_stage_sigma", "m", "growth"])
         for step in steps:
             writer.writerow([f"{step['load_f'] * 1e15:.6g}", f"{step['frequency']:.9g}", f"{step['own']:.6g}",
                              f"{step['m']:.6g}", f"{step['growth']:.6g}"])
-    with open(where / "scan_slopes.csv", "w", newline="") as handle:
+    with files.replacing(where / "scan_slopes.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["position", "device", "polarity", "sigma_v", "slope_hz"])
         for (position, device), value in sorted(slopes.items()):
             writer.writerow([position, device, ring.netlist.device(device).polarity, f"{ring.sigma[device]:.9g}",
                              f"{value:.9g}"])
-    with open(where / "scan_samples.csv", "w", newline="") as handle:
+    with files.replacing(where / "scan_samples.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["sample", "offset", "frequency_hz"])
         for sample, row in enumerate(samples):

@@ -7,6 +7,7 @@ import shutil
 import signal
 import subprocess
 import threading
+import tomllib
 from pathlib import Path
 
 
@@ -24,6 +25,15 @@ def ngspice_binary():
     if not path:
         raise SpiceError("ngspice is not on PATH")
     return path
+
+
+def launcher():
+    """setpriv gives ngspice a parent-death signal, so it ends with the thread that waits for it, even when the
+    run itself is killed, and never writes on in a run folder that the next run takes over."""
+    path = shutil.which("setpriv")
+    if not path:
+        raise SpiceError("setpriv (util-linux) is not on PATH, so ngspice could outlive a killed run")
+    return [path, "--pdeathsig", "KILL", "--"]
 
 
 def spinit_path():
@@ -61,7 +71,66 @@ def ngspice_version():
 
 
 def spiceinit_text(osdi):
-    return f"set num_threads=1\nosdi {osdi}\n"
+    # ngspice 45 keeps double quotes as part of the osdi file name, so the path goes in single quotes
+    path = str(Path(osdi).resolve())
+    if "'" in path:
+        raise SpiceError(f"the OSDI path {path} holds a single quote, which .spiceinit cannot carry")
+    return f"set num_threads=1\nosdi '{path}'\n"
+
+
+# messages of a good run
+MESSAGES = Path(__file__).resolve().parent.parent / "config" / "ngspice.toml"
+_IGNORED = re.compile(r"^unrecognized parameter \((\w+)\) - ignored$")
+_MODEL_ISSUE = re.compile(r"^Warning: Model issue on line (\d+) :$")
+_MODEL_ECHO = re.compile(r"^\.model (\S+) ", re.I)
+
+
+class MessageError(SpiceError):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def known_messages(path=MESSAGES):
+    """Parameters that ngspice may ignore, and the other stderr lines of a good run."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        ignored = {name.lower(): str(reason) for name, reason in data["ignored_parameters"].items()}
+        patterns = [(re.compile(entry["pattern"]), str(entry["reason"])) for entry in data["message"]]
+    except (OSError, KeyError, TypeError, re.error, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: cannot read the known ngspice messages ({error})") from None
+    return ignored, patterns
+
+
+def check_messages(stderr, model=None, known=None):
+    """Every stderr line of a run must be a known message.
+
+    ngspice ignores a model parameter that the OSDI device does not define with
+    only a warning, so a misspelled name such as uo for u0 would pass silently.
+    """
+    ignored, patterns = known or known_messages()
+    card, line_no = None, None
+    for raw in stderr.splitlines():
+        line = raw.strip()
+        if not line:
+            continue
+        issue = _MODEL_ISSUE.match(line)
+        if issue:
+            card, line_no = None, int(issue.group(1))
+            continue
+        echo = _MODEL_ECHO.match(line)
+        if echo and line_no is not None and card is None:
+            card = echo.group(1)
+            continue
+        parameter = _IGNORED.match(line)
+        if parameter:
+            name = parameter.group(1).lower()
+            if name not in ignored:
+                where = f"{model}, " if model else ""
+                raise MessageError(f"{where}card {card or 'unknown'} (line {line_no}): ngspice ignored the "
+                                   f"parameter {parameter.group(1)}, which the OSDI device does not define")
+            continue
+        if not any(pattern.search(line) for pattern, _ in patterns):
+            raise MessageError(f"ngspice wrote an unknown message: '{line}'")
 
 
 _BLOCK = re.compile(r"^@ (case|end) (\w+)$")
@@ -153,6 +222,7 @@ class Running:
     def __init__(self):
         self._lock = threading.Lock()
         self._live = set()
+        self._ended = set()
         self.stopping = False
 
     def start(self, pid):
@@ -165,20 +235,27 @@ class Running:
     def finish(self, pid):
         with self._lock:
             self._live.discard(pid)
+            self._ended.discard(pid)
 
     def end(self, pid):
         # only a process that has not been reaped yet is signalled, so a reused id is never hit
         with self._lock:
-            if pid in self._live:
+            if pid not in self._live:
+                return False
+            try:
                 os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                # a signal to the whole process group can end it first
+                return False
+            self._ended.add(pid)
+            return True
 
     def end_all(self):
+        """End every running process; the ids ended here and not by an earlier call."""
         with self._lock:
             self.stopping = True
-            live = list(self._live)
-        for pid in live:
-            self.end(pid)
-        return live
+            live = [pid for pid in self._live if pid not in self._ended]
+        return [pid for pid in live if self.end(pid)]
 
 
 class WatchdogError(SpiceError):
@@ -198,8 +275,8 @@ def run_ngspice(folder, deck="deck.sp", limit_s=None, running=None):
     folder = Path(folder)
     running = running or Running()
     with open(folder / "stdout.log", "w") as out, open(folder / "stderr.log", "w") as err:
-        process = subprocess.Popen([ngspice_binary(), "-b", deck], cwd=folder, stdout=out, stderr=err,
-                                   env=run_environment(folder))
+        process = subprocess.Popen(launcher() + [ngspice_binary(), "-b", deck], cwd=folder, stdout=out,
+                                   stderr=err, env=run_environment(folder))
     running.start(process.pid)
     fired = threading.Event()
 

@@ -5,7 +5,7 @@ import shutil
 import statistics
 import sys
 
-from . import bench, config, decks, jobs, nldm, variation
+from . import bench, config, decks, files, jobs, nldm, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -261,8 +261,7 @@ def run_check(library, sample, workers=None, runs_dir=ROOT / "build" / "runs",
 
 
 def write_check(path, rows, context):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
+    with files.replacing(path, newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "arc", "run", "slew_ps", "load_ff", "field", "figure",
                          "bench_ps", "fine_ps", "error_ps", "bound_ps", "passed"])
@@ -448,7 +447,7 @@ def pair_errors(run, reference, sense, vdd):
 def write_study(report_dir, rows, study, library):
     report_dir.mkdir(parents=True, exist_ok=True)
     names = list(rows[0])
-    with open(report_dir / "step_study.csv", "w", newline="") as handle:
+    with files.replacing(report_dir / "step_study.csv", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=names)
         writer.writeheader()
         for row in rows:
@@ -479,4 +478,4 @@ def write_study(report_dir, rows, study, library):
             f"| {top('worst_sigma_pct')['worst_sigma_pct']:.2f}% "
             f"| {top('worst_mean_shift_of_sigma')['worst_mean_shift_of_sigma']:.3f} "
             f"| {top('worst_skewness')['worst_skewness']:.3f} |")
-    (report_dir / "step_study.md").write_text("\n".join(lines) + "\n")
+    files.write_text(report_dir / "step_study.md", "\n".join(lines) + "\n")
