@@ -111,7 +111,8 @@ def zero_from_nominal(library):
     rule does: its transients are then the same, with the same stop times, and give the same figures to the
     last printed digit."""
     nominal, shifted = library.rule("nominal"), library.rule("shifted")
-    same = all(nominal.get(name) == shifted.get(name) for name in ("method", "points", "retries", "retry_divisor"))
+    same = all(nominal.get(name) == shifted.get(name) for name in ("method", "points", "retries", "retry_divisor",
+                                                                  "error_control"))
     return same and not shifted.get("window_corners")
 
 

@@ -13,6 +13,12 @@ class ConfigError(Exception):
     pass
 
 
+# settings of every step rule, and of a rule whose steps ngspice's error control chooses
+RULE_SETTINGS = ("method", "points", "retries", "retry_divisor")
+ERROR_CONTROL_SETTINGS = ["expected_points", "check_points"]
+ERROR_CONTROL_OPTIONS = ("chgtol", "trtol", "reltol")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -86,9 +92,19 @@ class Library:
 
     def rule(self, name):
         try:
-            return self.rules[name]
+            rule = self.rules[name]
         except KeyError:
             raise ConfigError(f"{self.path}: no step rule [rules.{name}]") from None
+        needed = list(RULE_SETTINGS)
+        if "error_control" in rule:
+            needed += ERROR_CONTROL_SETTINGS
+            missing = [key for key in ERROR_CONTROL_OPTIONS if key not in rule["error_control"]]
+            if missing:
+                raise ConfigError(f"{self.path}: [rules.{name}] error_control lacks {missing[0]}")
+        missing = [key for key in needed if key not in rule]
+        if missing:
+            raise ConfigError(f"{self.path}: [rules.{name}] lacks {missing[0]}")
+        return rule
 
     def kind_of(self, cell):
         base = cell.rsplit("_ASAP7_75t_", 1)[0]

@@ -149,6 +149,7 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         fields=fields,
         points=rule["points"],
         method=rule["method"],
+        error_control=rule.get("error_control", {}),
         retries=rule["retries"],
         retry_divisor=rule["retry_divisor"],
         levels=any(levels),
@@ -160,7 +161,8 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
     )
     markers = 2 * (rule["window_corners"] + rule["ramp_corners"]) if windowed else 0
     return jobs.Job(key=key, deck=deck, netlist=netlist.text, model=corner.model, cases=cases, fields=fields,
-                    calibrated=calibration is not None, points=rule["points"], kind=kit.kind_of(netlist.cell),
+                    calibrated=calibration is not None, points=rule.get("expected_points", rule["points"]),
+                    kind=kit.kind_of(netlist.cell),
                     marker_corners=markers)
 
 

@@ -203,11 +203,14 @@ def check(library, plans, results, runs_dir, report_path=None, workers=None, log
     report_path: the CSV of every fall found, unless None (a caller that only reuses the jobs).
     Returns the falls found, each with its finer values.
     """
+    from .steps import finer
+
     settings = library.step_check
     found, reruns, tables = find(library, plans, results)
     points = sum(len(rerun[3]) for rerun in reruns)
+    rule = finer(library.rule("nominal"), settings["refine"])
     print(f"physical check: {len(found)} falls with load in {tables} nominal tables, {len(reruns)} finer jobs "
-          f"of {points} points at 1/{settings['refine']} of the step", file=log, flush=True)
+          f"of {points} points ({rule['name']})", file=log, flush=True)
     misses = []
     if reruns:
         fine = jobs.run_all(finer_jobs(library, reruns, results), runs_dir, workers=workers, log=log)
@@ -220,7 +223,7 @@ def check(library, plans, results, runs_dir, report_path=None, workers=None, log
     if report_path is not None:
         write_report(report_path, found)
     if misses:
-        raise PhysicalError(f"the run at 1/{settings['refine']} of the step disagrees with the first run by more "
+        raise PhysicalError(f"the finer run ({rule['name']}) disagrees with the first run by more "
                             f"than {settings['bound_pct']}% or {settings['floor_ps']} ps at {len(misses)} "
                             f"{'place' if len(misses) == 1 else 'places'} of falls with load:\n  "
                             + "\n  ".join(misses))

@@ -78,6 +78,12 @@ def fewest_samples_point(stored, rule):
 
 
 def finer(rule, refine):
+    """The rule at a largest step `refine` times finer. A rule with error control is checked without it, at
+    its own check step, because the same tolerances would repeat the same error."""
+    if "error_control" in rule:
+        plain = {key: value for key, value in rule.items() if key not in ("error_control", "expected_points")}
+        return {**plain, "points": rule["check_points"],
+                "name": f"{rule['name']} at a fixed 1/{rule['check_points']} of the stop time"}
     return {**rule, "points": rule["points"] * refine, "name": f"{rule['name']} at 1/{refine} of its step"}
 
 
@@ -275,8 +281,8 @@ def print_check(rows, worst, settings, log):
     for row in rows:
         name = " ".join(row["label"].split()[:2])
         by_cell.setdefault(name, []).append(row)
-    print(f"step check, bound {settings['bound_pct']}% or {settings['floor_ps']} ps, step 1/{settings['refine']}:",
-          file=log)
+    print(f"step check, bound {settings['bound_pct']}% or {settings['floor_ps']} ps, against 1/{settings['refine']} of "
+          f"each rule's step (a fixed step for a rule with error control):", file=log)
     print(f"  {'cell and corner':40s} {'values':>6s} {'misses':>6s} {'worst error':>12s} {'of bound':>8s}", file=log)
     for name, group in by_cell.items():
         top = max(group, key=lambda row: row["ratio"])
@@ -316,8 +322,10 @@ def run_study(library, workers=None, runs_dir=ROOT / "build" / "runs" / "study",
     study = library.step_study
     corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
     rules = [library.rule(name) for name in study["rules"]]
-    reference = {**library.rule("nominal"), "points": study["reference_points"], "charges": False,
+    reference = {**library.rule(study["reference_rule"]), "points": study["reference_points"], "charges": False,
                  "crossings": "cubic", "name": "reference"}
+    if "error_control" in reference:
+        raise StepError(f"the reference rule {study['reference_rule']} of the step study has error control")
     if runs_dir.exists():
         shutil.rmtree(runs_dir)
 

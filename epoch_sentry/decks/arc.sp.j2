@@ -66,7 +66,7 @@ cload {{ output | lower }} 0 {cl}
 {%- endif %}
 
 .temp {{ corner.temp }}
-.option noinit method={{ method }}
+.option noinit method={{ method }}{% for name, value in error_control.items() %} {{ name }}={{ value }}{% endfor %}
 .save v({{ pin | lower }}) v({{ output | lower }}){% if charges %} i(vin) i(vdd){% endif %}
 
 .control

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from epoch_sentry import bench, config, jobs, physical
+from epoch_sentry import bench, config, jobs, physical, steps
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = config.Library()
@@ -155,7 +155,7 @@ def test_finer_job_takes_both_points_in_reverse_order_with_the_nominal_stop_time
     assert [job.key for job in given] == [f"{key}/finer"]
     assert [(case["slew_ps"], case["load_ff"], case["settle_s"]) for case in given[0].cases] == [
         (5, 0.72, 152e-12), (5, 0.36, 151e-12)]
-    assert given[0].points == LIBRARY.rule("nominal")["points"] * LIBRARY.step_check["refine"]
+    assert given[0].points == steps.finer(LIBRARY.rule("nominal"), LIBRARY.step_check["refine"])["points"]
     assert [(fall.table, fall.confirmed) for fall in found] == [("fall_transition", True)]
 
 
@@ -307,7 +307,7 @@ def test_stand_in_with_scaled_delays_fails_the_run(project, tmp_path):
     print(f"exit {result.returncode}\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
     assert result.returncode == 1
     assert "Traceback" not in result.stderr
-    assert re.search(r"the run at 1/20 of the step disagrees with the first run .* at \d+ places? of falls",
+    assert re.search(r"the finer run \(nominal at .*\) disagrees with the first run .* at \d+ places? of falls",
                      result.stderr)
     assert re.search(r"INVx2_ASAP7_75t_R tt_0p70 A \w+ at slew \d+ ps", result.stderr)
     assert not list((project / "build").glob("lib/*/*.lib"))

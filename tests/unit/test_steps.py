@@ -131,9 +131,10 @@ def test_windowed_run_places_its_steps_at_the_nominal_crossings(tmp_path):
         assert start < crossing < end
         assert start < shifted_crossing < end
     print(f"accepted points: nominal {row['points']:.0f}, windowed {fine['points']:.0f}")
-    # the marker corners add steps to the fifty of the largest step, and the run stays cheaper
+    # the marker corners add steps to the fifty of the largest step, and the run stays cheaper than the
+    # fixed-step rule
     corners = 2 * (RULE["window_corners"] + RULE["ramp_corners"])
-    assert RULE["points"] + corners < fine["points"] < row["points"]
+    assert RULE["points"] + corners < fine["points"] < LIBRARY.rule("fixed")["points"]
     assert fine["settle"] == pytest.approx(row["settle"], rel=1e-11)
 
 

@@ -105,12 +105,12 @@ def test_garbled_model_number_stops_the_run(project, tmp_path):
     assert not (project / "build" / "runs").exists() and not libraries(project)
 
 
-def inverter_job(points=None):
+def inverter_job(points=None, rule_name="nominal"):
     library = config.Library()
     corner = {corner.name: corner for corner in config.read_corners(library.corners_file)}["tt_0p70"]
     netlist = kit.read_cell(CELL)
     arc = cells.arcs_of(cells.Function("!A"))[0]
-    rule = library.rule("nominal")
+    rule = library.rule(rule_name)
     if points:
         rule = {**rule, "points": points}
     return decks.arc_job("edited", netlist, arc, "Y", corner, [20], [5.76],
@@ -143,8 +143,8 @@ def test_watchdog_ends_a_job_that_never_returns(project, tmp_path):
     result = bench(project, *RUN, env=stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600"))
     print(f"stopped after {time.monotonic() - started:.1f} s")
     assert result.returncode == 1
-    # five transients (calibration and four points) of 1500 points, at 0.01 us a point, times ten
-    assert ("nldm/tt_0p70/INVx2_ASAP7_75t_R/A: watchdog fired after 0.00075 s (7500 expected accepted points "
+    # five transients (calibration and four points) of 700 committed points, at 0.01 us a point, times ten
+    assert ("nldm/tt_0p70/INVx2_ASAP7_75t_R/A: watchdog fired after 0.00035 s (3500 expected accepted points "
             "at 0.01 us per point of INVx2, margin 10); the job failed") in result.stderr
     assert time.monotonic() - started < 60
     assert not libraries(project)
@@ -154,7 +154,7 @@ def test_watchdog_ends_a_job_that_never_returns(project, tmp_path):
 
 def test_fine_step_job_finishes_inside_its_watchdog(tmp_path):
     watchdog = jobs.Watchdog()
-    normal, fine = inverter_job(), inverter_job(points=1500 * 20)
+    normal, fine = inverter_job(rule_name="fixed"), inverter_job(points=1500 * 20, rule_name="fixed")
     assert watchdog.limit(fine) == pytest.approx(20 * watchdog.limit(normal))
     _, stored = jobs.run_job(fine, tmp_path, watchdog=watchdog)
     print(f"fine-step job: {stored['elapsed_s']:.1f} s against a limit of {watchdog.limit(fine):.1f} s")
