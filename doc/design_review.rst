@@ -338,3 +338,28 @@ The plan moved the runs that shift a device, their zero-shift runs and the Monte
      - medium
      - The step study ran every rule at four points of each grid on four cells at both sample corners. The shifted rule's worst sigma error was 1.3% at ss_0p50 and 3.0% at tt_0p70 (INVx2_ASAP7_75t_R at 640 ps and 1.44 fF), against 2.9% for the former rule. The bench's stop times give 15 to 42 steps over an output edge at a 750th on INVx2_R, NAND2xp5_L and AOI21xp5_SL at ss_0p50. The step check also checks the moments at the grid point with the fewest steps over an output edge.
      - reports/step_study.md, the step check (tests/unit/test_steps.py holds the choice of that point in both orders), signoff/pending bench:step_check_library for tt_0p70.
+
+Review of the faults and bad input of the second round
+------------------------------------------------------
+
+A third review of the plan, whose reviewer saw only the specification and the plan and ran short ngspice decks on the kit's netlists, brought two findings on the repair of faults and bad input (rows 48 and 49). Its other findings concern power, the cost of CI and the LVF between grid points, and join this table with the parts they shape.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - A rule that fails a job whenever a delay or slew falls with load fails a correct CI job. XNOR2xp5_ASAP7_75t_L B to Y at ss_0p50 and 5 ps has a fall_transition of 39.15 ps at 0.36 fF and 28.88 ps at 0.72 fF (38.73 and 28.84 ps at a 0.1 ps step), from a shelf in the lightly loaded waveform.
+     - high
+     - Both points of a fall beyond the step check's bound run again at the step check's finer step with the nominal stop times, and the run fails only where the finer run disagrees with the first. A confirmed fall is printed and written to build/report/physical.csv.
+     - tests/unit/test_physical.py: the XNOR2 case on a grid of 5 ps and 0.36 and 0.72 fF passes as a confirmed fall (39.140 and 28.875 ps, finer run 39.142 and 28.873 ps), the same results with the 0.72 fF cell_fall cut by 20% fail naming the point, and a stand-in that scales delays and slews fails the run. The check runs in every make check.
+   * - 49
+     - Double quotes in .spiceinit break every run. With ``osdi "/path/bsimcmg.osdi"`` ngspice 45 keeps the quotes as part of the file name, so every job ends in "empty netlist".
+     - low
+     - The ``osdi`` line takes the absolute path in single quotes, which loads a plain path and one with a space, and a path with a single quote in it is refused.
+     - tests/unit/test_survival.py: a kit under a path with a space and a relative PDK_ROOT both write their Liberty, and the preflight names an OSDI file that does not load.

@@ -379,8 +379,10 @@ def test_job_fails_on_an_ignored_parameter_outside_the_list():
 
 
 def test_unknown_message_class_fails_the_job():
-    with pytest.raises(spice.MessageError, match="unknown message: 'Warning: singular matrix'"):
-        spice.check_messages("Note: Starting dynamic gmin stepping\nWarning: singular matrix\n")
+    line = "Warning: vin: no DC value, transient time 0 value used"
+    with pytest.raises(spice.MessageError, match=f"unknown message: '{line}'"):
+        spice.check_messages(f"Note: Starting dynamic gmin stepping\n{line}\n")
+    spice.check_messages("Warning: singular matrix:  check node x3.n_m3_g\n")
     spice.check_messages("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 

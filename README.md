@@ -43,16 +43,25 @@ The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, 
 
 ## Runs that fail
 
-A run checks everything it needs before its first job: ngspice on PATH, PDK_ROOT and FLOW_HOME, the model files, the OSDI file, the kit netlists and the LEF. Each cell's function is also evaluated against its transistor netlist at every input vector, at switch level through the extracted parasitic networks, and a cell whose netlist computes another function stops the run with the first vector where they differ. Every parameter of a model file must be a SPICE number with a known scale factor, because ngspice reads a garbled value such as `4.3r2` as some other number without a warning.
+A run checks everything it needs before its first job: ngspice and setpriv on PATH, PDK_ROOT and FLOW_HOME, the model files, the OSDI file, the kit netlists and the LEF. Each cell's function is also evaluated against its transistor netlist at every input vector, at switch level through the extracted parasitic networks, and a cell whose netlist computes another function stops the run with the first vector where they differ. The options are checked too, and an option that another one would override (`--sample` with `--cells`, or with `--cell` and `--corner` of `ring`), a cell or corner named twice, a limits file whose `kit` is not asap7 and a worker count that is not plain digits each stop the run with one line.
+
+The model files are scanned before ngspice reads them, because ngspice takes a garbled value such as `4.3r2` as some other number without a warning. Every value must be a finite number in plain or exponent form, as the kit writes them all, so a scale factor (`phig = 4.372meg`) and an overflow (`1e400`) are refused with the file, line and text. Each card must also set every parameter that all the other cards of its file set. A card that lacks one has lost a continuation line or misspelled a name (`uo` for `u0`), and ngspice would quietly fill in the model's default. Then ngspice loads the OSDI file and every card that the cells use in a one-device deck under build/preflight, so an empty, foreign or unreadable OSDI file, a card that is missing and a value that the model refuses (`phig = -0`) are named with ngspice's own reason rather than as an empty netlist in every job.
+
+ngspice drops a model parameter that the OSDI device does not define with only a line on stderr. The kit's cards draw four such lines (version, capmod, coremod and nseg), which stand in config/ngspice.toml with their reasons, together with every other class of stderr line that a good run prints. Each job reads its stderr, and any other dropped parameter or unknown line fails the job, naming the model file, card and parameter or the line.
 
 | event | what the bench does |
 |---|---|
 | a job's stored results were edited or cut after its run | the job runs again and the log says so (the stamp holds a digest of the results) |
 | ngspice does not return | the job's watchdog ends it and the job fails, naming its limit |
-| SIGINT or SIGTERM | queued jobs are cancelled, running ngspice processes are ended, finished jobs are kept, and the run exits with one line |
+| SIGINT, SIGTERM or SIGHUP | queued jobs are cancelled, running ngspice processes are ended, finished jobs are kept, and the run exits with one line that counts each ended process once; a signal before the first job or after the last one also gets its line |
+| the run itself is killed (SIGKILL) | each ngspice is started through `setpriv --pdeathsig KILL`, so it ends with the thread that waits for it and never writes on in a run folder that the next run takes over |
+| a full disk or a file size limit while a file is written | every Liberty, report, results file and stamp is written beside its target and renamed over it, so the old file stays whole, and the message names the file |
 | a second run into the same build folder | it stops at once, because build/.lock is held |
 | a run fails | it names every Liberty file of its corners that it did not rewrite, so a stale file is not taken for fresh |
+| a delay or slew that falls with load | see Measurements: the points run again at a finer step, and the run fails only where the two runs disagree |
 | a Monte Carlo sample whose operating point lies far outside the supply | the sample and zero-shift decks of the Monte Carlo set a nodeset on the output at its level before the first edge, because one MAJIxp5_ASAP7_75t_R sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it; three other samples at that point gave the same delays and slews to seven digits with and without it |
+
+Paths of the kit are made absolute, so a relative PDK_ROOT works from every run folder, and the `osdi` line of each .spiceinit puts the path in single quotes, because ngspice 45 keeps double quotes as part of the file name and a kit under a path with a space would otherwise fail.
 
 Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a windowed run in the step study, so a job at a twentieth of the normal step gets a limit twenty times longer.
 
@@ -73,6 +82,8 @@ The slew index starts with the kit's 5 to 320 ps and keeps doubling at each corn
 | LVF | second-order moments from a +1 sigma and a -1 sigma threshold shift of each device in turn (see Variation) |
 
 Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place. Values are printed with 12 significant digits (`set numdgt=12` and `print`). Note that ngspice's `meas` command stores its own result with seven significant digits, so a delay of 500 ps is known to about 0.05 fs.
+
+Every nominal table must rise with load at every slew, as a physical check of the simulator's numbers. Where a delay or slew at the next load lies below the one at the lighter load by more than the step check's bound, both points run again at the step check's finer step with the nominal stop times. The run fails only where the finer run disagrees with the first, naming the point and both values. A fall that the finer run confirms is physical, and it is printed and written to build/report/physical.csv. In the make check of commit aac7104 the check read 240 nominal tables of the CI sample and found one fall, XNOR2xp5_ASAP7_75t_L B to Y (A high) fall_transition at ss_0p50 and 5 ps, 39.148 ps at 0.36 fF and 28.876 ps at 0.72 fF, which the finer run confirmed (39.147 and 28.875 ps). It comes from a shelf in the lightly loaded output waveform.
 
 ## Step rules
 
