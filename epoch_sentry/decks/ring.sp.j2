@@ -21,6 +21,8 @@ cring{{ stage }} n{{ stage }} 0 {cl_{{ stage }}}
 {%- endfor %}
 
 .ic v(n0)=0
+* start the operating point from the levels that the initial condition sets, so that it needs no gmin stepping
+.nodeset{% for stage in stage_list[1:] %} v(n{{ stage }})={{ corner.vdd if stage % 2 else 0 }}{% endfor %}
 .temp {{ corner.temp }}
 .option noinit method={{ method }}
 .save v(n{{ probe }})

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from epoch_sentry import cells, config, kit, ring
+from epoch_sentry import cells, config, jobs, kit, ring
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 
@@ -193,3 +193,21 @@ def test_missing_file_fails(tmp_path):
     (where / "pair_slopes.csv").unlink()
     with pytest.raises(ring.RingError, match="does not exist"):
         ring.recover(where, 0.15)
+
+
+# operating point of the ring decks
+def test_nodeset_leaves_the_ring_frequency_as_it_was(tmp_path):
+    library = config.Library()
+    corner = {entry.name: entry for entry in config.read_corners(library.corners_file)}["ss_0p50"]
+    study = ring.Ring(library, "AOI21xp5_ASAP7_75t_SL", corner)
+    states = [study.configurations[0]] + [study.default] * (study.stages - 1)
+    job = study.job("nodeset", [study.case(states)], 3, library.ring["period_guess_ps"] * 1e-12)
+    assert ".nodeset v(n1)=0.5 v(n2)=0 v(n3)=0.5 v(n4)=0 v(n5)=0.5 v(n6)=0\n" in job.deck
+    _, with_nodeset = jobs.run_job(job, tmp_path)
+    job.key, job.deck = "plain", "".join(line for line in job.deck.splitlines(keepends=True)
+                                         if not line.startswith(".nodeset"))
+    _, plain = jobs.run_job(job, tmp_path)
+    first, second = with_nodeset["results"][0]["period_found"], plain["results"][0]["period_found"]
+    print(f"period with the nodeset {first * 1e12:.6f} ps, without {second * 1e12:.6f} ps")
+    assert first == pytest.approx(second, rel=1e-6)
+    assert "gmin" not in (tmp_path / "nodeset" / "stderr.log").read_text()

@@ -34,12 +34,12 @@ def test_every_rule_reads_its_settings():
         assert all(key in rule for key in config.RULE_SETTINGS)
     nominal = LIBRARY.rule("nominal")
     assert nominal["error_control"] == {"chgtol": 1e-20, "trtol": 1, "reltol": 3e-5}
-    assert (nominal["points"], nominal["expected_points"], nominal["check_points"]) == (50, 700, 30000)
+    assert (nominal["points"], nominal["expected_points"], nominal["check_points"]) == (50, 900, 30000)
 
 
 @pytest.mark.parametrize("old, new, missing", [
     ("points = 50\n", "", "[rules.nominal] lacks points"),
-    ("expected_points = 700\n", "", "[rules.nominal] lacks expected_points"),
+    ("expected_points = 900\n", "", "[rules.nominal] lacks expected_points"),
     ("check_points = 30000\n", "", "[rules.nominal] lacks check_points"),
     ("trtol = 1, reltol = 3e-5}", "trtol = 1}", "[rules.nominal] error_control lacks reltol"),
     ("chgtol = 1e-20, ", "", "[rules.nominal] error_control lacks chgtol"),
@@ -61,7 +61,7 @@ def test_watchdog_counts_committed_points_of_an_error_controlled_rule():
     watchdog = jobs.Watchdog()
     controlled = inverter_job(LIBRARY.rule("nominal"), slews=(20, 80))
     fixed = inverter_job(LIBRARY.rule("fixed"), slews=(20, 80))
-    assert watchdog.expected_points(controlled) == 3 * 700
+    assert watchdog.expected_points(controlled) == 3 * 900
     assert watchdog.expected_points(fixed) == 3 * 1500
 
 

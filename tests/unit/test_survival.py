@@ -143,8 +143,8 @@ def test_watchdog_ends_a_job_that_never_returns(project, tmp_path):
     result = bench(project, *RUN, env=stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600"))
     print(f"stopped after {time.monotonic() - started:.1f} s")
     assert result.returncode == 1
-    # five transients (calibration and four points) of 700 committed points, at 0.01 us a point, times ten
-    assert ("nldm/tt_0p70/INVx2_ASAP7_75t_R/A: watchdog fired after 0.00035 s (3500 expected accepted points "
+    # five transients (calibration and four points) of 900 committed points, at 0.01 us a point, times ten
+    assert ("nldm/tt_0p70/INVx2_ASAP7_75t_R/A: watchdog fired after 0.00045 s (4500 expected accepted points "
             "at 0.01 us per point of INVx2, margin 10); the job failed") in result.stderr
     assert time.monotonic() - started < 60
     assert not libraries(project)

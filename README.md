@@ -63,7 +63,7 @@ ngspice drops a model parameter that the OSDI device does not define with only a
 
 Paths of the kit are made absolute, so a relative PDK_ROOT works from every run folder, and the `osdi` line of each .spiceinit puts the path in single quotes, because ngspice 45 keeps double quotes as part of the file name and a kit under a path with a space would otherwise fail.
 
-Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a windowed run in the step study, so a job at a twentieth of the normal step gets a limit twenty times longer.
+Each worker is a thread that drives one ngspice process, so the run knows the id of every process it must end. The watchdog limit of a job is ten times its expected accepted points times a committed cost per point of its cell kind (config/costs.toml). The expected points of a transient are its stop time over its largest step, plus five for each marker corner of a windowed run in the step study, so a job at a twentieth of the normal step gets a limit twenty times longer. A rule with error control counts a committed number of points per transient instead (`expected_points`), because at a largest step of a fiftieth of the stop time it accepts several hundred. The nominal rule's 900 lies above the largest mean of one cell and corner of the CI sample, 871 for XNOR2xp5_ASAP7_75t_L at tt_0p70 (reports/costs.md).
 
 ## Corners and grid
 
@@ -87,20 +87,20 @@ Every nominal table must rise with load at every slew, as a physical check of th
 
 ## Step rules
 
-ngspice's truncation-error control does not limit the time step with the OSDI devices, so the accuracy of a transient comes from its largest step and from breakpoints. The rules are set in config/library.toml.
+ngspice limits the time step by its truncation-error estimate only when the charge tolerance lies far below the charges of the circuit. The default chgtol of 1e-14 C is above every charge of these cells, so with it the step is the largest step alone. The nominal rule therefore sets `chgtol=1e-20 trtol=1 reltol=3e-5` on the deck's `.option` line (the `option` command of a control block is undone by `reset`) and lets ngspice choose its steps under a largest step of a fiftieth of the stop time. A run that chooses its own steps does not serve the device runs of LVF, because each shifted run places its steps differently, so those keep a fixed largest step. The rules are set in config/library.toml.
 
-| runs | integration | largest step |
-|---|---|---|
 | runs | integration | largest step | output crossings |
 |---|---|---|---|
-| nominal tables, pin capacitance | trapezoidal | stop time / 1500 | linear (ngspice `meas`) |
+| nominal tables, pin capacitance | trapezoidal with error control | stop time / 50 | linear (ngspice `meas`) |
 | one device shifted (LVF), zero-shift and Monte Carlo runs | trapezoidal | stop time / 750, with the stop time of the nominal run at the same point | cubic |
+
+In the step study at commit f6a1c29 (five workers on an eight-core host, 810 s), the nominal rule accepted 448 to 658 points per transient and had no delay or slew over the step check's bound among 2,016 values (worst +0.37%, +0.77 ps on an INVx2_ASAP7_75t_R slew at tt_0p70), at 0.42 to 0.60 times the CPU time of the former rule at a fixed 1,500th of the stop time. That former rule is kept as `fixed` for the study. Its device slopes and curvatures were up to 20% of sigma off, which is why LVF keeps the fixed step.
 
 ngspice's `meas` places a crossing on the line between the two samples around it. The error of that line depends on where the crossing falls between two steps, so it does not cancel between the +sigma and -sigma runs of a device, and it was most of the error of the curvature. A deck with cubic crossings therefore also prints the four samples around each 10%, 50% and 90% output crossing, and the bench moves each crossing to the root of the cubic through those samples (epoch_sentry/crossing.py). The input crossings need no correction, because the input is a ramp with breakpoints at its corners. At AOI21xp5_ASAP7_75t_SL, ss_0p50, 160 ps and 2.88 fF, against a run at a 30,000th of the stop time, the fall_transition mean shift was 2.6% of sigma off with linear crossings at a 1,500th and 0.3% off with cubic crossings at a 750th.
 
 A run that shifts a device starts only after the nominal job of its arc has finished, and each LVF arc has its own zero-shift job under the shifted rule. Where a shifted run and the zero-shift run of a point took unequal retries, the bench runs that point again (the run without a shift and both shifted runs) with every transient starting at the finer step of the most retried one, because the curvature is a small difference of three runs and must not mix steps. Runs placed by marker windows around the crossings were tried and rejected, because their device slopes and curvatures missed (reports/step_study.md).
 
-`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer, at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point, at the largest slew with the lightest load, and at the point whose faster output edge spans the fewest largest steps of the shifted rule. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. A checked point whose runs were rerun at one retry level fails the check, because the written moments there come from other runs than the ones it compares. `make step-study` compares every rule with a reference at a 20,000th of the stop time with cubic crossings on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
+`make steps` is the step check of CI. It runs the same decks as the bench with a largest step twenty times finer (the nominal decks without error control, at a fixed 30,000th of the stop time, because the same tolerances would repeat the same error), at the first, a middle and the last grid point and at the largest slew with the lightest load, for one arc of every sample cell at both sample corners. For each LVF cell it also runs the zero-shift run, every device's +sigma and -sigma runs and the run of each pair of parallel devices at the middle point, at the largest slew with the lightest load, and at the point whose faster output edge spans the fewest largest steps of the shifted rule. Every delay and slew, and the standard deviation and mean shift written there, must lie within 0.5% (or 0.5 ps below 100 ps) of the finer run, and the standard deviation and mean shift also within 2% of the finer run's standard deviation. It is an accuracy gate, and its table goes to build/report/steps.csv. A checked point whose runs were rerun at one retry level fails the check, because the written moments there come from other runs than the ones it compares. `make step-study` compares every rule with a reference at a 20,000th of the stop time with cubic crossings on whole grids, with the cost of each rule measured in the same run (reports/step_study.md).
 
 ## Variation
 
@@ -130,7 +130,7 @@ An unconditional arc takes, at each grid point, the nominal value and the LVF mo
 
 ## Ring study
 
-The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting two periods of settling and measuring five at node n3. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
+The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting one period of settling, measuring two at node n3 and keeping one spare. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
 
 Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF, and is written as a frequency change per sigma.
 

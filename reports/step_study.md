@@ -1,10 +1,39 @@
 # Step study of the arc transients
 
-This report records one run of `epoch-sentry steps --study` (`make step-study`) at commit 84ac824 on 2026-12-20, with six workers on an eight-core host (1,092 s). The run characterised one arc of each of INVx2_ASAP7_75t_R (A), NAND2xp5_ASAP7_75t_L (A with B high), AOI21xp5_ASAP7_75t_SL (A1 with A2 high and B low) and OAI22xp5_ASAP7_75t_R (A1 with A2 low, B1 low and B2 high) at tt_0p70 and ss_0p50, on the whole grid of each corner (56 points at tt_0p70, 70 at ss_0p50). Every rule ran the same cases with the same stop times, taken from the bench's own nominal run of each point, and a reference ran them with the trapezoidal rule at a 20,000th of the stop time with cubic output crossings. Each point gives four values (both delays and both slews), 2,016 in all. At the first, a middle and the last grid point, and at the largest slew with the lightest load, every device was also shifted by +1 and -1 of its threshold sigma.
+## Error control for the nominal tables
+
+The nominal tables moved to ngspice's own error control. The rule sets `chgtol=1e-20 trtol=1 reltol=3e-5` on the deck's `.option` line and a largest step of a fiftieth of the stop time. This section records one run of `epoch-sentry steps --study` with the code of commit f6a1c29 on 2026-12-21, with five workers on an eight-core host (810 s) while two other cores ran a make check. It ran the same arcs, grids and shifted points as the run below, with the former nominal rule (trapezoidal at a fixed 1,500th of the stop time, now `fixed`) as the cost baseline and the reference at a 20,000th with cubic crossings.
+
+| rule | values over the bound | accepted points per transient | cost against fixed | worst delay error | worst slew error | worst device slope and curvature error, of sigma | worst sigma error | worst mean-shift error, of sigma |
+|---|---|---|---|---|---|---|---|---|
+| trapezoidal, stop time / 1500 (fixed, the former nominal rule) | 0 of 2,016 | 1,520 to 1,521 | 1 | -0.38% (-0.39 ps) | +0.11% (+0.32 ps) | 5.2% and 5.0% | 4.2% | 0.069 |
+| trapezoidal with error control, stop time / 50 (nominal) | 0 of 2,016 | 448 to 658 | 0.42 to 0.60 | +0.21% (+0.20 ps) | +0.37% (+0.77 ps) | 10.8% and 20.3% | 7.9% | 0.446 |
+| trapezoidal, stop time / 750, cubic crossings (shifted) | 6 of 2,016 | 770 to 858 | 0.53 to 0.61 | -0.90% (-0.49 ps) | -0.20% (-1.51 ps) | 1.2% and 4.8% | 1.3% | 0.045 |
+| Gear, stop time / 1000 | 44 of 2,016 | 1,020 to 1,073 | 0.68 to 0.70 | -0.99% (-0.30 ps) | +0.36% (+1.02 ps) | 7.9% and 9.9% | 6.7% | 0.122 |
+| trapezoidal, stop time / 50 with marker windows, linear crossings | 0 of 2,016 | 976 to 1,003 | 0.72 to 0.75 | -0.13% (-0.01 ps) | +0.12% (+0.09 ps) | 7.9% and 17.1% | 10.0% | 0.159 |
+
+The error-controlled rule meets the value bound everywhere, with its worst value at 0.74 of the bound (an INVx2_ASAP7_75t_R slew at tt_0p70), and takes the fewest points. Its moments miss by far, because each shifted run places its own steps, so the runs that shift a device keep the fixed largest step with cubic crossings.
+
+| cell | corner | accepted points per transient | cost against fixed | worst delay error | worst slew error |
+|---|---|---|---|---|---|
+| INVx2_ASAP7_75t_R | tt_0p70 | 537 | 0.49 | +0.21% | +0.37% |
+| NAND2xp5_ASAP7_75t_L | tt_0p70 | 648 | 0.60 | +0.15% | +0.15% |
+| AOI21xp5_ASAP7_75t_SL | tt_0p70 | 597 | 0.53 | +0.19% | +0.13% |
+| OAI22xp5_ASAP7_75t_R | tt_0p70 | 658 | 0.60 | +0.07% | +0.17% |
+| INVx2_ASAP7_75t_R | ss_0p50 | 448 | 0.42 | +0.17% | +0.34% |
+| NAND2xp5_ASAP7_75t_L | ss_0p50 | 528 | 0.49 | +0.06% | +0.19% |
+| AOI21xp5_ASAP7_75t_SL | ss_0p50 | 457 | 0.42 | +0.17% | +0.28% |
+| OAI22xp5_ASAP7_75t_R | ss_0p50 | 534 | 0.48 | +0.07% | +0.23% |
+
+The watchdog of a job under this rule counts 900 accepted points per transient (config/library.toml `expected_points`), above the mean of every study job (448 to 658) and of every cell and corner of the CI sample (at most 871, reports/costs.md), with its margin of ten on top. The marker windows were not run with cubic crossings here.
+
+## Run at commit 84ac824
+
+This section records one run of `epoch-sentry steps --study` (`make step-study`) at commit 84ac824 on 2026-12-20, with six workers on an eight-core host (1,092 s). The run characterised one arc of each of INVx2_ASAP7_75t_R (A), NAND2xp5_ASAP7_75t_L (A with B high), AOI21xp5_ASAP7_75t_SL (A1 with A2 high and B low) and OAI22xp5_ASAP7_75t_R (A1 with A2 low, B1 low and B2 high) at tt_0p70 and ss_0p50, on the whole grid of each corner (56 points at tt_0p70, 70 at ss_0p50). Every rule ran the same cases with the same stop times, taken from the bench's own nominal run of each point, and a reference ran them with the trapezoidal rule at a 20,000th of the stop time with cubic output crossings. Each point gives four values (both delays and both slews), 2,016 in all. At the first, a middle and the last grid point, and at the largest slew with the lightest load, every device was also shifted by +1 and -1 of its threshold sigma.
 
 The value bound is the one of the step check, 0.5% of the reference or 0.5 ps where that is larger (below 100 ps). Cost is the CPU time of the ngspice runs of a rule against that of the Gear rule for the same cases, the median of two repeats in the same run. The slope and curvature errors are those of a single device, as a share of the point's linear sigma in the reference. The sigma, mean-shift and skewness errors are those of the moments that the bench writes, over all four figures at the four shifted points.
 
-## Result
+### Result
 
 | rule | values over the bound | accepted points per transient | cost against Gear | worst slope error, of sigma | worst curvature error, of sigma | worst sigma error | worst mean-shift error, of sigma | worst skewness error |
 |---|---|---|---|---|---|---|---|---|
