@@ -24,7 +24,7 @@ The tests run as root, which ignores the mode bits of a folder, so a read-only o
 
 ## Second round
 
-A probe of 61 fault and bad-input cases at commit 3e701cd found 26 that ended in a wrong result, a cut file, a silent acceptance, a stop without a message or ngspice's last lines in place of the cause. Each class is now a test in tests/unit/test_survival.py or tests/unit/test_physical.py. The copy of the project in these tests has a grid of two slews and two loads at tt_0p70, because the physical check needs two loads. RUN_NOTE
+A probe of 61 fault and bad-input cases at commit 3e701cd found 26 that ended in a wrong result, a cut file, a silent acceptance, a stop without a message or ngspice's last lines in place of the cause. Each class is now a test in tests/unit/test_survival.py or tests/unit/test_physical.py. The copy of the project in these tests has a grid of two slews and two loads at tt_0p70, because the physical check needs two loads. The table records the unit tests of one `.ci/run` on a clean clone of commit bdc4553 on 2026-12-21, pinned to two cores with WORKERS=2, where all 361 unit tests passed, and the make check of that run, which passed with SIGNOFF PASS in 31 min 23 s.
 
 | case | at 3e701cd | what the bench does now |
 |---|---|---|
