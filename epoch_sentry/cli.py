@@ -91,9 +91,10 @@ def grid_study_command(args):
 
 def ring_command(args):
     library = config.Library()
+    stages = None
     if args.sample:
         gate = config.Sample().ring_gate
-        args.cell, args.corner = gate["cell"], gate["corner"]
+        args.cell, args.corner, stages = gate["cell"], gate["corner"], gate.get("stages")
     if not args.cell or not args.corner:
         raise config.ConfigError("ring needs --cell and --corner, or --sample")
     corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
@@ -109,7 +110,7 @@ def ring_command(args):
             raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
         return
     if not args.recompute:
-        ring.run_pair(library, args.cell, corners[args.corner], workers=args.workers)
+        ring.run_pair(library, args.cell, corners[args.corner], workers=args.workers, stages=stages)
     figures, gates, separable = ring.recover(ring.folder(args.cell, args.corner), library.ring["bound"])
     ring.print_pair(figures, gates, separable)
     misses = [gate["name"] for gate in gates if not gate["passed"]]

@@ -97,7 +97,7 @@ def check_inverting(function, pin, states, stages):
 class Ring:
     """One ring of N stages of a cell, the cases of its jobs, and its deck."""
 
-    def __init__(self, library, cell, corner):
+    def __init__(self, library, cell, corner, stages=None):
         self.library = library
         self.settings = library.ring
         self.cell = cell
@@ -112,7 +112,7 @@ class Ring:
         self.default = dict(ring["default"])
         self.configurations = [dict(state) for state in ring["pair"]]
         self.netlist = kit.read_cell(cell)
-        self.stages = int(self.settings["stages"])
+        self.stages = int(stages or self.settings["stages"])
         self.side_pins = [name for name in self.function.pins if name != self.pin]
         check_inverting(self.function, self.pin, [self.default] + self.configurations, self.stages)
         self.devices = [device.name for device in self.netlist.devices]
@@ -338,11 +338,11 @@ def folder(cell, corner_name, out_dir=ROOT / "build" / "ring"):
 
 
 def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "runs", out_dir=ROOT / "build" / "ring",
-             log=sys.stdout):
+             log=sys.stdout, stages=None):
     """Slopes of every device of the ring with stage 0 in each pair state, and the Monte Carlo of both states
-    at every stage; stored as CSV for the recovery."""
+    at every stage; stored as CSV for the recovery. stages: the ring's length, if not the study's."""
     bench.preflight([cell], [corner], Path(runs_dir).parent / "preflight")
-    ring = Ring(library, cell, corner)
+    ring = Ring(library, cell, corner, stages)
     pair, reason = find_pair(ring.netlist, ring.function, ring.output, ring.pin, *ring.configurations)
     if pair is None:
         raise RingError(f"{cell}: the pair states {ring.configurations} select no matched pair ({reason})")
@@ -365,8 +365,9 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
                 cases.append(ring.case(states, None, rotated(ring, draws[sample], offset)))
         job_list.append(ring.job(f"{base}/sample_{sample}", cases, PROBE, guess))
         layout.append(("sample", sample, None, None))
-    print(f"{cell} {corner.name} pair part: pair {pair[1]} and {pair[2]} ({'pMOS' if pair[0] == 'p' else 'nMOS'}), "
-          f"{len(job_list)} ring jobs, {settings['samples']} samples, seed {settings['seed']}", file=log, flush=True)
+    print(f"{cell} {corner.name} pair part: {ring.stages} stages, pair {pair[1]} and {pair[2]} "
+          f"({'pMOS' if pair[0] == 'p' else 'nMOS'}), {len(job_list)} ring jobs, {settings['samples']} samples, "
+          f"seed {settings['seed']}", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log)
 
     where = folder(cell, corner.name, out_dir)

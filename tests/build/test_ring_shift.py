@@ -24,7 +24,7 @@ def stored_slope():
 def test_half_sigma_shift_of_the_selected_pmos_against_its_slope(tmp_path):
     library = config.Library()
     corner = {entry.name: entry for entry in config.read_corners(library.corners_file)}[CORNER]
-    study = ring.Ring(library, CELL, corner)
+    study = ring.Ring(library, CELL, corner, config.Sample().ring_gate.get("stages"))
     assert study.netlist.device(DEVICE).polarity == "p"
     slope, sigma = stored_slope()
     states = [study.configurations[0]] + [study.default] * (study.stages - 1)

@@ -130,7 +130,7 @@ An unconditional arc takes, at each grid point, the nominal value and the LVF mo
 
 ## Ring study
 
-The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting one period of settling, measuring two at node n3 and keeping one spare. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
+The device variation is also measured the way the reconfigurable ring-oscillator paper measures it, with inhomogeneous rings of the cells. A ring has seven stages of one cell (config/library.toml [ring]). Each stage switches through one pin, its other pins are tied to levels set by parameters, and each ring node carries a load capacitor set by a parameter, so `alterparam` reconfigures a stage inside one ngspice session. An initial condition on node n0 starts the ring. The deck first finds the period from a long, coarse transient of its first case, and then runs every case with a largest step of a hundredth of that period, counting two periods of settling and measuring five at node n3. A nodeset puts every other ring node at the level that the initial condition implies, so the operating point of each ring needs no gmin stepping, which took about a sixth of a ring job's time and left the frequencies unchanged to seven digits. A ring that does not oscillate fails on its counted crossings. The inhomogeneous stage is always stage 0 and the period is always measured at n3, because the ring is symmetric, so moving the inhomogeneous stage equals rotating the threshold draws the other way.
 
 Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF, and is written as a frequency change per sigma.
 
