@@ -20,7 +20,7 @@ unit: install
 sample: install
 	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
 
-# committed Liberty samples: the L flavour of the CI sample (NAND2xp5 with LVF, XNOR2xp5)
+# committed Liberty samples: the L flavour of the CI sample (NAND2xp5 and XNOR2xp5, with LVF at ss_0p50)
 samples: sample
 	mkdir -p samples
 	cp build/sample/lib/tt_0p70/epoch_asap7_L_tt_0p70.lib build/sample/lib/ss_0p50/epoch_asap7_L_ss_0p50.lib samples/

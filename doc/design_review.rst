@@ -363,3 +363,28 @@ A third review of the plan, whose reviewer saw only the specification and the pl
      - low
      - The ``osdi`` line takes the absolute path in single quotes, which loads a plain path and one with a space, and a path with a single quote in it is refused.
      - tests/unit/test_survival.py: a kit under a path with a space and a relative PDK_ROOT both write their Liberty, and the preflight names an OSDI file that does not load.
+
+Review of the cost of the CI sample
+-----------------------------------
+
+The same third review brought two findings on the cost of CI (rows 50 and 51). They shaped the cheaper nominal rule, its watchdog and the condition under which XNOR2xp5_ASAP7_75t_L's LVF joins make check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The watchdog limit does not fit a rule with error control. At a largest step of a fiftieth of the stop time a transient accepts 579 points, but a limit from stop time over largest step counts 50, so it allows 85 ms for a 105 ms run.
+     - medium
+     - A rule with error control counts a committed number of accepted points per transient (``expected_points`` in config/library.toml), and a rule without it fails with a clear error. The nominal rule's 900 lies above the largest mean of one cell and corner of the CI sample (871, XNOR2xp5_ASAP7_75t_L at tt_0p70), with the margin of ten on top.
+     - tests/unit/test_rules.py (the limit of an error-controlled job, a run that stays under its committed count, and each missing setting), the nominal jobs of every make check, reports/costs.md.
+   * - 51
+     - The CI budget does not close with XNOR2xp5_ASAP7_75t_L's LVF on a loaded host. make check took 29.1 min quiet and 46.2 min loaded, the additions bring the loaded figure to about 62 min with XNOR2's LVF, and XNOR2 costs 350 us per point against 207 us.
+     - medium
+     - The nominal tables moved to error control (0.59 of their job-seconds) and the ring gate to a ring of five stages with a nodeset (0.44), measured side by side with commit 3e701cd. XNOR2's LVF joined make check only after a make check with it, on two cores while the other six were busy, ended within 50 minutes (30 min 19 s at commit 75dabca, and 28 min 32 s on a quiet host).
+     - reports/costs.md, and the time that every make check prints.

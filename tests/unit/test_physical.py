@@ -270,20 +270,6 @@ current != "" && NF == 3 && $2 == "=" {
 """
 
 
-@pytest.fixture
-def project(tmp_path):
-    """A copy of the bench with a two-slew, two-load grid, so that a real run takes seconds."""
-    copy_root = tmp_path / "project"
-    for part in ("epoch_sentry", "config", "signoff"):
-        shutil.copytree(ROOT / part, copy_root / part)
-    library = copy_root / "config" / "library.toml"
-    text = library.read_text()
-    text = re.sub(r"^tt_0p70 = \[.*\]$", "tt_0p70 = [20, 80]", text, flags=re.M)
-    text = re.sub(r"^x2 = \[.*\]$", "x2 = [2.88, 5.76]", text, flags=re.M)
-    library.write_text(text)
-    return copy_root
-
-
 def scaling_stand_in(tmp_path):
     real = shutil.which("ngspice")
     assert real, "ngspice is not on PATH"

@@ -19,20 +19,6 @@ CELL = "INVx2_ASAP7_75t_R"
 RUN = ["run", "--cells", CELL, "--corners", "tt_0p70", "--no-lvf", "--workers", "1"]
 
 
-@pytest.fixture
-def project(tmp_path):
-    """A copy of the bench with a grid of two slews and two loads, so that a real run takes a second."""
-    copy = tmp_path / "project"
-    for part in ("epoch_sentry", "config", "signoff"):
-        shutil.copytree(ROOT / part, copy / part)
-    library = copy / "config" / "library.toml"
-    text = library.read_text()
-    text = re.sub(r"^tt_0p70 = \[.*\]$", "tt_0p70 = [20, 80]", text, flags=re.M)
-    text = re.sub(r"^x2 = \[.*\]$", "x2 = [5.76, 11.52]", text, flags=re.M)
-    library.write_text(text)
-    return copy
-
-
 def bench(project, *args, env=None, drop=(), wait=True):
     environment = {key: value for key, value in os.environ.items() if key not in drop}
     environment.update(PYTHONPATH=str(project), **(env or {}))
@@ -168,7 +154,8 @@ def test_kind_without_committed_cost_fails():
         jobs.Watchdog().limit(job)
 
 
-def interrupted_run(project, tmp_path, number):
+def started_run(project, tmp_path):
+    """A run whose first job waits in a stand-in ngspice, with one job queued behind it."""
     environment = stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600")
     process = bench(project, "run", "--cells", CELL, "--corners", "tt_0p70", "ss_0p50", "--workers", "1",
                     env=environment, wait=False)
@@ -177,6 +164,12 @@ def interrupted_run(project, tmp_path, number):
     while not (pids.exists() and pids.read_text().strip()) and time.monotonic() < deadline:
         time.sleep(0.1)
     assert pids.exists(), "the stand-in never started"
+    return process
+
+
+def interrupted_run(project, tmp_path, number):
+    process = started_run(project, tmp_path)
+    pids = tmp_path / "pids"
     sent = time.monotonic()
     process.send_signal(number)
     out, err = process.communicate(timeout=60)
@@ -514,19 +507,6 @@ def test_worker_count_with_underscores_or_signs_is_refused(project, value):
 
 
 # second round: signals
-def started_run(project, tmp_path, env=None):
-    environment = stand_in(tmp_path, f"exec -a {marker(tmp_path)} sleep 600")
-    environment.update(env or {})
-    process = bench(project, "run", "--cells", CELL, "--corners", "tt_0p70", "ss_0p50", "--workers", "1",
-                    env=environment, wait=False)
-    pids = tmp_path / "pids"
-    deadline = time.monotonic() + 60
-    while not (pids.exists() and pids.read_text().strip()) and time.monotonic() < deadline:
-        time.sleep(0.1)
-    assert pids.exists(), "the stand-in never started"
-    return process
-
-
 def gone(name, seconds=10):
     deadline = time.monotonic() + seconds
     while alive(name) and time.monotonic() < deadline:

@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL. XNOR2xp5_ASAP7_75t_L's LVF has about as many transients as the other three cells' LVF together, so it runs in `make library` only, and signoff/pending says so. On a clean clone of commit 19b202d, pinned to two cores with two workers while the host's other six cores ran `make library`, `make check` took 46 min 11 s, of which 1,087 s were the characterisation, 217 s the step check, 245 s the Monte Carlo gate, 44 s the state choice study and 1,001 s the ring gate. It must end within 50 minutes.
+The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L. On a clean clone of commit 75dabca, pinned to two cores with two workers and an empty HOME, `make check` took 28 min 32 s on a quiet host and 30 min 19 s while the host's other six cores ran `make library` with six workers, of which 979 s were the characterisation, 162 s the step check, 259 s the Monte Carlo gate, 26 s the state choice study and 239 s the ring gate (reports/costs.md). It must end within 50 minutes.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
@@ -141,7 +141,7 @@ Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF
 
 The pair of a cell is found from its netlist. For each polarity, the bench follows the conducting paths from the rail to the output through the devices that each pair state turns on, and the pair is the one device that only the first state uses against the one that only the second uses. AOI21xp5 gives pMOS A2 and A1 for B switching, OAI22xp5 nMOS B1 and B2 for A1 switching, and MAJIxp5 swaps an nMOS and a pMOS pair at once, so it has no pair to recover. A gated pair whose pair part is under half of the predicted sigma_df^2 is not separable, and the gate fails.
 
-`make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. It stores the frequencies and sensitivities under build/ring, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
+`make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. Its ring has five stages, not the study's seven, because the cost of a ring grows with the square of its length: 122 rings of sensitivities and 500 of Monte Carlo, which give 250 paired differences. On that ring sigma_df reads 7.0% above its exact prediction and Eq. 3.5 on the pair part 9.5% above the input sigma, against 1.7% and 2.3% on seven stages, and the pair part is 0.733 (reports/costs.md). It stores the frequencies and sensitivities under build/ring, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
 
 ## Layout
 
