@@ -4,7 +4,7 @@ Three changes make the CI sample cheaper. The nominal tables run under ngspice's
 
 ## Side by side
 
-Every figure in this section comes from one session on 2026-12-21 on an eight-core host. Two copies of the project ran at the same time, each pinned to two cores of its own with two workers: commit 3e701cd (the former rules) and the cost work at commit 11ef0f5 (the error-controlled nominal rule, and a seven-stage ring with one settling, two measured and one spare period and no nodeset). Each ran `epoch-sentry run --sample`, `epoch-sentry mc --sample` and `epoch-sentry ring --sample` in turn, while the other cores ran other work of the session. The ring gates were then run again side by side, each on two cores of its own: 3e701cd, and commit 2b3af93 with the ring settings of 75dabca (five stages, two settling, five measured and two spare periods, the nodeset) at a hundredth of the period, which is the rule now in use, and at a 300th. The seven-stage ring with two settling, three measured and one spare period ran after them, also from 2b3af93. Job-seconds are the sum of the wall times of the jobs (scripts/job_seconds.py over the run folders).
+Every figure in this section comes from one session on 2026-12-21 on an eight-core host. Two copies of the project ran at the same time, each pinned to two cores of its own with two workers: commit 3e701cd (the former rules) and the cost work at commit 11ef0f5 (the error-controlled nominal rule, and a seven-stage ring with one settling, two measured and one spare period and no nodeset). Each ran `epoch-sentry run --sample`, `epoch-sentry mc --sample` and `epoch-sentry ring --sample` in turn, while the other cores ran other work of the session. The ring gates were then run again side by side, each on two cores of its own: 3e701cd, and commit 2b3af93 with the ring settings of 75dabca (five stages, two settling, five measured and two spare periods, the nodeset) at a hundredth of the period, which is the rule now in use, and at a 300th. The seven-stage ring with two settling, three measured and one spare period, also from 2b3af93, took the two cores of the five-stage run at a hundredth once that had finished, beside the other two. Job-seconds are the sum of the wall times of the jobs (scripts/job_seconds.py over the run folders).
 
 | phase | jobs | job-seconds at 3e701cd | job-seconds now | ratio | target |
 |---|---|---|---|---|---|
