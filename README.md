@@ -94,7 +94,7 @@ ngspice limits the time step by its truncation-error estimate only when the char
 | nominal tables, pin capacitance | trapezoidal with error control | stop time / 50 | linear (ngspice `meas`) |
 | one device shifted (LVF), zero-shift and Monte Carlo runs | trapezoidal | stop time / 750, with the stop time of the nominal run at the same point | cubic |
 
-In the step study at commit f6a1c29 (five workers on an eight-core host, 810 s), the nominal rule accepted 448 to 658 points per transient and had no delay or slew over the step check's bound among 2,016 values (worst +0.37%, +0.77 ps on an INVx2_ASAP7_75t_R slew at tt_0p70), at 0.42 to 0.60 times the CPU time of the former rule at a fixed 1,500th of the stop time. That former rule is kept as `fixed` for the study. Its device slopes and curvatures were up to 20% of sigma off, which is why LVF keeps the fixed step.
+In the step study with the code of commit f6a1c29 (five workers on an eight-core host, 810 s), the nominal rule accepted 448 to 658 points per transient and had no delay or slew over the step check's bound among 2,016 values (worst +0.37%, +0.77 ps on an INVx2_ASAP7_75t_R slew at tt_0p70), at 0.42 to 0.60 times the CPU time of the former rule at a fixed 1,500th of the stop time. That former rule is kept as `fixed` for the study. Its device slopes and curvatures were up to 20% of sigma off, which is why LVF keeps the fixed step.
 
 ngspice's `meas` places a crossing on the line between the two samples around it. The error of that line depends on where the crossing falls between two steps, so it does not cancel between the +sigma and -sigma runs of a device, and it was most of the error of the curvature. A deck with cubic crossings therefore also prints the four samples around each 10%, 50% and 90% output crossing, and the bench moves each crossing to the root of the cubic through those samples (epoch_sentry/crossing.py). The input crossings need no correction, because the input is a ramp with breakpoints at its corners. At AOI21xp5_ASAP7_75t_SL, ss_0p50, 160 ps and 2.88 fF, against a run at a 30,000th of the stop time, the fall_transition mean shift was 2.6% of sigma off with linear crossings at a 1,500th and 0.3% off with cubic crossings at a 750th.
 
