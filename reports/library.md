@@ -1,4 +1,4 @@
-# Phase 1 library: NLDM of all 18 cells, and LVF with the Monte Carlo gate at ss_0p50
+# Phase 1 library: NLDM of all 18 cells, and LVF with the Monte Carlo gate at ss_0p50 and tt_0p70
 
 `make library` characterises the six kinds in R, L and SL at the six corners with LVF, holds the LVF against the Monte Carlo gate one corner at a time, and signs off signoff/phase1.toml. This report records the part of it that has run so far. The NLDM tables of all 18 cells at all six corners were written and signed off, and LVF with the Monte Carlo gate ran on all 18 cells at ss_0p50. The LVF and the Monte Carlo gate of the other five corners have not finished, and signoff/pending says so (bench:library).
 
@@ -11,7 +11,7 @@
 | `epoch-sentry run --corners ss_0p50 --workers 6` | 942 jobs at ss_0p50 with LVF under the shifted rule (those of INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L and AOI21xp5_ASAP7_75t_SL reused from the sample runs), 42 of them retry repairs | 7c0e958 | 6 of 8, pinned | 3,767 s |
 | `epoch-sentry mc --corners ss_0p50 --workers 6` | 255 Monte Carlo jobs, then the Liberty rewritten without the class that missed | 8fc34eb | 6 of 8, pinned | 1,154 s for the Monte Carlo jobs |
 
-The NLDM tables come from the nominal rule, which has not changed since 86e9002, so the signoff of that run still holds for them. The LVF runs shift each device by plus and minus its sigma at a 750th of the stop time with cubic crossings (reports/step_study.md). An earlier Monte Carlo run of the same corner at 694ba8d failed on two jobs of MAJIxp5_ASAP7_75t_R, whose sample 185 had its operating point at 8.5e16 V on the output; the Monte Carlo decks now start it from the output's level.
+The NLDM tables of these runs come from the former nominal rule at a fixed 1,500th of the stop time (now `fixed`). From commit 75dabca the nominal rule runs under ngspice's error control (reports/step_study.md), and the library's NLDM has not been signed off under it yet (signoff/pending bench:library). The LVF runs shift each device by plus and minus its sigma at a 750th of the stop time with cubic crossings (reports/step_study.md). An earlier Monte Carlo run of the same corner at 694ba8d failed on two jobs of MAJIxp5_ASAP7_75t_R, whose sample 185 had its operating point at 8.5e16 V on the output; the Monte Carlo decks now start it from the output's level.
 
 ## Signoff of signoff/phase1.toml
 
@@ -70,3 +70,32 @@ The closest item to its bound is XNOR2xp5_ASAP7_75t_SL B to Y (A low) cell_fall 
 INVx2_ASAP7_75t_SL A fall_transition missed with 15.01%. Its written sigma at 160 ps and 11.52 fF is 0.182 ps against 0.231 ps by Monte Carlo (-21.0%), and at 1,920 ps and 1.44 fF it is 3.1% under. The linear sigma there is only 0.058 ps, because the slopes of the two nMOS fingers nearly cancel, so the spread comes from second and higher orders (Monte Carlo skewness 3.6, written 2.3). Runs with both devices of every pair raised by 1 sigma at that point, not only the parallel fingers, left the written sigma at 0.183 ps, so the missing part is of higher order than the model's. The gate left this class's LVF groups out of build/lib/ss_0p50/epoch_asap7_SL_ss_0p50.lib, and it stands in signoff/pending by name with this figure.
 
 The linear sigma alone misses 15% on four classes (signoff/pending bench:linear_sigma). The written second-order sigma passes on three of them.
+
+## Monte Carlo gate at tt_0p70
+
+`make library` ran from a clone of commit 75dabca on six pinned cores with six workers, beside the timed `make check` of that commit on the other two. It characterised tt_0p70 with LVF for all 18 cells (968 jobs, 1,993 s, with the nominal tables under error control) and then ran the Monte Carlo gate there (255 jobs in 745 s, 898 s with the rewritten Liberty). The physical check found no fall with load in its 360 nominal tables. The run went on to ss_0p63 and was stopped there, so the other corners of this run are not reported.
+
+All 180 classes passed. The points and the rule of the gate are those of ss_0p50.
+
+| cell | classes | worst sigma figure | linear sigma there | worst mean-shift figure |
+|---|---|---|---|---|
+| INVx2_ASAP7_75t_R | 4 | 3.3% (A fall_transition) | 28.2% | 0.03 (A fall_transition) |
+| INVx2_ASAP7_75t_L | 4 | 1.2% (A rise_transition) | 2.5% | 0.02 (A rise_transition) |
+| INVx2_ASAP7_75t_SL | 4 | 3.0% (A fall_transition) | 10.8% | 0.01 (A fall_transition) |
+| NAND2xp5_ASAP7_75t_R | 8 | 8.8% (B fall_transition) | 29.3% | 0.06 (A fall_transition) |
+| NAND2xp5_ASAP7_75t_L | 8 | 2.6% (A rise_transition) | 2.9% | 0.01 (A fall_transition) |
+| NAND2xp5_ASAP7_75t_SL | 8 | 4.0% (A rise_transition) | 8.2% | 0.01 (B fall_transition) |
+| AOI21xp5_ASAP7_75t_R | 12 | 9.5% (A1 fall_transition) | 29.2% | 0.01 (A2 fall_transition) |
+| AOI21xp5_ASAP7_75t_L | 12 | 3.1% (B rise_transition) | 3.6% | 0.05 (B fall_transition) |
+| AOI21xp5_ASAP7_75t_SL | 12 | 4.7% (B rise_transition) | 7.9% | 0.02 (B rise_transition) |
+| OAI22xp5_ASAP7_75t_R | 16 | 14.2% (A2 fall_transition) | 33.5% | 0.03 (B2 fall_transition) |
+| OAI22xp5_ASAP7_75t_L | 16 | 3.5% (A2 rise_transition) | 4.1% | 0.01 (B2 fall_transition) |
+| OAI22xp5_ASAP7_75t_SL | 16 | 3.2% (A1 fall_transition) | 3.1% | 0.04 (A2 fall_transition) |
+| XNOR2xp5_ASAP7_75t_R | 8 | 13.8% (A fall_transition) | 28.5% | 0.04 (A fall_transition) |
+| XNOR2xp5_ASAP7_75t_L | 8 | 4.8% (A rise_transition) | 7.6% | 0.12 (A rise_transition) |
+| XNOR2xp5_ASAP7_75t_SL | 8 | 2.6% (B rise_transition) | 3.4% | 0.02 (B rise_transition) |
+| MAJIxp5_ASAP7_75t_R | 12 | 10.8% (C fall_transition) | 26.3% | 0.03 (C fall_transition) |
+| MAJIxp5_ASAP7_75t_L | 12 | 5.9% (B rise_transition) | 5.2% | 0.01 (B rise_transition) |
+| MAJIxp5_ASAP7_75t_SL | 12 | 3.8% (A fall_transition) | 3.3% | 0.01 (A fall_transition) |
+
+The closest classes are OAI22xp5_ASAP7_75t_R A2 fall_transition (14.2%) and XNOR2xp5_ASAP7_75t_R A fall_transition (13.8%). The linear sigma alone misses 15% on the fall_transition of 14 classes, all of R cells (15.4% to 33.5%, signoff/pending bench:linear_sigma), where the written second-order sigma passes. LVF at tt_0p70 is known to a few percent of sigma only, because the step check holds LVF at ss_0p50 (signoff/pending bench:step_check_library).
