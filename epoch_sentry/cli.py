@@ -111,7 +111,8 @@ def ring_command(args):
         return
     if not args.recompute:
         ring.run_pair(library, args.cell, corners[args.corner], workers=args.workers, stages=stages)
-    figures, gates, separable = ring.recover(ring.folder(args.cell, args.corner), library.ring["bound"])
+    where = ring.folder(args.cell, args.corner, stages=ring.own_length(library, stages))
+    figures, gates, separable = ring.recover(where, library.ring["bound"])
     ring.print_pair(figures, gates, separable)
     misses = [gate["name"] for gate in gates if not gate["passed"]]
     if not separable:

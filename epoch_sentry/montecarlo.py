@@ -317,7 +317,6 @@ def print_table(rows, settings, log):
 
 
 def write_report(report_dir, rows, entries, settings):
-    report_dir.mkdir(parents=True, exist_ok=True)
     with files.replacing(report_dir / "monte_carlo.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "pin", "arc", "state", "table", "corner", "slew_ps", "load_ff", "samples", "seed",
@@ -406,7 +405,6 @@ def state_choice_study(library, study, workers=None, runs_dir=ROOT / "build" / "
 
 
 def write_state_choice(report_dir, rows, summary, settings, log):
-    report_dir.mkdir(parents=True, exist_ok=True)
     with files.replacing(report_dir / "state_choice.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "pin", "table", "slew_ps", "load_ff", "state", "samples", "seed", "t0_ps",

@@ -5,10 +5,7 @@ import sys
 from dataclasses import dataclass
 
 from . import cells as cellfn
-from . import decks, files, jobs, nldm
-
-# steps.py imports bench.py, which imports this module, so the step check's helpers are imported where they
-# are used
+from . import decks, files, jobs, nldm, steps
 
 COLUMNS = ["cell", "corner", "arc", "table", "slew_ps", "light_load_ff", "heavy_load_ff", "first_light_ps",
            "first_heavy_ps", "first_fall_ps", "bound_ps", "finer_light_ps", "finer_heavy_ps", "finer_fall_ps",
@@ -50,8 +47,6 @@ def _finite(where, value):
 def falls(table, slews_ps, loads_ff, bound_pct, floor_ps, where="table"):
     """(slew index, load index) of every point whose value at the next load is lower by more than the step
     check's bound, taken of the value at the lighter load."""
-    from .steps import allowed_ps
-
     if not isinstance(table, (list, tuple)) or len(table) != len(slews_ps):
         size = len(table) if isinstance(table, (list, tuple)) else type(table).__name__
         raise PhysicalError(f"{where}: {size} rows for a slew index of {len(slews_ps)}")
@@ -65,7 +60,7 @@ def falls(table, slews_ps, loads_ff, bound_pct, floor_ps, where="table"):
         for j, value in enumerate(row):
             _finite(f"{where} at slew {slews_ps[i]} ps, load {loads_ff[j]} fF", value)
     return [(i, j) for i, row in enumerate(table) for j in range(len(row) - 1)
-            if row[j] - row[j + 1] > allowed_ps(row[j], bound_pct, floor_ps)]
+            if row[j] - row[j + 1] > steps.allowed_ps(row[j], bound_pct, floor_ps)]
 
 
 def _grid_index(key, stored, slews_ps, loads_ff):
@@ -111,30 +106,24 @@ def find(library, plans, results):
 
 
 def _allowed(reference_ps, settings):
-    from .steps import allowed_ps
-
-    return allowed_ps(reference_ps, settings["bound_pct"], settings["floor_ps"])
+    return steps.allowed_ps(reference_ps, settings["bound_pct"], settings["floor_ps"])
 
 
 def finer_jobs(library, reruns, results):
     """One job per nominal job with falls: its points at the step check's finer step, with the stop times of
     the nominal run."""
-    from .steps import finer, fixed_cases
-
-    rule = finer(library.rule("nominal"), library.step_check["refine"])
+    rule = steps.finer(library.rule("nominal"), library.step_check["refine"])
     made = []
     for plan, arc, key, points in reruns:
         made.append(decks.arc_job(f"{key}/finer", plan.netlist, arc, plan.output, plan.corner,
                                   library.slews_ps(plan.corner), library.loads_ff(plan.cell),
-                                  fixed_cases(results[key], points), rule))
+                                  steps.fixed_cases(results[key], points), rule))
     return made
 
 
 def compare(library, found, reruns, results, fine):
     """Every delay and slew of every rerun point against the finer run. Fills the finer values of each fall
     and marks it confirmed where both its points agree; returns a line for each value that disagrees."""
-    from .steps import compare as compare_values
-
     settings = library.step_check
     fraction = library.transient["settle_fraction"]
     items, places, fine_values = [], [], {}
@@ -157,7 +146,7 @@ def compare(library, found, reruns, results, fine):
                 fine_values[place] = fine_row[name]
                 places.append(place)
                 items.append((label, first_rows[index[point]][name], fine_row[name]))
-    rows, _ = compare_values(items, settings["bound_pct"], settings["floor_ps"])
+    rows, _ = steps.compare(items, settings["bound_pct"], settings["floor_ps"])
     verdicts = dict(zip(places, rows))
 
     misses, explained = [], set()
@@ -203,12 +192,10 @@ def check(library, plans, results, runs_dir, report_path=None, workers=None, log
     report_path: the CSV of every fall found, unless None (a caller that only reuses the jobs).
     Returns the falls found, each with its finer values.
     """
-    from .steps import finer
-
     settings = library.step_check
     found, reruns, tables = find(library, plans, results)
     points = sum(len(rerun[3]) for rerun in reruns)
-    rule = finer(library.rule("nominal"), settings["refine"])
+    rule = steps.finer(library.rule("nominal"), settings["refine"])
     print(f"physical check: {len(found)} falls with load in {tables} nominal tables, {len(reruns)} finer jobs "
           f"of {points} points ({rule['name']})", file=log, flush=True)
     misses = []

@@ -333,8 +333,15 @@ def sample_draws(ring, seed, samples):
     return generator.standard_normal((samples, ring.stages, len(ring.devices)))
 
 
-def folder(cell, corner_name, out_dir=ROOT / "build" / "ring"):
-    return Path(out_dir) / cell / corner_name
+def folder(cell, corner_name, out_dir=ROOT / "build" / "ring", stages=None):
+    """Stored figures of a cell and corner; a ring of another length than the study's keeps its own."""
+    where = Path(out_dir) / cell / corner_name
+    return where / f"{stages}_stages" if stages else where
+
+
+def own_length(library, stages):
+    """The length of a ring that differs from the study's, or None."""
+    return int(stages) if stages and int(stages) != int(library.ring["stages"]) else None
 
 
 def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "runs", out_dir=ROOT / "build" / "ring",
@@ -348,7 +355,8 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
         raise RingError(f"{cell}: the pair states {ring.configurations} select no matched pair ({reason})")
     settings = ring.settings
     guess = settings["period_guess_ps"] * 1e-12
-    base = f"ring/{corner.name}/{cell}/pair"
+    own = own_length(library, ring.stages)
+    base = f"ring/{corner.name}/{cell}/pair" + (f"/{own}_stages" if own else "")
     job_list, layout = [], []
     for configuration, state in enumerate(ring.configurations):
         states = [state] + [ring.default] * (ring.stages - 1)
@@ -370,8 +378,7 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
           f"seed {settings['seed']}", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log)
 
-    where = folder(cell, corner.name, out_dir)
-    where.mkdir(parents=True, exist_ok=True)
+    where = folder(cell, corner.name, out_dir, own)
     with files.replacing(where / "pair_slopes.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["configuration", "stage", "device", "polarity", "sigma_v", "f0_hz", "f_plus_hz",
@@ -559,7 +566,6 @@ def run_scan(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
     samples = [ring.frequencies(results[job.key]) for job in sample_jobs]
 
     where = folder(cell, corner.name, out_dir)
-    where.mkdir(parents=True, exist_ok=True)
     with files.replacing(where / "scan_steps.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["load_ff", "frequency_hz", "loaded_stage_sigma", "m", "growth"])

@@ -245,7 +245,7 @@ class Running:
             try:
                 os.kill(pid, signal.SIGKILL)
             except ProcessLookupError:
-                # a signal to the whole process group can end it first
+                # its waiting thread reaped it a moment before taking it off the live set
                 return False
             self._ended.add(pid)
             return True

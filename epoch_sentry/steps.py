@@ -453,7 +453,6 @@ def pair_errors(run, reference, sense, vdd):
 
 
 def write_study(report_dir, rows, study, library):
-    report_dir.mkdir(parents=True, exist_ok=True)
     names = list(rows[0])
     with files.replacing(report_dir / "step_study.csv", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=names)

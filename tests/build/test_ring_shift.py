@@ -12,7 +12,9 @@ DEVICE = "M3"
 
 
 def stored_slope():
-    path = ROOT / "build" / "ring" / CELL / CORNER / "pair_slopes.csv"
+    library = config.Library()
+    length = ring.own_length(library, config.Sample().ring_gate.get("stages"))
+    path = ring.folder(CELL, CORNER, ROOT / "build" / "ring", length) / "pair_slopes.csv"
     assert path.is_file(), f"{path} is missing: run the ring pair part first"
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):

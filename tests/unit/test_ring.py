@@ -211,3 +211,13 @@ def test_nodeset_leaves_the_ring_frequency_as_it_was(tmp_path):
     print(f"period with the nodeset {first * 1e12:.6f} ps, without {second * 1e12:.6f} ps")
     assert first == pytest.approx(second, rel=1e-6)
     assert "gmin" not in (tmp_path / "nodeset" / "stderr.log").read_text()
+
+
+def test_ring_of_another_length_keeps_its_own_folder(tmp_path):
+    library = config.Library()
+    assert ring.own_length(library, None) is None
+    assert ring.own_length(library, library.ring["stages"]) is None
+    assert ring.own_length(library, 5) == 5
+    study = ring.folder("AOI21xp5_ASAP7_75t_SL", "ss_0p50", tmp_path)
+    gate = ring.folder("AOI21xp5_ASAP7_75t_SL", "ss_0p50", tmp_path, 5)
+    assert study == tmp_path / "AOI21xp5_ASAP7_75t_SL" / "ss_0p50" and gate == study / "5_stages"

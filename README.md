@@ -141,7 +141,7 @@ Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF
 
 The pair of a cell is found from its netlist. For each polarity, the bench follows the conducting paths from the rail to the output through the devices that each pair state turns on, and the pair is the one device that only the first state uses against the one that only the second uses. AOI21xp5 gives pMOS A2 and A1 for B switching, OAI22xp5 nMOS B1 and B2 for A1 switching, and MAJIxp5 swaps an nMOS and a pMOS pair at once, so it has no pair to recover. A gated pair whose pair part is under half of the predicted sigma_df^2 is not separable, and the gate fails.
 
-`make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. Its ring has five stages, not the study's seven, because the cost of a ring grows with the square of its length: 122 rings of sensitivities and 500 of Monte Carlo, which give 250 paired differences. On that ring sigma_df reads 7.0% above its exact prediction and Eq. 3.5 on the pair part 9.5% above the input sigma, against 1.7% and 2.3% on seven stages, and the pair part is 0.733 (reports/costs.md). It stores the frequencies and sensitivities under build/ring, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
+`make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. Its ring has five stages, not the study's seven, because the cost of a ring grows with the square of its length: 122 rings of sensitivities and 500 of Monte Carlo, which give 250 paired differences. On that ring sigma_df reads 7.0% above its exact prediction and Eq. 3.5 on the pair part 9.5% above the input sigma, against 1.7% and 2.3% on seven stages, and the pair part is 0.733 (reports/costs.md). It stores the frequencies and sensitivities under build/ring, in a folder of their own (5_stages) so that a seven-stage pair part of the same cell and corner does not overwrite them, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
 
 ## Layout
 
