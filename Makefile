@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests pending library check clean
+.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests pending drift baseline drift-case library check clean
 
 install: $(VENV)/installed
 
@@ -48,6 +48,17 @@ build-tests: install
 
 pending: install
 	$(PYTHON) -m epoch_sentry pending signoff/pending
+
+# drift of the sample against baseline/figures.csv
+drift: install
+	$(PYTHON) -m epoch_sentry diff --sample
+
+# rewrite the sample's rows of the baseline, after a deliberate change only
+baseline: install
+	$(PYTHON) -m epoch_sentry baseline --sample
+
+drift-case: install
+	bash scripts/drift_case.sh
 
 library: install
 	bash scripts/library.sh

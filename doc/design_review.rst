@@ -388,3 +388,78 @@ The same third review brought two findings on the cost of CI (rows 50 and 51). T
      - medium
      - The nominal tables moved to error control (0.59 of their job-seconds) and the ring gate to a ring of five stages with a nodeset (0.44), measured side by side with commit 3e701cd. XNOR2's LVF joined make check only after a make check with it, on two cores while the other six were busy, ended within 50 minutes (30 min 19 s at commit 75dabca, and 28 min 32 s on a quiet host).
      - reports/costs.md, and the time that every make check prints.
+
+Review of the baseline and drift report
+---------------------------------------
+
+One reviewer worked the plan of the baseline and drift report from the specification and the plan alone, before the build, and brought twelve findings (rows 52 to 63). Seven changed the build. Five leave it as planned, because the bound or the three points are the specification's or because the case does not arise in this bench, and each of those rows gives the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - A failed measurement leaves ``nan`` in one cell_rise entry, or a Monte Carlo file holds ``nan``. Every comparison with NaN is false, so the figure counts as compared and unmoved, and the diff passes.
+     - high
+     - Every figure that the diff reads from a run must be finite, a sigma must not be negative, and a capacitance or ring frequency must be positive. Otherwise the diff cannot read the run and exits with 2.
+     - tests/unit/test_drift.py: ``nan`` and ``inf`` in a Liberty table, and a negative sigma, a zero capacitance, a negative frequency and non-finite delays in a run.
+   * - 53
+     - ``make library`` stops after three corners, and build/lib still holds the other three from an older run. The diff compares them as if this run had written them.
+     - high
+     - A run that fails marks every Liberty file of its corners that it did not rewrite with a ``.stale`` file beside it, and the diff refuses a marked file. The next run that writes the Liberty removes the mark. The Monte Carlo gate and the ring gate delete their own figure files before they run, so a gate that stops leaves none behind. No run manifest was added, to keep job control thin. A Monte Carlo or ring file written by the library run is read by the sample's diff, and it holds the same figures, because both runs use the same decks and seed.
+     - tests/unit/test_survival.py (a failed run writes the mark and the next run removes it), tests/unit/test_drift.py (a marked Liberty fails).
+   * - 54
+     - A 0.3 ps figure moves to 0.7 ps, or a 5 ps delay by 0.4 ps, and neither is named, because the 0.5 ps floor governs below 50 ps.
+     - medium
+     - Not changed, because 1% or 0.5 ps is the specification's bound. The README states what the floor hides. The expectation of each drift case is committed with it (tests/cases/drift/cases.toml), and make drift-case fails when a case finds no drift.
+     - scripts/drift_case.sh, reports/drift.md.
+   * - 55
+     - The Monte Carlo seed depends on a cell's place in the run, so the sample and the library write different mc_std_dev figures for the same cell and corner, and the library's diff fails on the sample's rows.
+     - medium
+     - The case does not arise. The draws depend only on the seed, the sample count and the cell's device count (``montecarlo.draws``), so a cell gets the same draws alone and in the library. A cell taken out of the sample's LVF list leaves its sigma rows as not compared, and the diff names them by cell, kind and corner.
+     - tests/unit/test_montecarlo.py (the same seed gives the same draws), tests/unit/test_drift.py (figures outside the scope are counted by cell, kind and corner).
+   * - 56
+     - The Monte Carlo gate misses at ss_0p50, and the drift report is never printed, at the one change where it matters most. A class left out by the gate is recorded as blank fields.
+     - medium
+     - make check and make library run every step and report the failed ones at the end, so the diff runs after a failed gate. The gate writes each class's verdict into build/mc/CORNER/CELL.csv (``class_passed``), and the diff requires a sigma table exactly where its class passed. The baseline accepts a run with a left-out class, because the library has one (INVx2_ASAP7_75t_SL fall_transition at ss_0p50), and a class that passes later shows its tables as new.
+     - tests/unit/test_drift.py (a sigma table written for a class that missed, and one missing for a class that passed, both fail).
+   * - 57
+     - The ss_0p50 slew index gains a point, or the writer orders a ``when`` string differently. The old rows come out as lost and the new ones as new, where the report should say that the index changed.
+     - low
+     - Not changed. A new index point or a new ``when`` string changes what a chip team reads, and lost and new figures fail the diff until the baseline is rewritten after the deliberate change. The keys are the index values of the configuration printed with six digits, so they read back exactly.
+     - tests/unit/test_drift.py (lost and new figures).
+   * - 58
+     - A sigma of 0.050 ps moves to 0.051 ps by noise and counts as moved, and an old value of 0 gives an infinite change.
+     - low
+     - Not changed, because the specification's bound on sigma is 2% with no floor. An old value of 0 moves on any change.
+     - tests/unit/test_drift.py (an old value of zero).
+   * - 59
+     - CI installs another NumPy whose normal generator gives another stream, and most Monte Carlo sigmas move by more than 2% with nothing in the report pointing at the cause.
+     - medium
+     - NumPy is pinned to 2.4.6 in pyproject.toml, a unit test holds the first three normal draws of seed 1207, and the baseline's first line names the commit, ngspice and NumPy of its run.
+     - tests/unit/test_montecarlo.py (the generator's stream).
+   * - 60
+     - A Liberty holds the same cell twice, or two timing groups of one related_pin and ``when``. A dictionary keeps the last one and the other is never compared.
+     - medium
+     - The reader fails on a cell, timing arc, table or attribute given twice. A Monte Carlo figure at a table point shares that point's row.
+     - tests/unit/test_drift.py (a cell, an arc and an attribute given twice, a Monte Carlo figure at a table point).
+   * - 61
+     - A drift case leaves a Monte Carlo file missing, the diff exits 1 for the missing file, and the test that wants drift passes without finding any.
+     - medium
+     - The diff exits 1 on drift and 2 when it cannot read the run or the baseline, as diff(1) does. The build tests read the comparison's count line, and make drift-case wants exit 1 and no moved figure at the corners that a case leaves alone.
+     - tests/unit/test_drift.py (an unreadable baseline exits with 2), tests/build/test_drift.py, scripts/drift_case.sh.
+   * - 62
+     - A model change moves only the last slew at the lightest load of OAI22xp5_ASAP7_75t_SL, where delays are near zero, and none of the three points on the diagonal sees it.
+     - low
+     - Not changed, because the specification asks for three fixed points. The README names the limit. The Monte Carlo gate's second checked point lies in the last slew interval at the lightest load, so the sigma there is compared.
+     - README, Drift against the baseline.
+   * - 63
+     - 70 ps to 70.7 ps is named and 80 ps to 80.8 ps is not, although both are 1%, because of rounding in doubles.
+     - low
+     - A change at the bound has not moved, and the bound takes a margin of a part in 1e9.
+     - tests/unit/test_drift.py (70 to 70.7 and 80 to 80.8 unmoved, 70 to 70.71 and 80 to 80.81 moved).

@@ -2,15 +2,17 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
-from . import (bench, config, decks, gridstudy, jobs, kit, liberty, montecarlo, nldm, pending, physical, ring, spice,
-               steps, stops, variation)
+from . import (bench, config, decks, drift, gridstudy, jobs, kit, liberty, libread, montecarlo, nldm, pending,
+               physical, ring, spice, steps, stops, variation)
 
-BUILD = config.ROOT / "build"
+ROOT = config.ROOT
+BUILD = ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
           montecarlo.MonteCarloError, variation.VariationError, ring.RingError, gridstudy.GridStudyError,
-          nldm.GridError, physical.PhysicalError)
+          nldm.GridError, physical.PhysicalError, drift.DriftError, libread.LibertyReadError)
 
 
 def _corners(limits, names):
@@ -48,9 +50,12 @@ def run(args):
     started = time.time()
     try:
         bench.characterise(library, **selection, workers=args.workers)
-    except BaseException:
+    except BaseException as error:
+        # mark what an earlier run left, so that the diff refuses it
         for path in stale_libraries(selection["lib_dir"], selection["corners"], started):
             print(f"epoch-sentry: {path} was not rewritten by this run and is stale", file=sys.stderr)
+            liberty.mark_stale(path, f"the run started at {time.ctime(started)} ended before rewriting it "
+                                     f"({type(error).__name__})")
         raise
     print(f"characterisation took {time.time() - started:.0f} s")
 
@@ -89,20 +94,27 @@ def grid_study_command(args):
         raise gridstudy.GridStudyError(f"{len(misses)} tables interpolate over the bound from the thinned grid")
 
 
-def ring_command(args):
-    library = config.Library()
-    stages = None
-    if args.sample:
-        gate = config.Sample().ring_gate
+def ring_target(library, args, sample=None):
+    """The corner and ring length of a ring command. The sample's ring gate takes its cell, corner and length
+    from the sample, and its corner from the sample's limits, as the sample's run does."""
+    stages, limits = None, library.corners_file
+    if sample:
+        gate, limits = sample.ring_gate, sample.limits
         args.cell, args.corner, stages = gate["cell"], gate["corner"], gate.get("stages")
     if not args.cell or not args.corner:
         raise config.ConfigError("ring needs --cell and --corner, or --sample")
-    corners = {corner.name: corner for corner in config.read_corners(library.corners_file)}
+    corners = {corner.name: corner for corner in config.read_corners(limits)}
     if args.corner not in corners:
-        raise config.ConfigError(f"corner {args.corner} is not in {library.corners_file}")
+        raise config.ConfigError(f"corner {args.corner} is not in {limits}")
+    return corners[args.corner], stages
+
+
+def ring_command(args):
+    library = config.Library()
+    corner, stages = ring_target(library, args, config.Sample() if args.sample else None)
     started = time.perf_counter()
     if args.part == "scan":
-        figures = ring.run_scan(library, args.cell, corners[args.corner], workers=args.workers)
+        figures = ring.run_scan(library, args.cell, corner, workers=args.workers)
         ring.print_scan(figures)
         print(f"ring scan part took {time.perf_counter() - started:.0f} s")
         misses = [gate["name"] for gate in figures["gates"] if not gate["passed"]]
@@ -110,7 +122,7 @@ def ring_command(args):
             raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
         return
     if not args.recompute:
-        ring.run_pair(library, args.cell, corners[args.corner], workers=args.workers, stages=stages)
+        ring.run_pair(library, args.cell, corner, workers=args.workers, stages=stages)
     where = ring.folder(args.cell, args.corner, stages=ring.own_length(library, stages))
     figures, gates, separable = ring.recover(where, library.ring["bound"])
     ring.print_pair(figures, gates, separable)
@@ -120,6 +132,48 @@ def ring_command(args):
     print(f"ring pair part took {time.perf_counter() - started:.0f} s")
     if misses:
         raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
+
+
+def drift_scope(library, args):
+    """The selection of a diff or baseline command, and the figures that its run rebuilds."""
+    selection = select(library, args)
+    if args.no_lvf:
+        selection["lvf_cells"] = []
+    rings = []
+    if args.sample:
+        gate = config.Sample().ring_gate
+        if gate["corner"] in [corner.name for corner in selection["corners"]]:
+            rings.append((gate["cell"], gate["corner"], gate.get("stages") or library.ring["stages"]))
+    return selection, drift.scope_of(library, selection, rings)
+
+
+def baseline_path(library, args):
+    return Path(args.baseline) if args.baseline else ROOT / library.drift["baseline"]
+
+
+def diff_command(args):
+    library = config.Library()
+    selection, scope = drift_scope(library, args)
+    corner_names = [corner.name for corner in config.read_corners(library.corners_file)]
+    limits = drift.limits_of(library)
+    path = baseline_path(library, args)
+    baseline = drift.read_baseline(path, library, corner_names)
+    report = drift.compare(baseline, drift.collect(library, scope, selection["corners"]), scope, limits)
+    drift.print_report(report, path, limits)
+    if report.drifted:
+        raise drift.DriftFound(f"{len(report.moved)} figures moved, {len(report.lost)} were lost and "
+                               f"{len(report.new)} are new against {path}")
+
+
+def baseline_command(args):
+    library = config.Library()
+    selection, scope = drift_scope(library, args)
+    corner_names = [corner.name for corner in config.read_corners(library.corners_file)]
+    figures = drift.collect(library, scope, selection["corners"])
+    words = ["epoch-sentry baseline"] + (["--sample"] if args.sample else []) + \
+        (["--cells"] + args.cells if args.cells else []) + (["--corners"] + args.corners if args.corners else []) + \
+        (["--no-lvf"] if args.no_lvf else [])
+    drift.write_baseline(baseline_path(library, args), library, corner_names, scope, figures, " ".join(words))
 
 
 def workers_count(text):
@@ -179,6 +233,17 @@ def parser():
                              help="recompute the figures from the frequencies stored in build/ring, with no run")
     ring_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    for name, text in (("diff", "compare the figures of a run with the baseline and list every arc that moved"),
+                       ("baseline", "rewrite the baseline with the figures of a run, after a deliberate change")):
+        drift_parser = commands.add_parser(name, help=text)
+        drift_parser.add_argument("--sample", action="store_true", help="the run of the CI sample and its ring gate")
+        drift_parser.add_argument("--cells", nargs="+", metavar="CELL",
+                                  help="full cell names of the library run (default: every built cell)")
+        drift_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
+        drift_parser.add_argument("--no-lvf", action="store_true", help="a run with nominal tables only")
+        drift_parser.add_argument("--baseline", metavar="PATH",
+                                  help="the baseline file (default: baseline/figures.csv)")
+
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
     pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"),
                                 help="the pending list (default: signoff/pending)")
@@ -209,6 +274,14 @@ def main(argv=None):
         check_arguments(args)
         if args.command == "pending":
             return pending.main(args.path)
+
+        # the diff and the baseline only read the build, whose files are replaced whole
+        if args.command == "diff":
+            diff_command(args)
+            return 0
+        if args.command == "baseline":
+            baseline_command(args)
+            return 0
         with jobs.build_lock(BUILD):
             if args.command == "run":
                 run(args)
@@ -233,6 +306,9 @@ def main(argv=None):
         return 130
     except ERRORS as error:
         print(f"epoch-sentry: {error}", file=sys.stderr)
+        # the diff keeps exit 1 for drift, as diff(1) does, and 2 for a run or baseline it cannot read
+        if args.command == "diff" and not isinstance(error, drift.DriftFound):
+            return 2
         return 1
     except OSError as error:
         where = f" {error.filename}" if error.filename else ""

@@ -84,6 +84,7 @@ class Library:
             self.ring = data["ring"]
             self.grid_study = data["grid_study"]
             self.state_choice = data["state_choice"]
+            self.drift = data["drift"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:

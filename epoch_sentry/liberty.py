@@ -171,4 +171,15 @@ def write_library(path, name, corner, slews_ps, cells, generator):
         lines.append("    }")
         lines.append("  }")
     lines.append("}")
-    return files.write_text(path, "\n".join(lines) + "\n")
+    written = files.write_text(path, "\n".join(lines) + "\n")
+    stale_marker(path).unlink(missing_ok=True)
+    return written
+
+
+def stale_marker(path):
+    path = Path(path)
+    return path.parent / f"{path.name}.stale"
+
+
+def mark_stale(path, reason):
+    files.write_text(stale_marker(path), reason + "\n")

@@ -6,7 +6,7 @@ from collections import defaultdict
 
 import numpy
 
-from . import bench, config, decks, files, jobs, nldm, variation
+from . import bench, config, decks, drift, files, jobs, nldm, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -254,7 +254,7 @@ def figures_by_class(entries):
 
 
 def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
-             report_dir=ROOT / "build" / "report", log=sys.stdout):
+             report_dir=ROOT / "build" / "report", figures_dir=ROOT / "build" / "mc", log=sys.stdout):
     """The LVF of a selection's LVF cells (as characterise takes them) against a fixed-seed Monte Carlo of
     every device."""
     settings = library.monte_carlo
@@ -263,6 +263,10 @@ def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
     lvf_plans = [plan for plan in plans if plan.lvf]
     if not lvf_plans:
         raise MonteCarloError("the selection has no LVF cell to check")
+
+    # drop the figures of an earlier gate, so that a gate that stops leaves none behind
+    for plan in lvf_plans:
+        drift.monte_carlo_path(figures_dir, plan.cell, plan.corner.name).unlink(missing_ok=True)
     picks = {}
     for plan in lvf_plans:
         model = next(model for model in models[plan.corner.name] if model.name == plan.cell)
@@ -280,9 +284,13 @@ def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
         entries.extend(gate_entries(library, plan, picks[(plan.cell, plan.corner.name)], mc_results, keys,
                                     settings["samples"]))
     rows = figures_by_class(entries)
-    write_report(report_dir, rows, entries, settings)
-    print_table(rows, settings, log)
     misses = [row for row in rows if row["sigma"] > settings["sigma_rms"] or row["mean"] > settings["mean_rms"]]
+    write_report(report_dir / "monte_carlo.csv", entries, settings, misses)
+    for plan in lvf_plans:
+        write_report(drift.monte_carlo_path(figures_dir, plan.cell, plan.corner.name),
+                     [entry for entry in entries if (entry["cell"], entry["corner"]) == (plan.cell, plan.corner.name)],
+                     settings, misses)
+    print_table(rows, settings, log)
     if misses:
         exclusions = defaultdict(set)
         for row in misses:
@@ -316,19 +324,20 @@ def print_table(rows, settings, log):
     print(file=log, flush=True)
 
 
-def write_report(report_dir, rows, entries, settings):
-    with files.replacing(report_dir / "monte_carlo.csv", newline="") as handle:
+def write_report(path, entries, settings, misses):
+    """The gate's figures per checked arc, point and table, with the verdict of each entry's class."""
+    missed = {(row["cell"], row["pin"], row["table"], row["corner"]) for row in misses}
+    with files.replacing(path, newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "pin", "arc", "state", "table", "corner", "slew_ps", "load_ff", "samples", "seed",
-                         "written_sigma_ps", "linear_sigma_ps", "mc_sigma_ps", "written_mean_shift_ps",
-                         "mc_mean_shift_ps", "written_skewness", "mc_skewness"])
+        writer.writerow(drift.MC_COLUMNS)
         for entry in entries:
+            passed = (entry["cell"], entry["pin"], entry["table"], entry["corner"]) not in missed
             writer.writerow([entry["cell"], entry["pin"], entry["arc"], entry["state"], entry["table"],
                              entry["corner"], f"{entry['point'][0]:g}", f"{entry['point'][1]:g}",
                              settings["samples"], settings["seed"], f"{entry['written']:.5f}",
                              f"{entry['linear']:.5f}", f"{entry['mc_sigma']:.5f}", f"{entry['written_mean']:.5f}",
                              f"{entry['mc_shift']:.5f}", f"{entry['written_skewness']:.4f}",
-                             f"{entry['mc_skewness']:.4f}"])
+                             f"{entry['mc_skewness']:.4f}", int(passed)])
 
 
 # Monte Carlo of the states around a change of the unconditional arc's state

@@ -356,6 +356,11 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
     settings = ring.settings
     guess = settings["period_guess_ps"] * 1e-12
     own = own_length(library, ring.stages)
+
+    # drop the figures of an earlier run, so that a run that stops leaves none behind
+    where = folder(cell, corner.name, out_dir, own)
+    for name in ("pair_slopes.csv", "pair_samples.csv", "pair.csv"):
+        (where / name).unlink(missing_ok=True)
     base = f"ring/{corner.name}/{cell}/pair" + (f"/{own}_stages" if own else "")
     job_list, layout = [], []
     for configuration, state in enumerate(ring.configurations):
@@ -378,7 +383,6 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
           f"seed {settings['seed']}", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log)
 
-    where = folder(cell, corner.name, out_dir, own)
     with files.replacing(where / "pair_slopes.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["configuration", "stage", "device", "polarity", "sigma_v", "f0_hz", "f_plus_hz",
@@ -437,7 +441,7 @@ def recover(where, bound):
     where = Path(where)
     meta = read_table(where / "pair.csv", ["cell", "corner", "polarity", "first", "second", "sigma_v", "samples",
                                            "seed"])[0]
-    slopes = {}
+    slopes, unshifted = {}, []
     for row in read_table(where / "pair_slopes.csv", ["configuration", "stage", "device", "polarity", "sigma_v",
                                                       "f0_hz", "f_plus_hz", "f_minus_hz"]):
         key = (int(row["configuration"]), int(row["stage"]), row["device"])
@@ -445,6 +449,8 @@ def recover(where, bound):
             raise RingError(f"{where / 'pair_slopes.csv'}: {key} appears twice")
         path = where / "pair_slopes.csv"
         slopes[key] = 0.5 * (_number(path, row, "f_plus_hz") - _number(path, row, "f_minus_hz"))
+        if key[0] == 0:
+            unshifted.append(_number(path, row, "f0_hz"))
     configurations = {key[0] for key in slopes}
     if configurations != {0, 1} or {key[1:] for key in slopes if key[0] == 0} != {key[1:] for key in slopes
                                                                                     if key[0] == 1}:
@@ -462,7 +468,8 @@ def recover(where, bound):
     sigma_df = float(numpy.std(differences, ddof=1))
     sigma_pair = float(meta["sigma_v"])
     figures = pair_figures(slopes, (meta["first"], meta["second"]), sigma_pair, sigma_df)
-    figures.update(sigma_df=sigma_df, differences=len(differences), sigma_pair=sigma_pair, meta=meta)
+    figures.update(sigma_df=sigma_df, differences=len(differences), sigma_pair=sigma_pair, meta=meta,
+                   frequency=sum(unshifted) / len(unshifted))
     gates = [check("sigma_df against its exact prediction", sigma_df, figures["sigma_df_predicted"], bound),
              check("Eq. 3.5 on the pair part against the input sigma", figures["recovered_pair_part"]
                    if math.isfinite(figures["recovered_pair_part"]) else math.nan, sigma_pair, bound)]

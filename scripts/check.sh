@@ -14,4 +14,5 @@ step "ring gate" make --no-print-directory ring-gate
 step "tests on the built sample" make --no-print-directory build-tests
 step "signoff" signoff run signoff/phase1_sample.toml
 step "pending list" make --no-print-directory pending
+step "drift against the baseline" make --no-print-directory drift
 finish check

@@ -21,4 +21,5 @@ done
 
 # sign off, whatever failed before
 step "signoff" signoff run signoff/phase1.toml
+step "drift against the baseline" python -m epoch_sentry diff
 finish library

@@ -20,6 +20,13 @@ def test_same_seed_gives_the_same_draws_and_another_seed_does_not():
     assert not numpy.allclose(montecarlo.draws(1207, 200, 4), montecarlo.draws(1208, 200, 4))
 
 
+def test_generator_gives_the_stream_of_the_baseline():
+    # the baseline's Monte Carlo and ring figures hold only while numpy draws this stream (numpy 2.4.6)
+    first = numpy.random.default_rng(1207).standard_normal(3)
+    assert numpy.allclose(first, [-0.23930865243622787, 1.1929430547525757, 0.7479611810944449], rtol=0,
+                          atol=1e-15)
+
+
 def test_too_few_samples_cannot_be_whitened():
     with pytest.raises(montecarlo.MonteCarloError, match="cannot be whitened"):
         montecarlo.whiten(numpy.ones((3, 4)))

@@ -271,6 +271,10 @@ def test_failed_run_names_the_stale_liberty(project, tmp_path):
     path = project / "build/lib/tt_0p70/epoch_asap7_R_tt_0p70.lib"
     assert f"{path} was not rewritten by this run and is stale" in result.stderr
     assert libraries(project) == before
+    marker = path.parent / f"{path.name}.stale"
+    assert "ended before rewriting it" in marker.read_text()
+    assert bench(project, *RUN).returncode == 0
+    assert not marker.exists()
 
 
 # README and help
@@ -463,7 +467,8 @@ def test_file_size_limit_keeps_the_old_liberty(project):
     assert f"cannot use {path}: File too large" in result.stderr
     assert "reused" in result.stdout
     assert path.read_bytes() == before
-    assert sorted(item.name for item in path.parent.iterdir()) == [path.name]
+    # no part-written file is left, only the mark of the stale Liberty
+    assert sorted(item.name for item in path.parent.iterdir()) == [path.name, f"{path.name}.stale"]
 
 
 # second round: conflicting or unread input

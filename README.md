@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, the state choice study, the ring gate, signoff and the pending list
+make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, the state choice study, the ring gate, signoff, the pending list and the drift report
 ```
 
 Both install the Python packages (Jinja2, NumPy, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
@@ -32,7 +32,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 
 | file | contents |
 |---|---|
-| signoff/phase1_sample.toml | the CI sample's cells and planted faults |
+| signoff/phase1_sample.toml | the CI sample's cells, planted faults and the committed Liberty samples (samples/), which must equal the ones just built |
 | signoff/phase1.toml | the 18 cells of the library at the six corners |
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
@@ -57,7 +57,7 @@ ngspice drops a model parameter that the OSDI device does not define with only a
 | the run itself is killed (SIGKILL) | each ngspice is started through `setpriv --pdeathsig KILL`, so it ends with the thread that waits for it and never writes on in a run folder that the next run takes over |
 | a full disk or a file size limit while a file is written | every Liberty, report, results file and stamp is written beside its target and renamed over it, so the old file stays whole, and the message names the file |
 | a second run into the same build folder | it stops at once, because build/.lock is held |
-| a run fails | it names every Liberty file of its corners that it did not rewrite, so a stale file is not taken for fresh |
+| a run fails | it names every Liberty file of its corners that it did not rewrite and marks each with a `.stale` file beside it, which the drift report refuses; the next run that rewrites the Liberty removes the mark |
 | a delay or slew that falls with load | see Measurements: the points run again at a finer step, and the run fails only where the two runs disagree |
 | a Monte Carlo sample whose operating point lies far outside the supply | the sample and zero-shift decks of the Monte Carlo set a nodeset on the output at its level before the first edge, because one MAJIxp5_ASAP7_75t_R sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it; three other samples at that point gave the same delays and slews to seven digits with and without it |
 
@@ -143,6 +143,23 @@ The pair of a cell is found from its netlist. For each polarity, the bench follo
 
 `make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. Its ring has five stages, not the study's seven, because the cost of a ring grows with the square of its length: 122 rings of sensitivities and 500 of Monte Carlo, which give 250 paired differences. On that ring sigma_df reads 7.0% above its exact prediction and Eq. 3.5 on the pair part 9.5% above the input sigma, against 1.7% and 2.3% on seven stages, and the pair part is 0.733 (reports/costs.md). It stores the frequencies and sensitivities under build/ring, in a folder of their own (5_stages) so that a seven-stage pair part of the same cell and corner does not overwrite them, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
 
+## Drift against the baseline
+
+baseline/figures.csv holds the figures that a change of the model files, the ngspice options or the corner set is judged by. For each cell, corner and timing arc it holds the delay and slew tables and their LVF sigma (`ocv_std_dev_*`) at three fixed points of every table (the first, middle and last index of both axes), the Monte Carlo sigma at the gate's checked points (`mc_std_dev_*`), the rise and fall capacitance of each input pin, and the ring gate's frequency, sigma_df, its prediction, pair part and recovered threshold sigma. Each row is one cell, corner, arc and point, and an empty field means no figure there. The file is generated, and its first line names the command, commit, ngspice and NumPy of the run that made it.
+
+```
+make drift          # epoch-sentry diff --sample, the last step of make check
+make baseline       # epoch-sentry baseline --sample, after a deliberate change only
+```
+
+`epoch-sentry diff` reads the figures back from the run's Liberty files, the Monte Carlo gate's figures (build/mc/CORNER/CELL.csv) and the ring folders, and compares them with the baseline. A delay or slew has moved when it changed by more than 1% and by more than 0.5 ps, a sigma when it changed by more than 2%, and a capacitance or ring figure when it changed by more than 1%. A change exactly at the bound has not moved. Every moved figure is printed with its old and new value and the change, largest relative change first, and so is every figure that the baseline holds and the run no longer writes (lost) and every figure that the run writes and the baseline lacks (new). Figures of cells, corners or LVF that the run does not build are counted and named as not compared. The diff exits with 1 when anything moved, was lost or is new, and with 2 when it cannot read the run or the baseline: a missing or stale Liberty file, a missing Monte Carlo or ring file, a garbled or duplicated baseline row, or a baseline row for a cell or corner that the configuration does not know.
+
+`make library` ends with `epoch-sentry diff` over the whole library. `epoch-sentry baseline` replaces the baseline's figures of the run's cells and corners and keeps the rest, so a library baseline and a sample baseline can be written in turn. CI never writes the baseline.
+
+The 0.5 ps floor hides small moves of the shortest edges. A 5 ps delay must move by 10% before it is named. The three points lie on the table's diagonal, so a change that moves only the corner of the last slew and the lightest load shows at the Monte Carlo gate's second checked point at most.
+
+`make drift-case` applies each patch of tests/cases/drift to a copy of the tree, runs the CI sample, its Monte Carlo gate and ring gate in build/drift/CASE/tree, and compares that run with the committed baseline. The diff must find drift, and no figure of the corners that a case leaves alone may move (reports/drift.md).
+
 ## Layout
 
 | path | contents |
@@ -151,7 +168,8 @@ The pair of a cell is found from its netlist. For each polarity, the bench follo
 | epoch_sentry/decks/ | SPICE deck templates |
 | config/ | cells, grid, step rules, sigma inputs, Monte Carlo and ring settings, CI sample, accuracy gates, watchdog costs |
 | tests/unit, tests/build | tests before and after the sample is built |
-| tests/cases, tests/faults | inputs written for the tests, planted faults |
+| tests/cases, tests/faults | inputs written for the tests (among them the drift cases), planted faults |
+| baseline/figures.csv | the generated baseline of the drift report |
 | doc/design_review.rst | the design review table |
 | reports/ | short reports of named runs |
 | samples/ | generated Liberty samples of the CI sample (`make samples`) |
