@@ -158,7 +158,7 @@ make baseline       # epoch-sentry baseline --sample, after a deliberate change 
 
 The 0.5 ps floor hides small moves of the shortest edges. A 5 ps delay must move by 10% before it is named. The three points lie on the table's diagonal, so a change that moves only the corner of the last slew and the lightest load shows at the Monte Carlo gate's second checked point at most.
 
-`make drift-case` applies each patch of tests/cases/drift to a copy of the tree, runs the CI sample, its Monte Carlo gate and ring gate in build/drift/CASE/tree, and compares that run with the committed baseline. The diff must find drift, and no figure of the corners that a case leaves alone may move (reports/drift.md).
+`make drift-case` applies each patch of tests/cases/drift to a copy of the tree, runs the CI sample, its Monte Carlo gate and ring gate in build/drift/CASE/tree, and compares that run with the committed baseline. The diff must find drift, and no figure of the corners that a case leaves alone may move. The corner case (ss_0p50 at 0.45 V) passes. The four cases of a looser reltol miss and stay listed, because up to 2e-4 no figure moves past its bound and from 3e-4 the physical check refuses the run, so `make drift-case` fails on them (reports/drift.md).
 
 ## Layout
 
