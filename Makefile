@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests pending drift baseline drift-case library check clean
+.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests paths pending drift baseline drift-case library check clean
 
 install: $(VENV)/installed
 
@@ -42,6 +42,11 @@ mc: install
 
 ring-gate: install
 	$(PYTHON) -m epoch_sentry ring --sample --workers $(WORKERS)
+
+# timed paths against ngspice, then Yosys mapping, equivalence and SDF read-back, on the CI sample
+paths: install
+	$(PYTHON) -m epoch_sentry paths --sample --workers $(WORKERS)
+	$(PYTHON) -m epoch_sentry map --sample
 
 build-tests: install
 	$(PYTHON) -m pytest -v -s tests/build

@@ -463,3 +463,78 @@ One reviewer worked the plan of the baseline and drift report from the specifica
      - low
      - A change at the bound has not moved, and the bound takes a margin of a part in 1e9.
      - tests/unit/test_drift.py (70 to 70.7 and 80 to 80.8 unmoved, 70 to 70.71 and 80 to 80.81 moved).
+
+Review of the timed paths, SDF and Yosys mapping
+-------------------------------------------------
+
+One reviewer worked the plan of the timed paths, the SDF read-back and the Yosys mapping from the specification and the plan alone, and tried its claims with OpenSTA 3.1.0 and Yosys 0.69 on small libraries of its own, before the build. It brought twelve findings (rows 64 to 75). Eleven changed the build, and one leaves it as planned with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - The SL library of INVx2, AOI21xp5 and MAJIxp5 cannot be mapped. ABC prints "genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate" and "Mapping has failed" on all three designs.
+     - high
+     - NAND2xp5_ASAP7_75t_SL joins the CI sample with nominal tables, and the mapping first checks that a library holds an inverter and a two-input NAND or NOR, naming the library when it does not.
+     - tests/unit/test_synth.py (a library without a NAND or NOR fails with its name, and so does a library of two functions), and the 18 mappings of the CI sample in every make check.
+   * - 65
+     - The SAT miter proof passes on a netlist broken on purpose, because ``miter -equiv`` without ``-make_assert`` has no assertion to prove, and the equiv flow cannot pass on an unflattened netlist.
+     - high
+     - Both proofs flatten gold and gate, and the miter is made with ``-make_assert``.
+     - tests/unit/test_synth.py (a mapped netlist with one cell swapped for another of the same pins fails both proofs, and the netlist as mapped passes both).
+   * - 66
+     - The mapping and the proofs read the same Liberty functions, so a NAND2 written as AND still proves equivalent.
+     - high
+     - Not changed in the mapping. The Liberty functions are held against the transistors twice already: the bench evaluates each cell's function against its netlist at switch level at every input vector before any run, and signoff's logic check runs each cell's transistors in ngspice against its Liberty function (12 of 12 items passed in the clean-clone make check of commit 9ef879a).
+     - tests/unit/test_switch.py, signoff's logic check in every make check.
+   * - 67
+     - An SDF with one IOPATH removed reads back with no warning, and with a COND IOPATH removed the unconditional slowest-state IOPATH takes its place, so a stage went from 51 ps to 91 ps unnoticed.
+     - high
+     - The read-back session must report every cell arc annotated, and every arc delay after the read-back must equal the one timed before the SDF was written, to half a unit of the SDF's sixth decimal plus two steps of OpenSTA's single-precision storage (1.7e-6 ps near 20 ps). A removed COND IOPATH fails by picoseconds. Removing the COND of the slowest state still passes, because the unconditional IOPATH carries the same value, so no value check can see it.
+     - tests/unit/test_sdf.py (one IOPATH removed fails, one COND IOPATH removed fails, and one IOPATH equals the bilinear lookup of its Liberty table at the stage's slew and load).
+   * - 68
+     - Under case analysis OpenSTA takes each stage's delay from the enabled arc but carries a slew of an arc that the side inputs disable, on every pin with several states and not only on XNOR2.
+     - high
+     - The report compares every stage's output slew in OpenSTA with the enabled arc's, looked up by the bench at OpenSTA's slew and load, and names each stage where they differ by more than 1%. The side states stay as planned, and the chain error of the following stage is reported with the note.
+     - tests/unit/test_paths.py (a stage 1.02% off is named, one 0.99% off is not), reports/paths.md.
+   * - 69
+     - Mapped netlists of one design share a module name, and in one OpenSTA session the last one read replaces the others with no warning, so the R and SL mappings never get an SDF.
+     - medium
+     - Each mapped module is renamed DESIGN_FLAVOUR_CORNER, every netlist gets its own OpenSTA sessions, and OpenSTA's instance count must equal Yosys's.
+     - tests/unit/test_sdf.py (an instance count that differs from Yosys's fails).
+   * - 70
+     - A wrong side input in the Tcl, or a stage on the wrong arc, moves a path by 3% to 6%, inside the 10% bound.
+     - medium
+     - The deck and the Tcl take their side inputs from one description (config/paths.toml). Each stage's delay in OpenSTA must equal the bench's bilinear lookup of the arc that the stage's state enables, at OpenSTA's slew and load, within 0.1 ps, and OpenSTA's load must equal the net's capacitance plus the next pin's rise or fall capacitance within 0.1%. The largest difference on the CI sample is 0.0001 ps.
+     - tests/unit/test_paths.py (lookups just inside and just past 0.1 ps in both directions, a load off by 0.4%, a state with no arc of its own).
+   * - 71
+     - OpenSTA extrapolates outside a table with no message, and a stage at ss_0p50 driven into exactly the last load point can lie just past it if the bench subtracts another pin capacitance than OpenSTA adds.
+     - medium
+     - Every stage's slew and load must lie inside its arc's table, and the heavy stage's load subtracts the pin's ``capacitance``, the larger of its rise and fall values.
+     - tests/unit/test_paths.py (a stage outside its table is a miss).
+   * - 72
+     - Yosys caches a converted library in /tmp keyed by its path and reuses it when the file was rewritten within the same second, and failed ABC runs leave folders in /tmp.
+     - medium
+     - Every Yosys call gets its own TMPDIR under the build folder, and make check runs its steps one after another.
+     - tests/unit/test_synth.py (a library rewritten at the same path within the same second maps anew; with one TMPDIR shared by both calls the test fails).
+   * - 73
+     - Positive unate stages (XNOR2 with the other input high) break an alternating edge list, and the plan gives no spacing between the two launches.
+     - medium
+     - Each net's edge follows from its stage's sense under the side state. Each launch settles for 1.5 ns at tt_0p70 and 15 ns at ss_0p50, about ten times the slowest path, and every net must lie within 2% of its rail before the second launch and at the end.
+     - tests/unit/test_paths.py (the edges of P1 and P4, a net 2.1% off its rail fails and 1.9% passes).
+   * - 74
+     - Rewriting the whole baseline for the new cells would take in any drift of the existing cells without naming it.
+     - low
+     - ``epoch-sentry baseline --add`` adds only the run's new figures and stops, with the drift report, when any figure of the baseline moved or was lost. The four new cells joined the baseline that way.
+     - tests/unit/test_drift.py (a new figure joins, a moved one stops the rewrite and leaves the file as it was).
+   * - 75
+     - The read-back judges OpenSTA's messages while it reads the Liberty, which is the sign-off tool's own check.
+     - low
+     - OpenSTA's messages are judged only after the line that marks the end of the Liberty reads, so the read-back judges the netlist, the link, the SDF writer and the SDF reader.
+     - tests/unit/test_sdf.py (the old ``(~A1 & A2)`` form of ``sdf_cond`` warns on reading back and fails).

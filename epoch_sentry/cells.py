@@ -160,8 +160,9 @@ class Arc:
 
     @property
     def sdf_cond(self):
-        terms = [name if level else f"~{name}" for name, level in self.side.items()]
-        return terms[0] if len(terms) == 1 else "(" + " & ".join(terms) + ")"
+        # Leave out outer parentheses, because OpenSTA warns on reading back its own SDF where a COND ends in
+        # a plain pin inside them.
+        return " & ".join(name if level else f"~{name}" for name, level in self.side.items())
 
     @property
     def label(self):

@@ -4,15 +4,16 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, config, decks, drift, gridstudy, jobs, kit, liberty, libread, montecarlo, nldm, pending,
-               physical, ring, spice, steps, stops, variation)
+from . import (bench, config, decks, drift, gridstudy, jobs, kit, liberty, libread, montecarlo, nldm, paths,
+               pending, physical, ring, sdf, spice, steps, stops, synth, variation)
 
 ROOT = config.ROOT
 BUILD = ROOT / "build"
 ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
           montecarlo.MonteCarloError, variation.VariationError, ring.RingError, gridstudy.GridStudyError,
-          nldm.GridError, physical.PhysicalError, drift.DriftError, libread.LibertyReadError)
+          nldm.GridError, physical.PhysicalError, drift.DriftError, libread.LibertyReadError, paths.PathError,
+          synth.SynthError, sdf.SdfError)
 
 
 def _corners(limits, names):
@@ -36,7 +37,7 @@ def select(library, args):
     """Cells, corners, Liberty folder and LVF settings of the sample or of the library."""
     if args.sample:
         return bench.sample_selection(library, config.Sample(), args.corners)
-    cells = args.cells or library.cell_names(library.built)
+    cells = getattr(args, "cells", None) or library.cell_names(library.built)
     corners = _corners(library.corners_file, args.corners)
     return {"cells": cells, "corners": corners, "lib_dir": BUILD / "lib", "lvf_cells": cells,
             "lvf_corners": [corner.name for corner in corners]}
@@ -92,6 +93,29 @@ def grid_study_command(args):
     misses = [row for row in rows if not row["passed"]]
     if misses:
         raise gridstudy.GridStudyError(f"{len(misses)} tables interpolate over the bound from the thinned grid")
+
+
+def paths_command(args):
+    started = time.perf_counter()
+    library = config.Library()
+    paths.run(library, select(library, args), workers=args.workers)
+    print(f"timed paths took {time.perf_counter() - started:.0f} s")
+
+
+def map_command(args):
+    started = time.perf_counter()
+    library = config.Library()
+    selection = select(library, args)
+    by_corner = {}
+    for corner in selection["corners"]:
+        found = sorted((Path(selection["lib_dir"]) / corner.name).glob("*.lib"))
+        if not found:
+            raise synth.SynthError(f"no Liberty files of {corner.name} under {selection['lib_dir']}")
+        by_corner[corner.name] = found
+    mappings = synth.map_all([path for found in by_corner.values() for path in found], BUILD / "synth")
+    print(f"{len(mappings)} mappings proven in {time.perf_counter() - started:.0f} s", flush=True)
+    sdf.read_back(by_corner, mappings, BUILD / "sdf")
+    print(f"mapping and SDF read-back took {time.perf_counter() - started:.0f} s")
 
 
 def ring_target(library, args, sample=None):
@@ -172,8 +196,9 @@ def baseline_command(args):
     figures = drift.collect(library, scope, selection["corners"])
     words = ["epoch-sentry baseline"] + (["--sample"] if args.sample else []) + \
         (["--cells"] + args.cells if args.cells else []) + (["--corners"] + args.corners if args.corners else []) + \
-        (["--no-lvf"] if args.no_lvf else [])
-    drift.write_baseline(baseline_path(library, args), library, corner_names, scope, figures, " ".join(words))
+        (["--no-lvf"] if args.no_lvf else []) + (["--add"] if args.add else [])
+    drift.write_baseline(baseline_path(library, args), library, corner_names, scope, figures, " ".join(words),
+                         add=drift.limits_of(library) if args.add else None)
 
 
 def workers_count(text):
@@ -223,6 +248,16 @@ def parser():
                                       help="the sample's LVF device terms on the full grid against a thinned grid")
     grid_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    paths_parser = commands.add_parser("paths", help="time the paths of config/paths.toml in OpenSTA and ngspice")
+    paths_parser.add_argument("--sample", action="store_true", help="the CI sample's Liberty and corners")
+    paths_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
+    paths_parser.add_argument("--workers", type=workers_count, help=workers_help)
+
+    map_parser = commands.add_parser("map", help="map small designs with Yosys onto every written Liberty, prove "
+                                                 "them equivalent to their RTL, and read their SDF back in OpenSTA")
+    map_parser.add_argument("--sample", action="store_true", help="the CI sample's Liberty and corners")
+    map_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
+
     ring_parser = commands.add_parser("ring", help="a part of the inhomogeneous ring study, with its gates")
     ring_parser.add_argument("--sample", action="store_true", help="the ring gate of CI in config/sample.toml")
     ring_parser.add_argument("--cell", help="full cell name, such as AOI21xp5_ASAP7_75t_SL")
@@ -243,6 +278,9 @@ def parser():
         drift_parser.add_argument("--no-lvf", action="store_true", help="a run with nominal tables only")
         drift_parser.add_argument("--baseline", metavar="PATH",
                                   help="the baseline file (default: baseline/figures.csv)")
+        if name == "baseline":
+            drift_parser.add_argument("--add", action="store_true",
+                                      help="add only the run's new figures, and stop if any other moved")
 
     pending_parser = commands.add_parser("pending", help="check signoff/pending for rows that must not stand")
     pending_parser.add_argument("path", nargs="?", default=str(config.ROOT / "signoff" / "pending"),
@@ -291,6 +329,10 @@ def main(argv=None):
                 ring_command(args)
             elif args.command == "grid-study":
                 grid_study_command(args)
+            elif args.command == "paths":
+                paths_command(args)
+            elif args.command == "map":
+                map_command(args)
             elif args.command == "state-choice":
                 state_choice_command(args)
             else:

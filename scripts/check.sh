@@ -11,6 +11,7 @@ step "step check" make --no-print-directory steps
 step "Monte Carlo gate" make --no-print-directory mc
 step "state choice study" make --no-print-directory state-choice
 step "ring gate" make --no-print-directory ring-gate
+step "timed paths, mapping and SDF" make --no-print-directory paths
 step "tests on the built sample" make --no-print-directory build-tests
 step "signoff" signoff run signoff/phase1_sample.toml
 step "pending list" make --no-print-directory pending

@@ -51,7 +51,7 @@ def test_aoi21_b_arcs_and_strings():
     arcs = [arc for arc in cells.arcs_of(cells.Function("!((A1 A2) + B)")) if arc.pin == "B"]
     conditional = [arc for arc in arcs if arc.conditional]
     assert [arc.when for arc in conditional] == ["!A1 * !A2", "!A1 * A2", "A1 * !A2"]
-    assert [arc.sdf_cond for arc in conditional] == ["(~A1 & ~A2)", "(~A1 & A2)", "(A1 & ~A2)"]
+    assert [arc.sdf_cond for arc in conditional] == ["~A1 & ~A2", "~A1 & A2", "A1 & ~A2"]
     slowest_arc = [arc for arc in arcs if not arc.conditional]
     assert len(slowest_arc) == 1 and len(slowest_arc[0].states) == 3
     assert slowest_arc[0].label == "B_slowest"

@@ -1,0 +1,10 @@
+// Four-bit adder with carry in and carry out
+module adder4 (
+  input  [3:0] a,
+  input  [3:0] b,
+  input        ci,
+  output [3:0] s,
+  output       co
+);
+  assign {co, s} = a + b + ci;
+endmodule

@@ -6,7 +6,7 @@ Every figure comes from the bench's own ngspice runs on the kit's extracted cell
 
 ## Set-up
 
-You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 platform under `$FLOW_HOME` (its LEF gives the cell areas, and signoff compares with its Liberty), Python 3.11 and the sign-off tool described below. Two commands cover normal work:
+You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 platform under `$FLOW_HOME` (its LEF gives the cell areas, and signoff compares with its Liberty), Python 3.11, OpenSTA (`sta`), Yosys and the sign-off tool described below. Two commands cover normal work:
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is one cell of each kind: INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL. `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L. On a clean clone of commit 75dabca, pinned to two cores with two workers and an empty HOME, `make check` took 28 min 32 s on a quiet host and 30 min 19 s while the host's other six cores ran `make library` with six workers, of which 979 s were the characterisation, 162 s the step check, 259 s the Monte Carlo gate, 26 s the state choice study and 239 s the ring gate (reports/costs.md). It must end within 50 minutes.
+The CI sample (config/sample.toml) is a fixed list: one cell of each kind (INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL), and INVx2_ASAP7_75t_L, INVx2_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_R and NAND2xp5_ASAP7_75t_SL with nominal tables only. The last four give each flavour's library an inverter and a NAND2, because ABC cannot map a library without them (INVx2, AOI21xp5 and MAJIxp5 alone fail). `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L. On a clean clone of commit 75dabca, pinned to two cores with two workers and an empty HOME, `make check` took 28 min 32 s on a quiet host and 30 min 19 s while the host's other six cores ran `make library` with six workers, of which 979 s were the characterisation, 162 s the step check, 259 s the Monte Carlo gate, 26 s the state choice study and 239 s the ring gate (reports/costs.md). It must end within 50 minutes.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
@@ -160,12 +160,32 @@ The 0.5 ps floor hides small moves of the shortest edges. A 5 ps delay must move
 
 `make drift-case` applies each patch of tests/cases/drift to a copy of the tree, runs the CI sample, its Monte Carlo gate and ring gate in build/drift/CASE/tree, and compares that run with the committed baseline. The diff must find drift, and no figure of the corners that a case leaves alone may move. The corner case (ss_0p50 at 0.45 V) passes. The four cases of a looser reltol miss and stay listed, because up to 2e-4 no figure moves past its bound and from 3e-4 the physical check refuses the run, so `make drift-case` fails on them (reports/drift.md).
 
+## Timing use
+
+`make paths` times four paths through the CI sample's Liberty in OpenSTA and runs the same paths in ngspice, built from the kit's netlists (config/paths.toml, sta/paths.tcl, decks/path.sp.j2). Each path has five stages, and together they switch every input pin of the six kinds. Side inputs are tied to a rail in the deck and held by `set_case_analysis` in OpenSTA, every net carries 2 fF of wire, and the path end 2 fF more. The launch is a linear ramp of 20 ps at tt_0p70 and 80 ps at ss_0p50 (10-90%), first rising and then falling, and at ss_0p50 the first stage of P3 (NAND2xp5_ASAP7_75t_R) drives 23.04 fF, its largest table load, less the input capacitance of the next pin.
+
+| check | bound |
+|---|---|
+| OpenSTA's path delay against ngspice's (50% to 50%), per path, corner and launch edge | 10% |
+| each stage's delay in OpenSTA against the bench's bilinear lookup of the arc that the stage's side state enables, at OpenSTA's slew and load | 0.1 ps |
+| each stage's load in OpenSTA against the net's capacitance plus the next pin's rise or fall capacitance | 0.1% |
+| each stage's slew and load inside its table | none outside |
+| every net of the deck at its rail before the second launch and at the end | 2% of the supply |
+
+The report (build/report/paths.csv) splits each path's error by stage. The chain error compares OpenSTA's stage delay with the stage in the ngspice path, and the alone error compares it with the stage driven by itself with a ramp at OpenSTA's slew into a lumped capacitor of OpenSTA's load, which isolates the tables. A note names every stage whose output slew in OpenSTA is not the enabled arc's, because under case analysis OpenSTA takes the delay from the enabled arc but carries a slew of an arc that the side inputs disable. After an XNOR2 stage this doubles the slew (for example 118.3 ps against 58.7 ps at ss_0p50 in P4), which makes the next stage slow by up to 37%. The path bound is held all the same.
+
+`make paths` also maps three small designs (tests/cases/designs: a 4-bit adder, an 8-bit parity tree and a 4-bit ripple-carry adder of majority and xor full adders) with Yosys onto every Liberty file that the run wrote, and proves each mapped netlist equivalent to its RTL twice, by `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and by a SAT miter made with `-make_assert` (synth/map.tcl, synth/prove.tcl). Both proofs flatten the designs and model the cells by their Liberty functions. ABC runs the script `+strash;dch,-f;map;topo`, because the default script of `abc -liberty` ends in `&nf`, which stops with "ABC failed with status B" on a library with no buffer cell, and no phase 1 library has one. A library must hold an inverter, a two-input NAND or NOR and at least three functions in all, or ABC cannot map it, and the bench checks that before it maps.
+
+Each mapped netlist is then timed in OpenSTA with its corner's Liberty files, which writes its SDF, and a fresh OpenSTA session reads the SDF back (sta/read_all.tcl). Every cell arc must be annotated, every arc delay after the read-back must equal the one before it to half a unit of the SDF's sixth decimal (plus two steps of OpenSTA's single-precision storage), and OpenSTA must print no warning or error after the Liberty files are read. The sign-off tool judges the Liberty reading itself. `sdf_cond` is written without outer parentheses (`~A1 & A2`), because OpenSTA warns on reading back its own SDF where a COND ends in a plain term inside parentheses.
+
 ## Layout
 
 | path | contents |
 |---|---|
 | epoch_sentry/ | the bench (kit access, arcs, decks, runner, tables, LVF, Liberty, step check, Monte Carlo gate, ring study) |
 | epoch_sentry/decks/ | SPICE deck templates |
+| sta/ | OpenSTA scripts of the timed paths and the SDF read-back |
+| synth/ | Yosys scripts of the mapping and the equivalence proofs |
 | config/ | cells, grid, step rules, sigma inputs, Monte Carlo and ring settings, CI sample, accuracy gates, watchdog costs |
 | tests/unit, tests/build | tests before and after the sample is built |
 | tests/cases, tests/faults | inputs written for the tests (among them the drift cases), planted faults |
