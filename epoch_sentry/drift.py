@@ -422,6 +422,10 @@ def write_baseline(path, library, corner_names, scope, figures, command, log=sys
               "change, rewrite it with epoch-sentry baseline.",
               "Time in ps, capacitance in fF. Table figures sit at the first, middle and last index points; "
               "mc_std_dev_* are the Monte Carlo gate's sigma at its checked points."]
+    if add is not None and path.exists():
+        # keep the title of the run that made the other figures
+        old_header = [line[2:] for line in path.read_text().splitlines() if line.startswith("# ")]
+        header = old_header + [f"New figures added by `{command}` from the run at {run_name()}."]
     files.write_text(path, baseline_text({**kept, **figures}, header))
     print(f"wrote {path}: {len(figures)} figures of this run, {len(kept)} kept from the previous baseline",
           file=log)

@@ -11,7 +11,6 @@ CASES = Path(__file__).parents[1] / "cases"
 LIBERTY = CASES / "unit_cells_T_tt_0p70.lib"
 STAGES = synth.Mapping("stages", "T", "tt_0p70", LIBERTY, CASES / "sdf_stages.v", "stages",
                        CASES / "sdf_stages.v", 3)
-HALF_UNIT_PS = 0.5 * 10 ** -sdf.DIGITS
 
 
 @pytest.fixture
@@ -77,8 +76,10 @@ def test_iopath_is_the_table_lookup(tmp_path, written):
         expected = nldm.interpolate(table.values, table.index_1, table.index_2, 5, load)
         print(f"cell_{edge} at 5 ps and {load:g} fF: table {expected:.7f} ps, SDF {maximum} ps")
         assert table.index_2[0] < load < table.index_2[1]
-        assert abs(float(minimum) - expected) <= HALF_UNIT_PS
-        assert abs(float(maximum) - expected) <= HALF_UNIT_PS
+        # half a unit of the sixth decimal, and the single-precision steps that OpenSTA stores delays in
+        allowed = sdf.tolerance(expected * 1e-12, 1e-12) * 1e12
+        assert abs(float(minimum) - expected) <= allowed
+        assert abs(float(maximum) - expected) <= allowed
         found[edge] = expected
     assert abs(found["rise"] - found["fall"]) > 1
 

@@ -172,7 +172,7 @@ The 0.5 ps floor hides small moves of the shortest edges. A 5 ps delay must move
 | each stage's slew and load inside its table | none outside |
 | every net of the deck at its rail before the second launch and at the end | 2% of the supply |
 
-The report (build/report/paths.csv) splits each path's error by stage. The chain error compares OpenSTA's stage delay with the stage in the ngspice path, and the alone error compares it with the stage driven by itself with a ramp at OpenSTA's slew into a lumped capacitor of OpenSTA's load, which isolates the tables. A note names every stage whose output slew in OpenSTA is not the enabled arc's, because under case analysis OpenSTA takes the delay from the enabled arc but carries a slew of an arc that the side inputs disable. After an XNOR2 stage this doubles the slew (for example 118.3 ps against 58.7 ps at ss_0p50 in P4), which makes the next stage slow by up to 37%. The path bound is held all the same.
+The report (build/report/paths.csv) splits each path's error by stage. The chain error compares OpenSTA's stage delay with the stage in the ngspice path, and the alone error compares it with the stage driven by itself with a ramp at OpenSTA's slew into a lumped capacitor of OpenSTA's load, which isolates the tables. A note names every stage whose output slew in OpenSTA is not the enabled arc's, because under case analysis OpenSTA takes the delay from the enabled arc but carries a slew of an arc that the side inputs disable. After an XNOR2 stage this doubles the slew, which makes the next stage slow by up to 37% and the worst path 9.2% slow at ss_0p50 (reports/paths.md). The path bound is held all the same.
 
 `make paths` also maps three small designs (tests/cases/designs: a 4-bit adder, an 8-bit parity tree and a 4-bit ripple-carry adder of majority and xor full adders) with Yosys onto every Liberty file that the run wrote, and proves each mapped netlist equivalent to its RTL twice, by `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and by a SAT miter made with `-make_assert` (synth/map.tcl, synth/prove.tcl). Both proofs flatten the designs and model the cells by their Liberty functions. ABC runs the script `+strash;dch,-f;map;topo`, because the default script of `abc -liberty` ends in `&nf`, which stops with "ABC failed with status B" on a library with no buffer cell, and no phase 1 library has one. A library must hold an inverter, a two-input NAND or NOR and at least three functions in all, or ABC cannot map it, and the bench checks that before it maps.
 
