@@ -84,7 +84,9 @@ def run_yosys(folder, name, settings, script):
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir(parents=True)
     run_file = files.write_text(folder / f"{name}.tcl", tcl_settings(settings, script))
-    environment = {**os.environ, "TMPDIR": str(temporary)}
+
+    # Set TERM, because with TERM unset or dumb (as in CI) yosys-abc never exits after a failed mapping
+    environment = {**os.environ, "TMPDIR": str(temporary), "TERM": "xterm"}
     return run_tool(["yosys", "-c", str(run_file)], folder, name, TIMEOUT_S, environment)
 
 
