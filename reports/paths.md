@@ -44,3 +44,7 @@ Each of the three designs was mapped onto each of the six Liberty files, and all
 | ripple4 | 48 | 40 | 43 |
 
 Every mapped netlist's SDF read back with every cell arc annotated (61 to 142 arcs a netlist), no warning or error after the Liberty reads, and no arc delay moved by more than 3.5e-6 ps. Mapping took 4 s and the read-back 3 s.
+
+## Cost in CI
+
+In `make check` on a clean clone of commit 037ee68, pinned to two cores with two workers and an empty HOME while the host's other six cores ran `make library`, the timed paths took 17 s and the mapping and SDF read-back 8 s, and the whole of `make check` took 26 min 25 s.
