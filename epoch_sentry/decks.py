@@ -56,15 +56,15 @@ def crossing_levels(out_first, out_second):
 
 
 def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, shift_params=(),
-            calibration=None, nodeset=False):
+            calibration=None):
     """One arc deck whose control block runs every case in one session.
 
     cases: dicts with slew_ps, load_ff and shifts {param: volts}, plus settle_s when
     the deck has no calibration transient and window {w1s, w1d, w2s, w2d} under a
     windowed rule. rule: the step rule of library.toml [rules.NAME], with its name.
     calibration: the settle rule of library.toml [transient] for a deck that sets its
-    own stop times from a calibration transient. nodeset: start the operating point
-    of every case from the output's level before the first edge.
+    own stop times from a calibration transient. Every case starts its operating point
+    from the output's level before the first edge.
     """
     if not cases:
         raise DeckError(f"{key}: no cases")
@@ -157,7 +157,6 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         out_second=out_second,
         cubic=cubic,
         crossings=crossing_levels(out_first, out_second),
-        nodeset=nodeset,
     )
     markers = 2 * (rule["window_corners"] + rule["ramp_corners"]) if windowed else 0
     return jobs.Job(key=key, deck=deck, netlist=netlist.text, model=corner.model, cases=cases, fields=fields,

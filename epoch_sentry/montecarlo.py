@@ -129,19 +129,17 @@ def plan_jobs(library, plans, settings, needed=None, points_of=checked_points, p
         rule = library.rule("shifted")
         point_settings = variation.point_settings(stored, rule)
         slews, loads = library.slews_ps(plan.corner), library.loads_ff(plan.cell)
-        # A sample shifts every device at once, and one MAJIxp5_ASAP7_75t_R sample at ss_0p50 had its
-        # operating point at 8.5e16 V on the output. Starting from the output's level finds the right one.
         made = [decks.arc_job(f"{base}/samples", plan.netlist, arc, plan.output, plan.corner, slews, loads,
                               sample_cases(plan.netlist, library, points, matrix, point_settings), rule,
-                              shift_params=plan.netlist.param_names, nodeset=True)]
+                              shift_params=plan.netlist.param_names)]
         # the nominal job is the zero-shift run where its transients are the shifted rule's
         zero_key = key
         if not bench.zero_from_nominal(library):
             zero_key = f"{base}/zero"
             zero = [{"slew_ps": slew, "load_ff": load, "shifts": {}, **point_settings[(slew, load)]}
                     for slew, load in points]
-            made.append(decks.arc_job(zero_key, plan.netlist, arc, plan.output, plan.corner, slews, loads, zero, rule,
-                                      nodeset=True))
+            made.append(decks.arc_job(zero_key, plan.netlist, arc, plan.output, plan.corner, slews, loads, zero,
+                                      rule))
         keys[(plan.cell, plan.corner.name, arc.label)] = (zero_key, f"{base}/samples", points)
         return made
 

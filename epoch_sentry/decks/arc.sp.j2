@@ -52,9 +52,10 @@ vin {{ pin | lower }} 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd} {lead+ramp+settle} {v
 
 xdut {{ nodes | join(' ') }} {{ cell }}{% for name in shift_params %} {{ name }}={ {{- name -}} }{% endfor %}
 cload {{ output | lower }} 0 {cl}
-{%- if nodeset %}
+{#- The operating point starts from the output's level before the first edge, because without it one
+    MAJIxp5_ASAP7_75t_R Monte Carlo sample at ss_0p50 converged to 8.5e16 V on the output, and at ff_0p77
+    no stepping found that of OAI22xp5_ASAP7_75t_R B1 with A1 and A2 high #}
 .nodeset v({{ output | lower }})={{ corner.vdd if out_first == 'fall' else 0 }}
-{%- endif %}
 {%- if windowed %}
 
 * step markers: unconnected sources whose corners are breakpoints, dense

@@ -127,7 +127,7 @@ def test_unknown_crossing_kind_fails():
         decks.cubic_crossings("key", rule)
 
 
-def _majority_sample_job(key, nodeset):
+def _majority_sample_job(key):
     """Sample 185 of the Monte Carlo gate of MAJIxp5_ASAP7_75t_R A (B low, C high) at ss_0p50, 160 ps, 2.88 fF."""
     from epoch_sentry import montecarlo
 
@@ -140,11 +140,11 @@ def _majority_sample_job(key, nodeset):
               for device, draw in zip(netlist.devices, row)}
     cases = [{"slew_ps": 160, "load_ff": 2.88, "shifts": shifts, "settle_s": 1.2e-9}]
     return arc, decks.arc_job(key, netlist, arc, "Y", CORNERS["ss_0p50"], [160], [2.88], cases,
-                              LIBRARY.rule("shifted"), shift_params=netlist.param_names, nodeset=nodeset)
+                              LIBRARY.rule("shifted"), shift_params=netlist.param_names)
 
 
 def test_operating_point_of_a_monte_carlo_sample_starts_from_the_output_level(tmp_path):
-    arc, job = _majority_sample_job("with_nodeset", True)
+    arc, job = _majority_sample_job("with_nodeset")
     assert ".nodeset v(y)=0.5" in job.deck
     _, stored = jobs.run_job(job, tmp_path)
     row = nldm.figures("with_nodeset", stored, arc.sense, 0.5, LIBRARY.transient["settle_fraction"])[0]
@@ -153,7 +153,8 @@ def test_operating_point_of_a_monte_carlo_sample_starts_from_the_output_level(tm
     assert 50 < row["cell_fall"] < 200
 
     # without the nodeset ngspice finds an operating point far outside the supply
-    _, bare = _majority_sample_job("without_nodeset", False)
+    _, bare = _majority_sample_job("without_nodeset")
+    bare.deck = bare.deck.replace(".nodeset v(y)=0.5\n", "")
     with pytest.raises(jobs.JobError):
         jobs.run_job(bare, tmp_path)
 
@@ -163,10 +164,30 @@ def test_nodeset_follows_the_output_level_before_the_first_edge():
     cases = [{"slew_ps": 20, "load_ff": 1.44, "shifts": {}, "settle_s": 1e-10}]
     levels = {}
     for arc in cells.measured_arcs(cells.arcs_of(cells.Function("!(A ^ B)"), pins=["A"])):
-        job = decks.arc_job("key", netlist, arc, "Y", CORNERS["tt_0p70"], [20], [1.44], cases,
-                            LIBRARY.rule("shifted"), nodeset=True)
-        levels[arc.sense] = [line for line in job.deck.splitlines() if line.startswith(".nodeset")]
+        for rule in ("nominal", "shifted"):
+            job = decks.arc_job("key", netlist, arc, "Y", CORNERS["tt_0p70"], [20], [1.44], cases, LIBRARY.rule(rule))
+            levels[(arc.sense, rule)] = [line for line in job.deck.splitlines() if line.startswith(".nodeset")]
     # the input rises first, so a negative unate output starts high and a positive unate one low
-    assert levels == {"negative_unate": [".nodeset v(y)=0.7"], "positive_unate": [".nodeset v(y)=0"]}
-    plain = decks.arc_job("key", netlist, arc, "Y", CORNERS["tt_0p70"], [20], [1.44], cases, LIBRARY.rule("shifted"))
-    assert ".nodeset" not in plain.deck
+    assert levels == {("negative_unate", "nominal"): [".nodeset v(y)=0.7"],
+                      ("negative_unate", "shifted"): [".nodeset v(y)=0.7"],
+                      ("positive_unate", "nominal"): [".nodeset v(y)=0"],
+                      ("positive_unate", "shifted"): [".nodeset v(y)=0"]}
+
+
+def test_operating_point_at_ff_0p77_that_needs_the_nodeset(tmp_path):
+    # OAI22xp5_ASAP7_75t_R B1 with A1 and A2 high and B2 low: no stepping finds the operating point without it
+    netlist = kit.read_cell("OAI22xp5_ASAP7_75t_R")
+    arc = next(arc for arc in cells.measured_arcs(cells.arcs_of(cells.Function("!((A1 + A2) (B1 + B2))"), ["B1"]))
+               if arc.label == "B1_A11_A21_B20")
+    cases = [{"slew_ps": 20, "load_ff": 1.44, "shifts": {}, "settle_s": 2e-10}]
+    job = decks.arc_job("with_nodeset", netlist, arc, "Y", CORNERS["ff_0p77"], [20], [1.44], cases,
+                        LIBRARY.rule("nominal"))
+    _, stored = jobs.run_job(job, tmp_path)
+    row = nldm.figures("with_nodeset", stored, arc.sense, 0.77, LIBRARY.transient["settle_fraction"])[0]
+    print(f"OAI22xp5_ASAP7_75t_R B1 at ff_0p77: cell_fall {row['cell_fall']:.3f} ps")
+    assert 2 < row["cell_fall"] < 50
+
+    job.deck = job.deck.replace(".nodeset v(y)=0.77\n", "")
+    job.key = "without_nodeset"
+    with pytest.raises(jobs.JobError, match="gmin stepping failed"):
+        jobs.run_job(job, tmp_path)

@@ -59,7 +59,7 @@ ngspice drops a model parameter that the OSDI device does not define with only a
 | a second run into the same build folder | it stops at once, because build/.lock is held |
 | a run fails | it names every Liberty file of its corners that it did not rewrite and marks each with a `.stale` file beside it, which the drift report refuses; the next run that rewrites the Liberty removes the mark |
 | a delay or slew that falls with load | see Measurements: the points run again at a finer step, and the run fails only where the two runs disagree |
-| a Monte Carlo sample whose operating point lies far outside the supply | the sample and zero-shift decks of the Monte Carlo set a nodeset on the output at its level before the first edge, because one MAJIxp5_ASAP7_75t_R sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it; three other samples at that point gave the same delays and slews to seven digits with and without it |
+| an operating point that ngspice finds far outside the supply, or not at all | every arc deck sets a nodeset on the output at its level before the first edge. One MAJIxp5_ASAP7_75t_R Monte Carlo sample at ss_0p50 (A with B low and C high, sample 185) converged to 8.5e16 V without it, and at ff_0p77 dynamic and true gmin stepping and source stepping all failed on OAI22xp5_ASAP7_75t_R B1 and B2 with A1 and A2 high, so every transient of those decks aborted at its first point. Three other Monte Carlo samples at the MAJIxp5 point gave the same delays and slews to seven digits with and without it, and none of the CI sample's 1,389 baseline figures moved when every deck took it (the largest change 0.07 of its bound) |
 
 Paths of the kit are made absolute, so a relative PDK_ROOT works from every run folder, and the `osdi` line of each .spiceinit puts the path in single quotes, because ngspice 45 keeps double quotes as part of the file name and a kit under a path with a space would otherwise fail.
 
