@@ -159,7 +159,8 @@ def ring_command(args):
 
 
 def drift_scope(library, args):
-    """The selection of a diff or baseline command, and the figures that its run rebuilds."""
+    """The selection of a diff or baseline command, the figures that its run rebuilds, and the library's
+    corner names, which every baseline row must use."""
     selection = select(library, args)
     if args.no_lvf:
         selection["lvf_cells"] = []
@@ -168,7 +169,8 @@ def drift_scope(library, args):
         gate = config.Sample().ring_gate
         if gate["corner"] in [corner.name for corner in selection["corners"]]:
             rings.append((gate["cell"], gate["corner"], gate.get("stages") or library.ring["stages"]))
-    return selection, drift.scope_of(library, selection, rings)
+    corner_names = [corner.name for corner in config.read_corners(library.corners_file)]
+    return selection, drift.scope_of(library, selection, rings), corner_names
 
 
 def baseline_path(library, args):
@@ -177,8 +179,7 @@ def baseline_path(library, args):
 
 def diff_command(args):
     library = config.Library()
-    selection, scope = drift_scope(library, args)
-    corner_names = [corner.name for corner in config.read_corners(library.corners_file)]
+    selection, scope, corner_names = drift_scope(library, args)
     limits = drift.limits_of(library)
     path = baseline_path(library, args)
     baseline = drift.read_baseline(path, library, corner_names)
@@ -191,8 +192,7 @@ def diff_command(args):
 
 def baseline_command(args):
     library = config.Library()
-    selection, scope = drift_scope(library, args)
-    corner_names = [corner.name for corner in config.read_corners(library.corners_file)]
+    selection, scope, corner_names = drift_scope(library, args)
     figures = drift.collect(library, scope, selection["corners"])
     words = ["epoch-sentry baseline"] + (["--sample"] if args.sample else []) + \
         (["--cells"] + args.cells if args.cells else []) + (["--corners"] + args.corners if args.corners else []) + \

@@ -3,14 +3,13 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellfn
-from . import decks, files, jobs, kit, libread, nldm
+from . import decks, files, jobs, kit, libread, nldm, tools
 from .config import ROOT
 
 
@@ -111,14 +110,15 @@ def pins_covered(settings):
 
 
 # Loads
-def pin_capacitance(liberty_groups, cell, pin):
+def pin_value(liberty_groups, cell, pin, name):
+    """A number of an input pin in the corner's Liberty, such as its capacitance or rise_capacitance."""
     group = liberty_groups.get(cell)
     if group is None:
         raise PathError(f"cell {cell} is not in the corner's Liberty")
     pins = libread.by_name(group, "pin")
-    if pin not in pins or "capacitance" not in pins[pin].attributes:
-        raise PathError(f"{cell} pin {pin} has no capacitance in the Liberty")
-    return libread.numbers(pins[pin].attributes["capacitance"], f"{cell} {pin} capacitance")[0]
+    if pin not in pins or name not in pins[pin].attributes:
+        raise PathError(f"{cell} pin {pin} has no {name} in the Liberty")
+    return libread.numbers(pins[pin].attributes[name], f"{cell} {pin} {name}")[0]
 
 
 def net_loads(library, settings, timed_path, corner, liberty_groups):
@@ -133,8 +133,8 @@ def net_loads(library, settings, timed_path, corner, liberty_groups):
         heavy = settings.heavy
         if heavy["corner"] == corner.name and heavy["path"] == timed_path.name and int(heavy["stage"]) == index:
             following = timed_path.stages[index]
-            loads[index] = library.loads_ff(stage.cell)[-1] - pin_capacitance(liberty_groups, following.cell,
-                                                                               following.pin)
+            loads[index] = library.loads_ff(stage.cell)[-1] - pin_value(liberty_groups, following.cell,
+                                                                         following.pin, "capacitance")
         else:
             loads[index] = settings.wire_ff
     return loads
@@ -192,19 +192,13 @@ def run_sta(folder, setup_text):
     folder = Path(folder)
     files.write_text(folder / "run.tcl", setup_text)
     try:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(folder / "run.tcl")], cwd=folder,
-                              capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise PathError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA on {folder} did not end within 600 s") from None
-    files.write_text(folder / "sta.log", done.stdout + done.stderr)
-    flagged = [line for line in (done.stdout + done.stderr).splitlines() if re.search(r"\b(warning|error)\b",
-                                                                                       line, re.I)]
-    if done.returncode != 0 or flagged:
-        raise PathError(f"OpenSTA on {folder / 'run.tcl'} exited {done.returncode}"
-                        + (f" and printed '{flagged[0]}'" if flagged else "") + f" (see {folder / 'sta.log'})")
-    return done.stdout
+        output = tools.run(["sta", "-no_init", "-exit", str(folder / "run.tcl")], folder, "sta", 600)
+    except tools.ToolError as error:
+        raise PathError(f"OpenSTA on {folder / 'run.tcl'}: {error}") from None
+    flagged = [line for line in output.splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
+    if flagged:
+        raise PathError(f"OpenSTA on {folder / 'run.tcl'} printed '{flagged[0]}' (see {folder / 'sta.log'})")
+    return output
 
 
 def parse_sta(text, timed_path, source):
@@ -347,16 +341,13 @@ def stage_jobs(library, timed_path, corner, sta):
 
 
 def alone_delays(library, timed_path, corner, results, made):
-    """Per launch edge, each stage's delay driven alone, from the edge of its input in that launch."""
+    """Per launch edge, each stage's delay driven alone, for the edge of its output in that launch."""
     fraction = library.transient["settle_fraction"]
     found = {launch: [] for launch in LAUNCHES}
     for index, (stage, job) in enumerate(zip(timed_path.stages, made), 1):
         rows = nldm.figures(job.key, results[job.key], stage.sense, corner.vdd, fraction)
         for case, launch in enumerate(LAUNCHES):
-            into = timed_path.edges(launch)[index - 1]
-            table = ("cell_rise" if stage.sense == "positive_unate" else "cell_fall") if into == "rise" else \
-                ("cell_fall" if stage.sense == "positive_unate" else "cell_rise")
-            found[launch].append(rows[case][table])
+            found[launch].append(rows[case][f"cell_{timed_path.edges(launch)[index]}"])
     return found
 
 
@@ -395,15 +386,6 @@ def arc_lookup(cell_group, templates, stage, out_edge, slew_in, load):
     return found
 
 
-def pin_load(cell_group, pin, edge):
-    """The rise or fall capacitance of an input pin, as OpenSTA takes it for that edge."""
-    pins = libread.by_name(cell_group, "pin")
-    name = f"{edge}_capacitance"
-    if pin not in pins or name not in pins[pin].attributes:
-        raise PathError(f"pin {pin} has no {name} in the Liberty")
-    return libread.numbers(pins[pin].attributes[name], f"{pin} {name}")[0]
-
-
 # Figures and gate
 def path_rows(corner, timed_path, sta, spice, alone, liberty, templates, loads):
     """One row per launch edge, with the stages' split of the error and the enabled arc's lookup."""
@@ -418,7 +400,8 @@ def path_rows(corner, timed_path, sta, spice, alone, liberty, templates, loads):
             load = loads[index + 1]
             if index + 1 < last:
                 following = timed_path.stages[index + 1]
-                load += pin_load(liberty[following.cell], following.pin, edges[index + 1])
+                # OpenSTA adds the pin's rise or fall capacitance, by the net's edge
+                load += pin_value(liberty, following.cell, following.pin, f"{edges[index + 1]}_capacitance")
 
             # look up at the load of the net and the pin, which OpenSTA reports to four digits only
             lookup = arc_lookup(liberty[stage.cell], templates[stage.cell], stage, edges[index + 1],

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import files, libread, synth
+from . import files, libread, tools
 from .config import ROOT
 
 
@@ -37,10 +37,10 @@ class Session:
 # OpenSTA
 def run_sta(folder, name, settings):
     folder = Path(folder).resolve()
-    run_file = files.write_text(folder / f"{name}.tcl", synth.tcl_settings(settings, STA_TCL))
+    run_file = files.write_text(folder / f"{name}.tcl", tools.tcl_settings(settings, STA_TCL))
     try:
-        return synth.run_tool(["sta", "-no_init", "-exit", str(run_file)], folder, name, TIMEOUT_S)
-    except synth.SynthError as error:
+        return tools.run(["sta", "-no_init", "-exit", str(run_file)], folder, name, TIMEOUT_S)
+    except tools.ToolError as error:
         raise SdfError(str(error)) from None
 
 

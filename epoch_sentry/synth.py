@@ -4,14 +4,12 @@ import json
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, files, libread
+from . import cells, files, libread, tools
 from .config import ROOT
 
 
@@ -43,36 +41,6 @@ class Mapping:
 
 
 # Tools
-def run_tool(command, folder, name, timeout, environment=None):
-    """Run a tool in folder and keep its output in NAME.log. A missing tool, a time-out or a non-zero exit fails."""
-    folder = Path(folder)
-    try:
-        process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                   start_new_session=True)
-    except FileNotFoundError:
-        raise SynthError(f"{command[0]} is not on PATH") from None
-    try:
-        output, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        # Kill the whole group, because killing yosys alone leaves its ABC child running
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise SynthError(f"{command[0]} {name} in {folder} did not end within {timeout} s") from None
-    log = files.write_text(folder / f"{name}.log", output)
-    if process.returncode != 0:
-        how = f"was killed by signal {-process.returncode}" if process.returncode < 0 else \
-            f"exited {process.returncode}"
-        errors = [line.strip() for line in output.splitlines() if re.match(r"\s*(ERROR|Error)\b", line)]
-        raise SynthError(f"{command[0]} {name} {how}" + (f" ({errors[0]})" if errors else "") + f", see {log}")
-    return output
-
-
-def tcl_settings(settings, script):
-    lines = [f"set {name} {{{value}}}" for name, value in settings.items()]
-    return "\n".join(lines + [f"source {{{script}}}", ""])
-
-
 def run_yosys(folder, name, settings, script):
     """One yosys call on a Tcl script, with its own TMPDIR.
 
@@ -83,11 +51,14 @@ def run_yosys(folder, name, settings, script):
     temporary = folder / "tmp" / name
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir(parents=True)
-    run_file = files.write_text(folder / f"{name}.tcl", tcl_settings(settings, script))
+    run_file = files.write_text(folder / f"{name}.tcl", tools.tcl_settings(settings, script))
 
     # Set TERM, because with TERM unset or dumb (as in CI) yosys-abc never exits after a failed mapping
     environment = {**os.environ, "TMPDIR": str(temporary), "TERM": "xterm"}
-    return run_tool(["yosys", "-c", str(run_file)], folder, name, TIMEOUT_S, environment)
+    try:
+        return tools.run(["yosys", "-c", str(run_file)], folder, name, TIMEOUT_S, environment)
+    except tools.ToolError as error:
+        raise SynthError(str(error)) from None
 
 
 # Libraries and designs
