@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests paths pending drift baseline drift-case library check clean
+.PHONY: install unit sample samples steps step-study grid-study state-choice mc between ring-gate build-tests paths pending drift baseline drift-case library check clean
 
 install: $(VENV)/installed
 
@@ -20,8 +20,8 @@ unit: install
 sample: install
 	$(PYTHON) -m epoch_sentry run --sample --workers $(WORKERS)
 
-# committed Liberty samples: the L flavour of the CI sample (NAND2xp5 and XNOR2xp5, with LVF at ss_0p50)
-samples: sample
+# committed Liberty samples: the L flavour of the CI sample, after the gates that leave LVF out
+samples: sample mc between
 	mkdir -p samples
 	cp build/sample/lib/tt_0p70/epoch_asap7_L_tt_0p70.lib build/sample/lib/ss_0p50/epoch_asap7_L_ss_0p50.lib samples/
 
@@ -39,6 +39,10 @@ state-choice: install
 
 mc: install
 	$(PYTHON) -m epoch_sentry mc --sample --workers $(WORKERS)
+
+# the sample's sigma tables between grid points against the sigma computed there
+between: install
+	$(PYTHON) -m epoch_sentry between --sample --workers $(WORKERS)
 
 ring-gate: install
 	$(PYTHON) -m epoch_sentry ring --sample --workers $(WORKERS)

@@ -538,3 +538,93 @@ One reviewer worked the plan of the timed paths, the SDF read-back and the Yosys
      - low
      - OpenSTA's messages are judged only after the line that marks the end of the Liberty reads, so the read-back judges the netlist, the link, the SDF writer and the SDF reader.
      - tests/unit/test_sdf.py (the old ``(~A1 & A2)`` form of ``sdf_cond`` warns on reading back and fails).
+
+Review of the check of LVF sigma between grid points
+----------------------------------------------------
+
+The plan for holding the written sigma tables between their grid points went to a reviewer who saw only the specification, the earlier findings and the plan. The reviewer worked a toy AOI21 in ngspice 45 with built-in cards, Python models of sigma inside one table cell built from the slopes of the AOI21xp5_ASAP7_75t_SL case below, and one-cell Liberty files read by OpenSTA and Yosys. Rows 76 to 79 are the architecture review's findings on the same check, and rows 80 to 90 are this reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 76
+     - Fixed between-points on the diagonals never visit the cells where sigma bends. AOI21xp5_ASAP7_75t_SL B to Y (when A1 & !A2) fall_transition at ss_0p50 reads 0.563 ps at 120 ps and 2.88 fF, where the sigma computed there is 0.246 ps, because the nMOS B slope goes from +0.740 to -0.295 ps between 80 and 160 ps.
+     - high
+     - Besides the fixed cells, every cell whose corners disagree in the sign of a device's slope, or whose sigma leaves the chord of its neighbours, is flagged from the grid runs and checked at its centre and at its predicted worst point.
+     - tests/unit/test_between.py (the sign and bend rules). With 100, 110, 120 and 140 ps added to that table, its own runs give 0.246 ps at 120 ps and 2.88 fF, between 0.778 and 0.348 ps at 80 and 160 ps, and the check still misses in the same table (reports/lvf_between.md).
+   * - 77
+     - The check and any added points were outside the CI budget, and adding points had no stopping rule.
+     - high
+     - The fixed points of every pin run first, and a pin that misses there is left out at once. The flagged points run only on pins that passed, up to a committed 600 point runs. Added points are committed per table with a cap of four per axis.
+     - tests/unit/test_between.py (a flagged set one over the limit fails, an added point past the cap fails). The fixed points of the CI sample took 216 point runs and 202 s on two workers.
+   * - 78
+     - A 15% bound per point is neither of the specification's figures.
+     - medium
+     - 5% of the sigma computed at the point. No floor is used, so no point is judged looser than 5%.
+     - tests/unit/test_between.py (5.1% fails and 4.9% passes on both sides).
+   * - 79
+     - A separate ``ocv_table_template`` makes OpenSTA warn on every sigma table.
+     - medium
+     - The four LVF groups of a table with added points keep the shared ``lu_table_template`` and carry their own ``index_1`` and ``index_2``.
+     - tests/unit/test_lvf_index.py (OpenSTA and Yosys read such a file with no message, and OpenSTA reports the group's own value at the added slew).
+   * - 80
+     - An unconditional arc takes each point's moments from its slowest state, so its sigma steps where the state changes inside a cell. No added point cures a step, so refinement would spend its cap there.
+     - high
+     - Conditional arcs are checked on their own tables. An unconditional arc is checked only inside cells whose four corners take the same state, against that state's runs. Points in cells whose corners take different states are counted and not judged.
+     - tests/unit/test_between.py (the state of an unconditional arc inside a cell). The late-value check over the states is not built (bench:lvf_between_envelope).
+   * - 81
+     - A midpoint added to the grid of a corner would change every LVF table of that corner and its drive.
+     - high
+     - Added points belong to one table of one pin at one corner, and are listed as such in config/library.toml. Every state of the pin runs at them, and the other tables keep the grid.
+     - tests/unit/test_between.py (an added point keeps every old point and leaves the other tables alone). No added point is committed (bench:lvf_between_refinement).
+   * - 82
+     - A table left out while the others of its arc stay is read by OpenSTA as no variation on that edge, with no warning.
+     - high
+     - A miss of any gate takes the LVF of every table of its pin out. The writer refuses a timing group that holds some but not all of its 16 LVF groups.
+     - tests/unit/test_liberty.py (a partial arc fails), tests/unit/test_variation.py, tests/unit/test_drift.py.
+   * - 83
+     - The selection rules without a size floor flag almost every cell. A device of 1e-4 ps that alternates in sign flags a cell, and a second difference taken on indices flags sigma that is straight in slew on the doubling grid.
+     - high
+     - The sign rule counts a device only where its slope reaches 20% of the cell's least corner sigma, and a zero slope agrees with either sign. The bend rule takes the departure from the chord in ps and fF, at 10% of the value.
+     - tests/unit/test_between.py (a straight table, a small alternating slope and a zero slope flag nothing; a slope just past its share counts). On the CI sample the bend rule still flags 14 to 39 of the 54 cells of each transition table, because those tables do bend.
+   * - 84
+     - The CI budget does not close if most cells are flagged, and the flagged count moves with the models.
+     - high
+     - The committed limit of 600 flagged point runs in CI fails the run when exceeded, and no flagged point is dropped.
+     - tests/unit/test_between.py (one over the limit fails).
+   * - 85
+     - Checking only the centre of a flagged cell passes a cell whose sigma bends near a corner.
+     - medium
+     - A flagged cell is also checked where the sigma predicted from bilinear device slopes, curvatures and mixed terms departs most from the table's read, on a 4 by 4 pattern.
+     - tests/unit/test_between.py (the predicted point sits at the bend). Over the 6,057 points of the first run of the CI sample, the predicted sigma itself missed 5% at 1,288 points, so it picks points but does not replace the runs.
+   * - 86
+     - Only the sigma table is checked, while skew-normal timing reads the mean shift and skewness tables too.
+     - medium
+     - The report holds the read and computed mean shift and skewness at every point. They are not bounded.
+     - Not built yet (bench:lvf_between_moments).
+   * - 87
+     - The step check's spread as a floor is a widening per point with no cap.
+     - medium
+     - No floor. The bound is 5% of the computed sigma at every point.
+     - As row 78.
+   * - 88
+     - The Monte Carlo gate's point in the last slew interval could become a grid point, and a baseline stored by index would shift.
+     - medium
+     - The gate fails before any run when its last-interval slew is an added point of a table it reads. The drift baseline reads tables by slew and load, which an added point keeps.
+     - tests/unit/test_drift.py (tables are read by slew and load). The gate's refusal of an added point is in its setup, and no test plants such a point.
+   * - 89
+     - A missing or garbled run at a between-point has no defined outcome, and a dropped device would move sigma silently.
+     - medium
+     - Every job must hold exactly its runs at the points in order. A sigma that is not finite fails and names the point, and runs at other retries than their zero-shift run are run again at one level or fail.
+     - tests/unit/test_between.py (a missing run, a nan run and unequal retries fail).
+   * - 90
+     - The second difference is not defined at the table's edges, and a negative index reads the far end.
+     - medium
+     - The edge cells take the one-sided triple of their inner line, with explicit bounds.
+     - tests/unit/test_between.py (a bend between 5 and 10 ps flags the first cell, and a large 2,560 ps value flags none).

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellfn
-from . import config, decks, files, jobs, kit, liberty, nldm, physical, spice, switch, variation
+from . import config, decks, files, jobs, kit, liberty, nldm, offgrid, physical, spice, switch, variation
 from .config import ROOT
 
 GENERATOR = "epoch-sentry run"
@@ -274,18 +274,25 @@ def pick(chosen, tables_by_state):
 
 
 def lvf_groups(pin, name, moments, exclusions):
-    """LVF groups of one table of a pin's arc, or none where the Monte Carlo gate left the class out."""
-    if (pin, name) in exclusions:
+    """LVF groups of one table of a pin's arc, or none where a gate left out any class of the pin.
+
+    A timer reads a missing sigma table as no variation on that edge, so a class that misses takes the LVF
+    of every table of its pin with it.
+    """
+    if any(excluded == pin for excluded, _ in exclusions):
         return {}
     return variation.liberty_groups(name, moments)
 
 
-def assemble(library, plan, results, exclusions=()):
+def assemble(library, plan, results, exclusions=(), added=None):
     """Cell model with every arc; an unconditional arc of several side states takes, at each point and for
     each table, the nominal value and the LVF moments of the slowest state there.
 
-    exclusions: (pin, table) pairs whose LVF groups are left out of the model.
+    exclusions: (pin, table) pairs of the classes that a gate left out; every LVF group of their pins is left
+    out of the model. added: {state label: {(point, table): moments}} at the points that config/library.toml
+    adds to LVF tables, whose LVF groups are written on their own index.
     """
+    refined = offgrid.refined_tables(library, plan) if plan.lvf else {}
     corner = plan.corner
     slews = library.slews_ps(corner)
     loads = library.loads_ff(plan.cell)
@@ -307,7 +314,12 @@ def assemble(library, plan, results, exclusions=()):
             chosen = cellfn.choose_states({label: measured[label][name] for label in labels})
             tables[name] = pick(chosen, {label: measured[label][name] for label in labels})
             picked[name] = {"chosen": chosen, "nominal": tables[name]}
-            if plan.lvf:
+            if plan.lvf and (arc.pin, name) in refined:
+                picked[name] = refined_pick(labels, measured, moments, added or {}, name, slews, loads,
+                                            refined[(arc.pin, name)])
+                groups.update({group: liberty.IndexedTable(*refined[(arc.pin, name)], values) for group, values
+                               in lvf_groups(arc.pin, name, picked[name], exclusions).items()})
+            elif plan.lvf:
                 for moment in variation.MOMENTS:
                     picked[name][moment] = pick(chosen, {label: moments[label][name][moment] for label in labels})
                 groups.update(lvf_groups(arc.pin, name, picked[name], exclusions))
@@ -320,6 +332,20 @@ def assemble(library, plan, results, exclusions=()):
                 for pin, values in capacitance.items()}
     return liberty.CellModel(plan.cell, plan.function.text, plan.output, plan.function.pins,
                              liberty.cell_area(plan.cell), pin_caps, timing, loads)
+
+
+def refined_pick(labels, measured, moments, added, name, slews, loads, index):
+    """Nominal values, slowest states and moments of one table on an index with added points."""
+    rows, columns = index
+    nominal = {label: offgrid.merged(measured[label][name], slews, loads, added.get(label, {}), name, "nominal",
+                                     rows, columns) for label in labels}
+    chosen = cellfn.choose_states(nominal)
+    picked = {"chosen": chosen, "nominal": pick(chosen, nominal), "index": index}
+    for moment in variation.MOMENTS:
+        picked[moment] = pick(chosen, {label: offgrid.merged(moments[label][name][moment], slews, loads,
+                                                            added.get(label, {}), name, moment, rows, columns)
+                                       for label in labels})
+    return picked
 
 
 def check_slew_range(models, slews_ps, corner):
@@ -391,7 +417,8 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     """Run or reuse every job, hold the nominal tables to rising with load (physical.py), and write one Liberty
     file per flavour and corner.
 
-    exclusions: {(cell, corner name): {(pin, table)}} whose LVF groups are left out. The cost report
+    exclusions: {(cell, corner name): {(pin, table)}} of the classes that a gate left out, whose pins lose
+    their LVF groups. The cost report
     is written unless cost_report is false (a caller that only reuses the jobs).
     Returns the files written, the plans, the job results and the models by corner name.
     """
@@ -405,10 +432,12 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log, followers=followers)
     physical.check(library, plans, results, runs_dir, Path(report_dir) / "physical.csv" if cost_report else None,
                    workers=workers, log=log)
+    added = offgrid.refine_runs(library, plans, runs_dir, workers, log)
 
     written, models_by_corner = [], {}
     for corner in corners:
-        models = [assemble(library, plan, results, (exclusions or {}).get((plan.cell, corner.name), ()))
+        models = [assemble(library, plan, results, (exclusions or {}).get((plan.cell, corner.name), ()),
+                           added.get(id(plan)))
                   for plan in plans if plan.corner == corner]
         models_by_corner[corner.name] = models
         slews = library.slews_ps(corner)

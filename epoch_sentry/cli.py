@@ -4,12 +4,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, config, decks, drift, gridstudy, jobs, kit, liberty, libread, montecarlo, nldm, paths,
+from . import (between, bench, config, decks, drift, gridstudy, jobs, kit, liberty, libread, montecarlo, nldm, paths,
                pending, physical, ring, sdf, spice, steps, stops, synth, variation)
 
 ROOT = config.ROOT
 BUILD = ROOT / "build"
-ERRORS = (bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
+ERRORS = (between.BetweenError, bench.BenchError, config.ConfigError, jobs.JobError, kit.KitError, liberty.LibertyError,
           nldm.MeasurementError, pending.PendingError, steps.StepError, decks.DeckError, spice.SpiceError,
           montecarlo.MonteCarloError, variation.VariationError, ring.RingError, gridstudy.GridStudyError,
           nldm.GridError, physical.PhysicalError, drift.DriftError, libread.LibertyReadError, paths.PathError,
@@ -77,6 +77,14 @@ def monte_carlo_command(args):
     library = config.Library()
     montecarlo.run_gate(library, select(library, args), workers=args.workers)
     print(f"Monte Carlo gate took {time.perf_counter() - started:.0f} s")
+
+
+def between_command(args):
+    started = time.perf_counter()
+    library = config.Library()
+    limit = config.Sample().lvf_between["point_runs"] if args.sample else None
+    between.run_check(library, select(library, args), workers=args.workers, limit=limit, all_points=args.all_points)
+    print(f"LVF between-point check took {time.perf_counter() - started:.0f} s")
 
 
 def state_choice_command(args):
@@ -239,6 +247,16 @@ def parser():
     mc_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
     mc_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
+    between_parser = commands.add_parser("between", help="hold the written sigma tables between grid points "
+                                                        "against the sigma computed there")
+    between_parser.add_argument("--sample", action="store_true", help="the CI sample's LVF cells and corners")
+    between_parser.add_argument("--cells", nargs="+", metavar="CELL",
+                                help="full cell names (default: every built cell)")
+    between_parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all of them)")
+    between_parser.add_argument("--workers", type=workers_count, help=workers_help)
+    between_parser.add_argument("--all-points", action="store_true",
+                                help="run every point of every pin, also on pins that missed at their fixed points")
+
     choice_parser = commands.add_parser("state-choice",
                                         help="Monte Carlo of both side states where the unconditional arc's state "
                                              "changes")
@@ -325,6 +343,8 @@ def main(argv=None):
                 run(args)
             elif args.command == "mc":
                 monte_carlo_command(args)
+            elif args.command == "between":
+                between_command(args)
             elif args.command == "ring":
                 ring_command(args)
             elif args.command == "grid-study":

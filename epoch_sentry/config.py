@@ -85,6 +85,7 @@ class Library:
             self.grid_study = data["grid_study"]
             self.state_choice = data["state_choice"]
             self.drift = data["drift"]
+            self.lvf_between = data["lvf_between"]
         except KeyError as error:
             raise ConfigError(f"{self.path}: missing {error}") from None
         for name in self.built:
@@ -148,5 +149,6 @@ class Sample:
             self.lvf_cells = data["lvf_cells"]
             self.lvf_corners = data["lvf_corners"]
             self.ring_gate = data["ring_gate"]
+            self.lvf_between = data["lvf_between"]
         except KeyError as error:
             raise ConfigError(f"{path}: missing {error}") from None

@@ -148,8 +148,8 @@ def liberty_figures(library, scope, corners, monte_carlo):
 
 
 def cell_figures(group, templates, cell, corner, points, lvf, passed, where):
-    """Figures of one cell group. passed: {(pin, table): whether its class passed the Monte Carlo gate},
-    which says which sigma tables must be written."""
+    """Figures of one cell group. passed: {(pin, table): whether every gate kept its class}, which says
+    which sigma tables must be written."""
     found = {}
     outputs = []
     for pin in group.children("pin"):
@@ -180,12 +180,13 @@ def cell_figures(group, templates, cell, corner, points, lvf, passed, where):
             tables[table.kind] = table
         wanted = list(TABLES)
         if lvf:
+            # a class that missed a gate takes the LVF of its whole pin out
+            expected = all(passed.get((pin, name), True) for name in TABLES)
             for name, sigma in zip(TABLES, SIGMA_TABLES):
-                expected = passed.get((pin, name), True)
                 if expected != (sigma in tables):
-                    state = "passed" if expected else "missed"
-                    raise DriftError(f"{where} {arc}: {sigma} is {'missing' if expected else 'written'}, but its "
-                                     f"class {state} the Monte Carlo gate")
+                    state = "every gate kept its pin" if expected else "a gate left its pin out"
+                    raise DriftError(f"{where} {arc}: {sigma} is {'missing' if expected else 'written'}, but "
+                                     f"{state}")
                 if expected:
                     wanted.append(sigma)
         for name in wanted:
@@ -264,11 +265,37 @@ def ring_figures(library, scope, ring_dir):
     return found
 
 
-def collect(library, scope, corners, mc_dir=ROOT / "build" / "mc", ring_dir=ROOT / "build" / "ring"):
-    """Every figure of the scope from the run's Liberty files, Monte Carlo figures and ring folders."""
+BETWEEN_COLUMNS = ["cell", "corner", "pin", "points", "worst_error", "left_out"]
+
+
+def between_verdicts(scope, between_dir, verdicts):
+    """The Monte Carlo verdicts of every LVF cell with the pins that the between-point check left out
+    marked as not kept."""
+    kept = {key: dict(value) for key, value in verdicts.items()}
+    for cell, corner in sorted(scope.lvf):
+        path = Path(between_dir) / corner / f"{cell}.csv"
+        if not path.is_file():
+            raise DriftError(f"{path} does not exist: the between-point check of {cell} at {corner} has not run")
+        try:
+            rows = ring.read_table(path, BETWEEN_COLUMNS)
+        except ring.RingError as error:
+            raise DriftError(str(error)) from None
+        for number, row in enumerate(rows, 2):
+            if (row["cell"], row["corner"]) != (cell, corner) or row["left_out"] not in ("0", "1"):
+                raise DriftError(f"{path}:{number}: row {list(row.values())} does not belong to {cell} at {corner}")
+            if row["left_out"] == "1":
+                for name in TABLES:
+                    kept.setdefault((cell, corner), {})[(row["pin"], name)] = False
+    return kept
+
+
+def collect(library, scope, corners, mc_dir=ROOT / "build" / "mc", ring_dir=ROOT / "build" / "ring",
+            between_dir=ROOT / "build" / "between"):
+    """Every figure of the scope from the run's Liberty files, Monte Carlo figures, between-point verdicts
+    and ring folders."""
     liberty_files(scope, corners)
     monte_carlo, verdicts = monte_carlo_figures(library, scope, mc_dir)
-    found = liberty_figures(library, scope, corners, verdicts)
+    found = liberty_figures(library, scope, corners, between_verdicts(scope, between_dir, verdicts))
     found.update(monte_carlo)
     found.update(ring_figures(library, scope, ring_dir))
     outside = [key for key in found if not scope.holds(key)]

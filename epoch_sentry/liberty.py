@@ -23,6 +23,18 @@ class TimingArc:
 
 
 @dataclass
+class IndexedTable:
+    """A table on its own index, which a table group writes in place of its template's."""
+    slews_ps: list
+    loads_ff: list
+    values: list
+
+
+LVF_KINDS = ["ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"]
+TIMING_TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+@dataclass
 class CellModel:
     name: str
     function: str
@@ -59,6 +71,13 @@ def _index(values):
 
 
 def _table(lines, indent, group, template, slews_ps, loads_ff, values, sigma_type=None):
+    if isinstance(values, IndexedTable):
+        slews_ps, loads_ff, values = values.slews_ps, values.loads_ff, values.values
+    if len(values) != len(slews_ps) or any(len(row) != len(loads_ff) for row in values):
+        raise LibertyError(f"{group}: values are not {len(slews_ps)} rows of {len(loads_ff)}")
+    for index in (slews_ps, loads_ff):
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{group}: index {index} does not rise")
     pad = " " * indent
     lines.append(f"{pad}{group} ({template}) {{")
     if sigma_type:
@@ -70,6 +89,18 @@ def _table(lines, indent, group, template, slews_ps, loads_ff, values, sigma_typ
     lines.append(", \\\n".join(rows) + " \\")
     lines.append(f"{pad}  );")
     lines.append(f"{pad}}}")
+
+
+def check_lvf_complete(cell, arc):
+    """Every LVF group of a timing group, or none: a timer reads a missing one as no variation."""
+    expected = {f"{kind}_{name}" for kind in LVF_KINDS for name in TIMING_TABLES}
+    found = set(arc.sigma)
+    unknown = found - expected
+    if unknown:
+        raise LibertyError(f"{cell} {arc.pin}: unknown LVF groups {sorted(unknown)}")
+    if found and found != expected:
+        raise LibertyError(f"{cell} {arc.pin}{' when ' + arc.when if arc.when else ''}: LVF groups "
+                           f"{sorted(expected - found)} are missing while others are written")
 
 
 def template_name(slews_ps, loads_ff):
@@ -155,6 +186,7 @@ def write_library(path, name, corner, slews_ps, cells, generator):
         lines.append("      related_ground_pin : VSS;")
         lines.append(f"      max_capacitance : {_number(cell.loads_ff[-1])};")
         for arc in cell.arcs:
+            check_lvf_complete(cell.name, arc)
             lines.append("      timing () {")
             lines.append(f'        related_pin : "{arc.pin}";')
             lines.append(f"        timing_sense : {arc.sense};")

@@ -6,7 +6,7 @@ from collections import defaultdict
 
 import numpy
 
-from . import bench, config, decks, drift, files, jobs, nldm, variation
+from . import bench, config, decks, drift, files, jobs, nldm, ring, variation
 from . import cells as cellfn
 from .config import ROOT
 
@@ -194,6 +194,11 @@ def gate_picks(library, plan, model):
                                   f"{' when ' + arc.when if arc.when else ''}")
         for point in checked_points(slews, loads):
             for name in variation.TIMING:
+                rows, _ = arc.moments[name].get("index", (slews, loads))
+                if point[0] not in slews and point[0] in rows:
+                    raise MonteCarloError(f"{plan.cell} {plan.corner.name} {arc.pin} {name}: the checked slew "
+                                          f"{point[0]:g} ps is an added index point, so the gate would not read "
+                                          f"the table between its points there")
                 picks.append((arc, point, name, slowest_state(states, measured, conditional, name, slews, loads,
                                                               point)))
     return picks
@@ -212,8 +217,7 @@ def gate_entries(library, plan, picks, results, keys, samples):
                 for label in sorted(needed_states(picks))}
     entries = []
     for arc, point, name, state in picks:
-        moments = arc.moments[name]
-        written = {moment: nldm.interpolate(moments[moment], slews, loads, *point)
+        written = {moment: read_picked(arc.moments[name], moment, slews, loads, point)
                    for moment in ("std_dev", "mean_shift", "skewness", "linear")}
         zero, values = by_state[state][(point, name)]
         label = f"{plan.cell} {plan.corner.name} {arc.pin}{' when ' + arc.when if arc.when else ''} " \
@@ -227,13 +231,19 @@ def gate_entries(library, plan, picks, results, keys, samples):
     return entries
 
 
+def read_picked(picked, moment, slews, loads, point):
+    """Bilinear read of one picked table, on its own index where added points gave it one."""
+    rows, columns = picked.get("index", (slews, loads))
+    return nldm.interpolate(picked[moment], rows, columns, *point)
+
+
 def slowest_state(states, measured, conditional, name, slews, loads, point):
     """The state whose own nominal table is slowest at this point, as the unconditional arc takes it."""
     if len(states) == 1:
         return states[0]
     best, best_value = None, None
     for label in states:
-        value = nldm.interpolate(conditional[measured[label].when].moments[name]["nominal"], slews, loads, *point)
+        value = read_picked(conditional[measured[label].when].moments[name], "nominal", slews, loads, point)
         if best_value is None or value > best_value:
             best, best_value = label, value
     return best
@@ -300,6 +310,30 @@ def run_gate(library, selection, workers=None, runs_dir=ROOT / "build" / "runs",
         raise MonteCarloError(f"{len(misses)} classes miss the Monte Carlo gate, and their LVF tables were left out "
                               f"of the Liberty: {names}")
     return rows, entries
+
+
+def recorded_exclusions(selection, figures_dir=ROOT / "build" / "mc"):
+    """Classes of the selection's LVF cells that the last Monte Carlo gate left out, from its figure files:
+    {(cell, corner name): {(pin, table)}}. A cell whose gate has not run has none."""
+    found = defaultdict(set)
+    for corner in selection["corners"]:
+        if corner.name not in selection["lvf_corners"]:
+            continue
+        for cell in selection["lvf_cells"]:
+            path = drift.monte_carlo_path(figures_dir, cell, corner.name)
+            if not path.is_file():
+                continue
+            try:
+                rows = ring.read_table(path, drift.MC_COLUMNS)
+            except ring.RingError as error:
+                raise MonteCarloError(str(error)) from None
+            for number, row in enumerate(rows, 2):
+                if row["class_passed"] not in ("0", "1") or (row["cell"], row["corner"]) != (cell, corner.name):
+                    raise MonteCarloError(f"{path}:{number}: row {list(row.values())} does not belong to {cell} "
+                                          f"at {corner.name}")
+                if row["class_passed"] == "0":
+                    found[(cell, corner.name)].add((row["pin"], row["table"]))
+    return dict(found)
 
 
 def print_table(rows, settings, log):
@@ -398,10 +432,10 @@ def state_choice_study(library, study, workers=None, runs_dir=ROOT / "build" / "
         zero, values = state_samples(library, plan, measured[state], results, keys, settings["samples"])[(point, table)]
         mean, deviation, _ = sample_statistics(f"{plan.cell} {state} {table}", values, settings["samples"])
         own = conditional[measured[state].when].moments[table]
-        written = [nldm.interpolate(own[name], slews, loads, *point) for name in ("nominal", "mean_shift", "std_dev")]
+        written = [read_picked(own, name, slews, loads, point) for name in ("nominal", "mean_shift", "std_dev")]
         rows.append({"state": state, "t0": zero, "mc_shift": mean - zero, "mc_sigma": deviation,
                      "mc_late": late_value(zero, mean - zero, deviation), "written_late": late_value(*written)})
-    unconditional_late = late_value(*[nldm.interpolate(picked[name], slews, loads, *point)
+    unconditional_late = late_value(*[read_picked(picked, name, slews, loads, point)
                                       for name in ("nominal", "mean_shift", "std_dev")])
     latest = max(rows, key=lambda row: row["mc_late"])
     summary = {"cell": plan.cell, "corner": corner.name, "pin": study["pin"], "table": table, "point": point,

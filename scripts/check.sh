@@ -9,6 +9,7 @@ step "unit tests" make --no-print-directory unit
 step "sample characterisation" make --no-print-directory sample
 step "step check" make --no-print-directory steps
 step "Monte Carlo gate" make --no-print-directory mc
+step "LVF between grid points" make --no-print-directory between
 step "state choice study" make --no-print-directory state-choice
 step "ring gate" make --no-print-directory ring-gate
 step "timed paths, mapping and SDF" make --no-print-directory paths

@@ -17,6 +17,7 @@ fi
 for corner in $corners; do
   step "characterisation of $corner" python -m epoch_sentry run --corners "$corner" --workers "$workers"
   step "Monte Carlo gate of $corner" python -m epoch_sentry mc --corners "$corner" --workers "$workers"
+  step "LVF between grid points at $corner" python -m epoch_sentry between --corners "$corner" --workers "$workers"
 done
 
 # sign off, whatever failed before

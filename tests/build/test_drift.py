@@ -54,10 +54,10 @@ def test_altered_delay_is_named(tmp_path):
 
 
 def test_altered_sigma_is_named(tmp_path):
-    path, old = altered(tmp_path, "ocv_std_dev_cell_fall", 1.03)
+    path, old = altered(tmp_path, "mc_std_dev_cell_fall", 1.03)
     done = diff(path)
     assert done.returncode == 1
-    assert "1 moved" in done.stdout and "ocv_std_dev_cell_fall" in done.stdout
+    assert "1 moved" in done.stdout and "mc_std_dev_cell_fall" in done.stdout
 
 
 def test_change_inside_the_bound_passes(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from plain_runs import ROOT, measure, model_file, run, sample_cell
 
-from epoch_sentry import cells, config, jobs, kit, nldm, variation
+from epoch_sentry import bench, cells, config, jobs, kit, nldm, variation
 
 CELL = "INVx2_ASAP7_75t_R"
 CORNER = "ss_0p50"
@@ -93,10 +93,29 @@ def bench_sigma(tmp_path):
 
 
 def liberty_sigma():
+    """The written sigma at the point, or None where a gate left the pin's LVF out."""
     table = re.search(r"ocv_sigma_cell_fall \(\S+\) \{.*?values \((.*?)\);", sample_cell(CELL, CORNER), re.S)
-    assert table, f"{CELL} has no ocv_sigma_cell_fall at {CORNER}"
+    if not table:
+        return None
     rows = re.findall(r'"([^"]+)"', table.group(1))
     return float(rows[SLEW_INDEX].split(",")[LOAD_INDEX])
+
+
+def model_sigma(tmp_path):
+    """The second-order sigma that the bench assembles for the Liberty, from the sample's stored runs."""
+    library = config.Library()
+    selection = bench.sample_selection(library, config.Sample(), [CORNER])
+    selection.update(cells=[CELL], lib_dir=tmp_path / "lib")
+    _, _, _, models = bench.characterise(library, **selection, report_dir=tmp_path, cost_report=False)
+    return models[CORNER][0].arcs[0].moments["cell_fall"]["std_dev"][SLEW_INDEX][LOAD_INDEX]
+
+
+def left_out():
+    """Whether the between-point check of the sample left the pin's LVF out."""
+    path = ROOT / "build" / "between" / CORNER / f"{CELL}.csv"
+    assert path.is_file(), f"{path} is missing: run the between-point check first"
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
+    return next(row[-1] for row in rows if row[2] == "A") == "1"
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +131,15 @@ def test_bench_sigma_matches_hand(hand, tmp_path):
     assert abs(bench / hand - 1) <= TOLERANCE
 
 
-def test_liberty_sigma_matches_hand(hand):
+def test_model_sigma_matches_hand(hand, tmp_path):
+    assembled = model_sigma(tmp_path)
+    print(f"assembled sigma {assembled:.4f} ps, ratio {assembled / hand:.3f}")
+    assert abs(assembled / hand - 1) <= TOLERANCE
+
+
+def test_written_sigma_is_the_assembled_one_or_left_out(tmp_path):
     written = liberty_sigma()
-    print(f"Liberty sigma {written:.4f} ps, ratio {written / hand:.3f}")
-    assert abs(written / hand - 1) <= TOLERANCE
+    if left_out():
+        assert written is None, f"{CELL} at {CORNER} was left out but its Liberty has sigma"
+        return
+    assert written == pytest.approx(model_sigma(tmp_path), rel=1e-5)

@@ -248,8 +248,10 @@ def test_sigma_tables_follow_the_gate():
     names = drift.TABLES + drift.SIGMA_TABLES
     found = figures_of(cell_text(names), lvf=True, passed={("A", "cell_rise"): True})
     assert (INV, "tt_0p70", "A->Y", "20", "2", "ocv_std_dev_cell_fall") in found
-    with pytest.raises(drift.DriftError, match="ocv_std_dev_cell_rise is written, but its class missed"):
-        figures_of(cell_text(names), lvf=True, passed={("A", "cell_rise"): False})
+    with pytest.raises(drift.DriftError, match="ocv_std_dev_cell_rise is written, but a gate left its pin out"):
+        figures_of(cell_text(names), lvf=True, passed={("A", "cell_fall"): False})
+    found = figures_of(cell_text(drift.TABLES), lvf=True, passed={("A", "fall_transition"): False})
+    assert not any(key[-1].startswith("ocv_") for key in found)
     with pytest.raises(drift.DriftError, match="ocv_std_dev_rise_transition is missing"):
         figures_of(cell_text(drift.TABLES + drift.SIGMA_TABLES[:1]), lvf=True)
 

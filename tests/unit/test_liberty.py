@@ -10,7 +10,7 @@ CORNER = config.Corner("tt_0p70", "tt", 0.7, 25, "x")
 
 def model():
     tables = {name: [[1.0, 2.0], [3.0, 4.0]] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    sigma = {"ocv_sigma_cell_rise": [[0.1, 0.2], [0.3, 0.4]]}
+    sigma = {f"{kind}_{name}": [[0.1, 0.2], [0.3, 0.4]] for kind in liberty.LVF_KINDS for name in tables}
     arcs = [liberty.TimingArc("B", "negative_unate", "!A1 * A2", "~A1 & A2", tables, sigma),
             liberty.TimingArc("B", "negative_unate", "", "", tables, {})]
     return liberty.CellModel("AOI21xp5_ASAP7_75t_SL", "!((A1 A2) + B)", "Y", ["A1", "A2", "B"], 0.08748,
@@ -29,6 +29,30 @@ def test_library_text(tmp_path):
     assert "sigma_type : early_and_late;" in text
     assert re.search(r"pin \(B\) \{[^}]*capacitance : 0.7;[^}]*rise_capacitance : 0.7;[^}]*fall_capacitance : 0.6;", text)
     assert text.count("{") == text.count("}")
+
+
+def test_a_partial_lvf_arc_fails(tmp_path):
+    cell = model()
+    del cell.arcs[0].sigma["ocv_sigma_fall_transition"]
+    with pytest.raises(liberty.LibertyError, match="ocv_sigma_fall_transition"):
+        liberty.write_library(tmp_path / "x.lib", "n", CORNER, [5, 10], [cell], "a test")
+
+
+def test_a_table_on_its_own_index(tmp_path):
+    cell = model()
+    cell.arcs[0].sigma["ocv_sigma_fall_transition"] = liberty.IndexedTable([5, 7.5, 10], [0.36, 0.72],
+                                                                           [[0.1, 0.2], [0.15, 0.25], [0.3, 0.4]])
+    text = liberty.write_library(tmp_path / "x.lib", "n", CORNER, [5, 10], [cell], "a test").read_text()
+    assert 'index_1 ("5, 7.5, 10");' in text
+    assert text.count('index_1 ("5, 10");') == 1 + 2 * 4 + 15
+    cell.arcs[0].sigma["ocv_sigma_fall_transition"] = liberty.IndexedTable([5, 7.5, 10], [0.36, 0.72],
+                                                                           [[0.1, 0.2], [0.3, 0.4]])
+    with pytest.raises(liberty.LibertyError, match="not 3 rows of 2"):
+        liberty.write_library(tmp_path / "x.lib", "n", CORNER, [5, 10], [cell], "a test")
+    cell.arcs[0].sigma["ocv_sigma_fall_transition"] = liberty.IndexedTable([5, 12, 10], [0.36, 0.72],
+                                                                           [[0.1, 0.2], [0.15, 0.25], [0.3, 0.4]])
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.write_library(tmp_path / "x.lib", "n", CORNER, [5, 10], [cell], "a test")
 
 
 def test_empty_library_fails(tmp_path):

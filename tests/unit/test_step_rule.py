@@ -17,6 +17,9 @@ lvf_cells = []
 [ring_gate]
 cell = "AOI21xp5_ASAP7_75t_SL"
 corner = "ss_0p50"
+
+[lvf_between]
+point_runs = 0
 '''
 
 

@@ -156,11 +156,11 @@ def test_liberty_groups_of_a_table():
                       "ocv_mean_shift_cell_fall": [[0.1]], "ocv_skewness_cell_fall": [[0.3]]}
 
 
-def test_class_left_out_by_the_gate_has_no_groups():
+def test_a_class_left_out_takes_the_lvf_of_its_pin():
     moments = {"std_dev": [[2.0]], "mean_shift": [[0.1]], "skewness": [[0.3]], "linear": [[1.9]]}
     exclusions = {("A", "cell_fall")}
     assert bench.lvf_groups("A", "cell_fall", moments, exclusions) == {}
-    assert len(bench.lvf_groups("A", "cell_rise", moments, exclusions)) == 4
+    assert bench.lvf_groups("A", "cell_rise", moments, exclusions) == {}
     assert len(bench.lvf_groups("B", "cell_fall", moments, exclusions)) == 4
 
 

@@ -10,7 +10,7 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, the flow's asap7 pla
 
 ```
 make library    # characterise the library and write build/lib/CORNER/*.lib
-make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, the state choice study, the ring gate, signoff, the pending list and the drift report
+make check      # unit tests, the CI sample, the step check, the Monte Carlo gate, the between-point check of the LVF, the state choice study, the ring gate, signoff, the pending list and the drift report
 ```
 
 Both install the Python packages (Jinja2, NumPy, pytest) into `.venv` first. `WORKERS=N` sets the number of parallel ngspice runs (the default is the core count). Each ngspice run uses one thread.
@@ -125,6 +125,8 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, with t
 Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs cover the whole NLDM grid. A thinned grid, every second slew and load with the last of each, was studied and rejected: `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's slope and curvature, interpolated from the thinned grid, with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the interpolated terms missed it by far (reports/grid_study.md, table in build/report/grid_study.csv). Sigma itself is never interpolated between sensitivity points, because a delay can cross zero and a device's change can reverse its sign between two points. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. Only the side states that the checked arcs read are sampled, which are the state of each checked conditional arc and, for an unconditional arc, the state whose nominal table is slowest at each checked point. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
+
+`make between` holds the written sigma tables between their grid points. A timer reads a sigma table bilinearly, as it reads a delay table, so at a point that no run saw, the bench runs the same nominal, zero-shift, device and pair jobs as at a grid point, computes the second-order sigma there, and compares it with the bilinear read of the written table on its own index. The bound is 5% of the computed sigma at every point, with no floor. The points of a pin are the centres of the table cells on both diagonals and along the last slew interval (18 cells on every grid in use), then every cell where a device's slope takes both signs at the corners while reaching 20% of the cell's least sigma, or where sigma at a corner leaves the chord of its neighbours by 10%, checked at its centre and at the point of a 4 by 4 pattern where the sigma predicted from the interpolated device terms departs most from the table's read. Each pin runs its fixed points first, for every one of its states. A pin with a point past the bound has the LVF of all its tables left out of the Liberty, and it must stand on signoff/pending as `bench:lvf_between_left_out:CELL/PIN/CORNER` with its worst error; a listed pin that passes fails the check, and so does a left-out pin that is not listed. The flagged points then run on the pins that passed, at most 600 point runs in CI (config/sample.toml), and a larger flagged set fails rather than being cut. Index points may be added to one table of one pin in config/library.toml ([[lvf_between.added]], at most four per axis), and the four LVF groups of that table are then written with their own `index_1` and `index_2` under the shared template. The points, read and computed sigma, mean shift and skewness go to build/report/lvf_between.csv, and each pin's verdict to build/between/CORNER/CELL.csv, which the drift report reads. `--all-points` runs every point of every pin in one pass. On the CI sample at ss_0p50 every pin misses at its fixed points and its LVF is left out (reports/lvf_between.md).
 
 An unconditional arc takes, at each grid point, the nominal value and the LVF moments of its slowest state there, so between two grid points whose slowest states differ a reader interpolates between two states. `make state-choice` (part of `make check`) finds the first such pair of points of one table ([state_choice] in config/library.toml, AOI21xp5_ASAP7_75t_SL pin B cell_fall at ss_0p50), runs the Monte Carlo of both states halfway between them, and prints each state's late value (T0 + mean shift + 3 sigma) beside the one the unconditional arc writes there (build/report/state_choice.csv, reports/state_choice.md). It is a study with no bound.
 
