@@ -412,7 +412,10 @@ def run_check(library, selection, workers=None, runs_dir=ROOT / "build" / "runs"
 
     write_rows(Path(report_dir) / "lvf_between.csv", rows, plans)
     print_classes(rows, unjudged, settings, log)
-    write_verdicts(verdict_dir, plans, rows, missed)
+    write_verdicts(verdict_dir, plans, rows, missed, left_out)
+    for (cell, corner), classes in sorted(left_out.items()):
+        for pin in sorted({pin for pin, _ in classes}):
+            print(f"  not judged: {cell}/{pin}/{corner}, whose LVF the Monte Carlo gate left out", file=log)
     if missed:
         # leave out the LVF of every missed pin, with what the Monte Carlo gate left out
         exclusions = defaultdict(set, {key: set(value) for key, value in left_out.items()})
@@ -429,19 +432,27 @@ def run_check(library, selection, workers=None, runs_dir=ROOT / "build" / "runs"
     return rows, missed
 
 
-def write_verdicts(folder, plans, rows, missed):
-    """Per LVF cell and corner, each pin's points, worst error and whether its LVF was left out."""
+def write_verdicts(folder, plans, rows, missed, left_out):
+    """Per LVF cell and corner, each pin's points, worst error and whether this check left its LVF out.
+
+    left_out: the Monte Carlo gate's {(cell, corner name): {(pin, table)}}, whose pins have no sigma
+    table to judge.
+    """
     for plan in plans:
         own = [row for row in rows if (row["cell"], row["corner"]) == (plan.cell, plan.corner.name)]
+        gate = {pin for pin, _ in left_out.get((plan.cell, plan.corner.name), ())}
         with files.replacing(verdict_path(folder, plan.cell, plan.corner.name), newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["cell", "corner", "pin", "points", "worst_error", "left_out"])
             for pin in plan.function.pins:
                 group = [row for row in own if row["pin"] == pin]
-                if not group:
+                if group and pin in gate:
+                    raise BetweenError(f"{plan.cell} {plan.corner.name}: pin {pin} has sigma tables written, but "
+                                       f"the Monte Carlo gate left it out")
+                if not group and pin not in gate:
                     raise BetweenError(f"{plan.cell} {plan.corner.name}: pin {pin} has no judged point")
-                writer.writerow([plan.cell, plan.corner.name, pin, len(group),
-                                 f"{worst_of(group)['error']:.6g}",
+                worst = f"{worst_of(group)['error']:.6g}" if group else ""
+                writer.writerow([plan.cell, plan.corner.name, pin, len(group), worst,
                                  int((plan.cell, plan.corner.name, pin) in missed)])
 
 

@@ -405,3 +405,25 @@ def test_a_flagged_set_one_over_the_limit_fails():
     between.check_limit(5000, None)
     with pytest.raises(between.BetweenError, match="601 flagged"):
         between.check_limit(601, 600)
+
+
+# verdict files
+def verdict_plan():
+    return SimpleNamespace(cell="NAND2xp5_ASAP7_75t_L", corner=SimpleNamespace(name="ss_0p50"),
+                           function=SimpleNamespace(pins=["A", "B"]))
+
+
+def test_a_pin_that_the_monte_carlo_gate_left_out_is_not_judged(tmp_path):
+    rows = [row("B", 0.02)]
+    between.write_verdicts(tmp_path, [verdict_plan()], rows, {},
+                           {("NAND2xp5_ASAP7_75t_L", "ss_0p50"): {("A", "fall_transition")}})
+    text = between.verdict_path(tmp_path, "NAND2xp5_ASAP7_75t_L", "ss_0p50").read_text()
+    assert "NAND2xp5_ASAP7_75t_L,ss_0p50,A,0,,0" in text and "NAND2xp5_ASAP7_75t_L,ss_0p50,B,1,0.02,0" in text
+
+
+def test_a_pin_with_no_judged_point_fails(tmp_path):
+    with pytest.raises(between.BetweenError, match="pin A has no judged point"):
+        between.write_verdicts(tmp_path, [verdict_plan()], [row("B", 0.02)], {}, {})
+    with pytest.raises(between.BetweenError, match="the Monte Carlo gate left it out"):
+        between.write_verdicts(tmp_path, [verdict_plan()], [row("A", 0.02), row("B", 0.02)], {},
+                               {("NAND2xp5_ASAP7_75t_L", "ss_0p50"): {("A", "cell_fall")}})
