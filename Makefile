@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 export PATH := $(VENV)/bin:$(PATH)
 export WORKERS
 
-.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests paths pending drift baseline drift-case library check clean
+.PHONY: install unit sample samples steps step-study grid-study state-choice mc ring-gate build-tests paths pending drift baseline drift-case library rings check clean
 
 install: $(VENV)/installed
 
@@ -67,6 +67,10 @@ drift-case: install
 
 library: install
 	bash scripts/library.sh
+
+# both parts of the ring study for every built cell at the corners of [ring]
+rings: install
+	bash scripts/rings.sh
 
 check: install
 	bash scripts/check.sh

@@ -133,27 +133,61 @@ def ring_target(library, args, sample=None):
     return corners[args.corner], stages
 
 
-def ring_command(args):
-    library = config.Library()
-    corner, stages = ring_target(library, args, config.Sample() if args.sample else None)
+def ring_scan(library, args, corner):
+    """The scan part of one cell and corner; the names of its missed gates."""
     started = time.perf_counter()
-    if args.part == "scan":
-        figures = ring.run_scan(library, args.cell, corner, workers=args.workers)
-        ring.print_scan(figures)
-        print(f"ring scan part took {time.perf_counter() - started:.0f} s")
-        misses = [gate["name"] for gate in figures["gates"] if not gate["passed"]]
-        if misses:
-            raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
-        return
+    figures = ring.run_scan(library, args.cell, corner, workers=args.workers)
+    ring.print_scan(figures)
+    print(f"ring scan part took {time.perf_counter() - started:.0f} s")
+    return [gate["name"] for gate in figures["gates"] if not gate["passed"]]
+
+
+def ring_pair(library, args, corner, stages):
+    """The pair part of one cell and corner, or its recovery from stored figures; the names of its misses."""
+    started = time.perf_counter()
     if not args.recompute:
         ring.run_pair(library, args.cell, corner, workers=args.workers, stages=stages)
     where = ring.folder(args.cell, args.corner, stages=ring.own_length(library, stages))
     figures, gates, separable = ring.recover(where, library.ring["bound"])
     ring.print_pair(figures, gates, separable)
     misses = [gate["name"] for gate in gates if not gate["passed"]]
-    if not separable:
+    # a mixed pair gives None, since it has no recovery to separate
+    if separable is False:
         misses.append(f"the pair part is {figures['pair_part']:.3f}, under half, so the pair is not separable")
     print(f"ring pair part took {time.perf_counter() - started:.0f} s")
+    return misses
+
+
+def ring_study(library, args, corner, stages):
+    """Both parts of one cell and corner: the pair part where the kind has pair states, then the scan part even
+    if the pair part failed; the misses and errors of both."""
+    parts = [("scan", ring_scan, (library, args, corner))]
+    if ring.has_pair(library, args.cell):
+        parts.insert(0, ("pair", ring_pair, (library, args, corner, stages)))
+    else:
+        kind = library.kind_of(args.cell)
+        print(f"{args.cell} has no pair states in [cells.{kind}.ring], so its study is the scan part alone")
+    misses = []
+    for name, part, arguments in parts:
+        try:
+            misses += part(*arguments)
+        except (jobs.Interrupted, stops.Stopped):
+            raise
+        except ERRORS as error:
+            print(f"epoch-sentry: {name} part of {args.cell} at {args.corner}: {error}", file=sys.stderr)
+            misses.append(f"the {name} part stopped ({error})")
+    return misses
+
+
+def ring_command(args):
+    library = config.Library()
+    corner, stages = ring_target(library, args, config.Sample() if args.sample else None)
+    if args.part == "scan":
+        misses = ring_scan(library, args, corner)
+    elif args.part == "pair":
+        misses = ring_pair(library, args, corner, stages)
+    else:
+        misses = ring_study(library, args, corner, stages)
     if misses:
         raise ring.RingError(f"{args.cell} {args.corner}: " + "; ".join(misses))
 
@@ -262,10 +296,12 @@ def parser():
     ring_parser.add_argument("--sample", action="store_true", help="the ring gate of CI in config/sample.toml")
     ring_parser.add_argument("--cell", help="full cell name, such as AOI21xp5_ASAP7_75t_SL")
     ring_parser.add_argument("--corner", help="corner name of the library's limits, such as ss_0p50")
-    ring_parser.add_argument("--part", choices=["pair", "scan"], default="pair",
-                             help="the pair part (device mismatch, Eq. 3.5) or the scan part (load search, m, Eq. 2.3)")
+    ring_parser.add_argument("--part", choices=["pair", "scan", "both"], default="pair",
+                             help="the pair part (device mismatch, Eq. 3.5), the scan part (load search, m, Eq. 2.3), "
+                                  "or both, the pair part only where the cell's kind has pair states")
     ring_parser.add_argument("--recompute", action="store_true",
-                             help="recompute the figures from the frequencies stored in build/ring, with no run")
+                             help="recompute the pair part's figures from the frequencies stored in build/ring, with "
+                                  "no run (with --part pair only)")
     ring_parser.add_argument("--workers", type=workers_count, help=workers_help)
 
     for name, text in (("diff", "compare the figures of a run with the baseline and list every arc that moved"),
@@ -299,6 +335,9 @@ def check_arguments(args):
         if sample and getattr(args, option, None):
             raise ArgumentConflict(f"--sample and --{option} conflict: --sample takes its "
                                    f"{'cells' if option.startswith('cell') else 'corner'} from config/sample.toml")
+    if getattr(args, "recompute", False) and args.part != "pair":
+        raise ArgumentConflict(f"--recompute and --part {args.part} conflict: only the pair part is recomputed "
+                               f"from stored figures")
     for option in ("cells", "corners"):
         names = getattr(args, option, None) or []
         twice = sorted({name for name in names if names.count(name) > 1})

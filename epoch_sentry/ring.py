@@ -2,6 +2,7 @@
 import csv
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -49,12 +50,11 @@ def conducting(netlist, levels, polarity, output):
     return carrying
 
 
-def find_pair(netlist, function, output, pin, first, second):
-    """The matched device pair that two side states select for the edge through the switching pin.
+def swapped_devices(netlist, function, output, pin, first, second):
+    """Devices that only one of two side states puts on a conducting path, for the edge through the switching pin.
 
-    Returns (polarity, device of the first state, device of the second state), or
-    None with the reason when the states swap devices of both polarities, or more
-    than one device, or devices of unequal fins.
+    Returns {polarity: (devices of the first state only, devices of the second state only)}, each sorted, for
+    every polarity whose two states differ.
     """
     swaps = {}
     for polarity in ("n", "p"):
@@ -69,15 +69,26 @@ def find_pair(netlist, function, output, pin, first, second):
             if len(sets) == 2:
                 only_first, only_second = sets[0] - sets[1], sets[1] - sets[0]
                 if only_first or only_second:
-                    swaps[polarity] = (only_first, only_second)
+                    swaps[polarity] = (tuple(sorted(only_first)), tuple(sorted(only_second)))
+    return swaps
+
+
+def find_pair(netlist, function, output, pin, first, second):
+    """The matched device pair that two side states select for the edge through the switching pin.
+
+    Returns (polarity, device of the first state, device of the second state), or
+    None with the reason when the states swap devices of both polarities, or more
+    than one device, or devices of unequal fins.
+    """
+    swaps = swapped_devices(netlist, function, output, pin, first, second)
     if not swaps:
         return None, "the two states select the same devices"
     if len(swaps) > 1:
         return None, "the two states swap an nMOS and a pMOS pair at once"
     polarity, (only_first, only_second) = next(iter(swaps.items()))
     if len(only_first) != 1 or len(only_second) != 1:
-        return None, f"the two states swap {sorted(only_first)} against {sorted(only_second)}, not one device each"
-    one, two = netlist.device(next(iter(only_first))), netlist.device(next(iter(only_second)))
+        return None, f"the two states swap {list(only_first)} against {list(only_second)}, not one device each"
+    one, two = netlist.device(only_first[0]), netlist.device(only_second[0])
     if one.nfin != two.nfin:
         return None, f"{one.name} and {two.name} have {one.nfin} and {two.nfin} fins"
     return (polarity, one.name, two.name), ""
@@ -93,6 +104,95 @@ def check_inverting(function, pin, states, stages):
         raise RingError(f"a ring of {stages} inverting stages has an even number of inversions and cannot oscillate")
 
 
+# Ring settings of a cell kind
+MIXED = "mixed"
+
+
+def settings_of(library, cell):
+    """Switching pin, default state, pair states and recovery of a cell's kind ([cells.KIND.ring]).
+
+    A kind with no pair states has the scan part only. A kind whose pair states swap an nMOS and a pMOS
+    device at once sets recovery = false: its sigma_df is held against its exact prediction, with no recovery.
+    """
+    kind_name = library.kind_of(cell)
+    kind = library.kinds[kind_name]
+    where = f"{library.path} [cells.{kind_name}.ring]"
+    if "ring" not in kind:
+        raise RingError(f"{cell}: no ring settings in {where}")
+    ring = kind["ring"]
+    unknown = sorted(set(ring) - {"pin", "default", "pair", "recovery"})
+    if unknown:
+        raise RingError(f"{cell}: {where} sets {unknown[0]}, which the ring study does not know")
+    missing = [key for key in ("pin", "default") if key not in ring]
+    if missing:
+        raise RingError(f"{cell}: {where} lacks {missing[0]}")
+    function = cellfn.Function(kind["function"])
+    pin = ring["pin"]
+    if pin not in function.pins:
+        raise RingError(f"{cell}: {where} switches pin {pin!r}, which is not an input of {function.text}")
+    sides = sorted(name for name in function.pins if name != pin)
+    pair = ring.get("pair", [])
+    if not isinstance(pair, list) or len(pair) not in (0, 2):
+        raise RingError(f"{cell}: {where} pair must list two states, or be left out for a kind with no pair")
+    for state in [ring["default"]] + pair:
+        if not isinstance(state, dict) or sorted(state) != sides or any(
+                isinstance(level, bool) or level not in (0, 1) for level in state.values()):
+            raise RingError(f"{cell}: {where} state {state!r} must set each of {sides} to 0 or 1")
+    recovery = ring.get("recovery", True)
+    if not isinstance(recovery, bool):
+        raise RingError(f"{cell}: {where} recovery = {recovery!r} is not true or false")
+    if "recovery" in ring and not pair:
+        raise RingError(f"{cell}: {where} sets recovery but lists no pair states")
+    return {"function": function, "output": kind["output"], "pin": pin, "default": dict(ring["default"]),
+            "pair": [dict(state) for state in pair], "recovery": recovery}
+
+
+@dataclass(frozen=True)
+class Pair:
+    """The devices that the two pair states select: one device each of one polarity for a matched pair, or
+    the swapped devices of both polarities for a mixed pair, which is left out of the recovery."""
+    polarity: str
+    first: tuple
+    second: tuple
+
+    @property
+    def mixed(self):
+        return self.polarity == MIXED
+
+    def describe(self):
+        if self.mixed:
+            return (f"nMOS and pMOS swapped at once, {' and '.join(self.first)} against "
+                    f"{' and '.join(self.second)}")
+        return f"{'pMOS' if self.polarity == 'p' else 'nMOS'} pair {self.first[0]} and {self.second[0]}"
+
+
+def has_pair(library, cell):
+    return bool(settings_of(library, cell)["pair"])
+
+
+def pair_of(library, cell, netlist=None):
+    """The pair of a cell from its netlist and its kind's pair states; a cell with no pair fails here."""
+    settings = settings_of(library, cell)
+    kind_name = library.kind_of(cell)
+    if not settings["pair"]:
+        raise RingError(f"{cell}: {kind_name} has no pair states in {library.path} [cells.{kind_name}.ring], "
+                        f"so it has no pair part, only the scan part")
+    netlist = netlist or kit.read_cell(cell)
+    arguments = (netlist, settings["function"], settings["output"], settings["pin"], *settings["pair"])
+    if settings["recovery"]:
+        pair, reason = find_pair(*arguments)
+        if pair is None:
+            raise RingError(f"{cell}: the pair states {settings['pair']} select no matched pair ({reason})")
+        return Pair(pair[0], (pair[1],), (pair[2],))
+    swaps = swapped_devices(*arguments)
+    if sorted(swaps) != ["n", "p"]:
+        found = ", ".join(f"{polarity}MOS {list(one)} against {list(two)}"
+                          for polarity, (one, two) in swaps.items()) or "no device"
+        raise RingError(f"{cell}: {kind_name} is left out of the recovery (recovery = false) as a pair that swaps "
+                        f"an nMOS and a pMOS device at once, but its pair states swap {found}")
+    return Pair(MIXED, swaps["n"][0] + swaps["p"][0], swaps["n"][1] + swaps["p"][1])
+
+
 # Decks
 class Ring:
     """One ring of N stages of a cell, the cases of its jobs, and its deck."""
@@ -102,15 +202,12 @@ class Ring:
         self.settings = library.ring
         self.cell = cell
         self.corner = corner
-        kind = library.kinds[library.kind_of(cell)]
-        if "ring" not in kind:
-            raise RingError(f"{cell}: no ring settings in {library.path} [cells.{library.kind_of(cell)}.ring]")
-        ring = kind["ring"]
-        self.function = cellfn.Function(kind["function"])
-        self.output = kind["output"]
+        ring = settings_of(library, cell)
+        self.function = ring["function"]
+        self.output = ring["output"]
         self.pin = ring["pin"]
-        self.default = dict(ring["default"])
-        self.configurations = [dict(state) for state in ring["pair"]]
+        self.default = ring["default"]
+        self.configurations = ring["pair"]
         self.netlist = kit.read_cell(cell)
         self.stages = int(stages or self.settings["stages"])
         self.side_pins = [name for name in self.function.pins if name != self.pin]
@@ -196,6 +293,21 @@ def eq35(sigma_df, k):
     return sigma_df / (math.sqrt(2) * k)
 
 
+def sigma_df_prediction(slopes):
+    """The exact sigma_df prediction, root sum square over every device of the ring of its slope in the first
+    pair configuration less its slope in the second, and each device's difference.
+
+    slopes: {(configuration, stage, device): frequency change for +1 sigma of that device, in Hz}, so each
+    slope is already k(d) sigma_d. Both configurations must list the same devices.
+    """
+    keys = {configuration: {(stage, device) for other, stage, device in slopes if other == configuration}
+            for configuration in (0, 1)}
+    if set(configuration for configuration, _, _ in slopes) != {0, 1} or keys[0] != keys[1]:
+        raise RingError("the two pair configurations do not list the same devices")
+    differences = {key: slopes[(0,) + key] - slopes[(1,) + key] for key in sorted(keys[0])}
+    return math.sqrt(sum(value ** 2 for value in differences.values())), differences
+
+
 def pair_figures(slopes, pair, sigma_pair, sigma_df):
     """Predictions and recoveries of the pair part.
 
@@ -205,9 +317,7 @@ def pair_figures(slopes, pair, sigma_pair, sigma_df):
     sigma_pair: the input threshold sigma of the pair devices, in volts.
     sigma_df: the Monte Carlo standard deviation of f1 - f2, in Hz.
     """
-    devices = sorted({(stage, device) for _, stage, device in slopes})
-    differences = {key: slopes[(0,) + key] - slopes[(1,) + key] for key in devices}
-    predicted = math.sqrt(sum(value ** 2 for value in differences.values()))
+    predicted, differences = sigma_df_prediction(slopes)
     pair_keys = [(0, pair[0]), (0, pair[1])]
     pair_variance = sum(differences[key] ** 2 for key in pair_keys)
     remainder = math.sqrt(max(predicted ** 2 - pair_variance, 0.0))
@@ -348,11 +458,9 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
              log=sys.stdout, stages=None):
     """Slopes of every device of the ring with stage 0 in each pair state, and the Monte Carlo of both states
     at every stage; stored as CSV for the recovery. stages: the ring's length, if not the study's."""
+    pair = pair_of(library, cell)
     bench.preflight([cell], [corner], Path(runs_dir).parent / "preflight")
     ring = Ring(library, cell, corner, stages)
-    pair, reason = find_pair(ring.netlist, ring.function, ring.output, ring.pin, *ring.configurations)
-    if pair is None:
-        raise RingError(f"{cell}: the pair states {ring.configurations} select no matched pair ({reason})")
     settings = ring.settings
     guess = settings["period_guess_ps"] * 1e-12
     own = own_length(library, ring.stages)
@@ -378,9 +486,8 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
                 cases.append(ring.case(states, None, rotated(ring, draws[sample], offset)))
         job_list.append(ring.job(f"{base}/sample_{sample}", cases, PROBE, guess))
         layout.append(("sample", sample, None, None))
-    print(f"{cell} {corner.name} pair part: {ring.stages} stages, pair {pair[1]} and {pair[2]} "
-          f"({'pMOS' if pair[0] == 'p' else 'nMOS'}), {len(job_list)} ring jobs, {settings['samples']} samples, "
-          f"seed {settings['seed']}", file=log, flush=True)
+    print(f"{cell} {corner.name} pair part: {ring.stages} stages, {pair.describe()}, {len(job_list)} ring jobs, "
+          f"{settings['samples']} samples, seed {settings['seed']}", file=log, flush=True)
     results = jobs.run_all(job_list, runs_dir, workers=workers, log=log)
 
     with files.replacing(where / "pair_slopes.csv", newline="") as handle:
@@ -407,7 +514,9 @@ def run_pair(library, cell, corner, workers=None, runs_dir=ROOT / "build" / "run
     with files.replacing(where / "pair.csv", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "polarity", "first", "second", "sigma_v", "samples", "seed"])
-        writer.writerow([cell, corner.name, pair[0], pair[1], pair[2], f"{ring.sigma[pair[1]]:.9g}",
+        # leave sigma_v empty for a mixed pair, which has no single input sigma to recover
+        sigma = "" if pair.mixed else f"{ring.sigma[pair.first[0]]:.9g}"
+        writer.writerow([cell, corner.name, pair.polarity, " ".join(pair.first), " ".join(pair.second), sigma,
                          settings["samples"], settings["seed"]])
     return where
 
@@ -436,41 +545,61 @@ def _number(path, row, name):
     return value
 
 
+def _whole(path, row, name):
+    text = row[name] or ""
+    if not text.isdigit():
+        raise RingError(f"{path}: '{text}' in {name} is not a whole number")
+    return int(text)
+
+
 def recover(where, bound):
-    """The pair part from the stored frequencies and slopes, with its gates; no simulation."""
+    """The pair part from the stored frequencies and slopes, with its gates; no simulation.
+
+    A mixed pair is held on sigma_df against its exact prediction only, and its separability is None.
+    """
     where = Path(where)
-    meta = read_table(where / "pair.csv", ["cell", "corner", "polarity", "first", "second", "sigma_v", "samples",
-                                           "seed"])[0]
+    meta_path, slopes_path, samples_path = where / "pair.csv", where / "pair_slopes.csv", where / "pair_samples.csv"
+    meta = read_table(meta_path, ["cell", "corner", "polarity", "first", "second", "sigma_v", "samples", "seed"])[0]
+    if meta["polarity"] not in ("n", "p", MIXED):
+        raise RingError(f"{meta_path}: polarity '{meta['polarity']}' is not n, p or {MIXED}")
+    expected_samples = _whole(meta_path, meta, "samples")
     slopes, unshifted = {}, []
-    for row in read_table(where / "pair_slopes.csv", ["configuration", "stage", "device", "polarity", "sigma_v",
-                                                      "f0_hz", "f_plus_hz", "f_minus_hz"]):
-        key = (int(row["configuration"]), int(row["stage"]), row["device"])
+    for row in read_table(slopes_path, ["configuration", "stage", "device", "polarity", "sigma_v", "f0_hz",
+                                        "f_plus_hz", "f_minus_hz"]):
+        key = (_whole(slopes_path, row, "configuration"), _whole(slopes_path, row, "stage"), row["device"])
         if key in slopes:
-            raise RingError(f"{where / 'pair_slopes.csv'}: {key} appears twice")
-        path = where / "pair_slopes.csv"
-        slopes[key] = 0.5 * (_number(path, row, "f_plus_hz") - _number(path, row, "f_minus_hz"))
+            raise RingError(f"{slopes_path}: {key} appears twice")
+        slopes[key] = 0.5 * (_number(slopes_path, row, "f_plus_hz") - _number(slopes_path, row, "f_minus_hz"))
         if key[0] == 0:
-            unshifted.append(_number(path, row, "f0_hz"))
+            unshifted.append(_number(slopes_path, row, "f0_hz"))
     configurations = {key[0] for key in slopes}
     if configurations != {0, 1} or {key[1:] for key in slopes if key[0] == 0} != {key[1:] for key in slopes
                                                                                     if key[0] == 1}:
-        raise RingError(f"{where / 'pair_slopes.csv'}: the two pair states do not list the same devices")
+        raise RingError(f"{slopes_path}: the two pair states do not list the same devices")
     differences = []
     samples = set()
-    path = where / "pair_samples.csv"
-    for row in read_table(path, ["sample", "stage", "f_first_hz", "f_second_hz"]):
-        samples.add(int(row["sample"]))
-        differences.append(_number(path, row, "f_first_hz") - _number(path, row, "f_second_hz"))
-    if len(samples) != int(meta["samples"]):
-        raise RingError(f"{path}: {len(samples)} samples, {meta['samples']} expected")
+    for row in read_table(samples_path, ["sample", "stage", "f_first_hz", "f_second_hz"]):
+        samples.add(_whole(samples_path, row, "sample"))
+        differences.append(_number(samples_path, row, "f_first_hz") - _number(samples_path, row, "f_second_hz"))
+    if len(samples) != expected_samples:
+        raise RingError(f"{samples_path}: {len(samples)} samples, {expected_samples} expected")
     if len(differences) < 3:
-        raise RingError(f"{path}: too few paired differences")
+        raise RingError(f"{samples_path}: too few paired differences")
     sigma_df = float(numpy.std(differences, ddof=1))
-    sigma_pair = float(meta["sigma_v"])
+    common = dict(sigma_df=sigma_df, differences=len(differences), meta=meta,
+                  frequency=sum(unshifted) / len(unshifted))
+    gate = "sigma_df against its exact prediction"
+    if meta["polarity"] == MIXED:
+        predicted, _ = sigma_df_prediction(slopes)
+        figures = {"sigma_df_predicted": predicted, "sigma_pair": None, **common}
+        return figures, [check(gate, sigma_df, predicted, bound)], None
+    for name in ("first", "second"):
+        if (0, 0, meta[name]) not in slopes:
+            raise RingError(f"{meta_path}: pair device '{meta[name]}' has no slope at stage 0 in {slopes_path}")
+    sigma_pair = _number(meta_path, meta, "sigma_v")
     figures = pair_figures(slopes, (meta["first"], meta["second"]), sigma_pair, sigma_df)
-    figures.update(sigma_df=sigma_df, differences=len(differences), sigma_pair=sigma_pair, meta=meta,
-                   frequency=sum(unshifted) / len(unshifted))
-    gates = [check("sigma_df against its exact prediction", sigma_df, figures["sigma_df_predicted"], bound),
+    figures.update(sigma_pair=sigma_pair, **common)
+    gates = [check(gate, sigma_df, figures["sigma_df_predicted"], bound),
              check("Eq. 3.5 on the pair part against the input sigma", figures["recovered_pair_part"]
                    if math.isfinite(figures["recovered_pair_part"]) else math.nan, sigma_pair, bound)]
     separable = figures["pair_part"] >= 0.5
@@ -479,19 +608,24 @@ def recover(where, bound):
 
 def print_pair(figures, gates, separable, log=sys.stdout):
     meta = figures["meta"]
-    polarity = "pMOS" if meta["polarity"] == "p" else "nMOS"
-    print(f"ring pair part of {meta['cell']} at {meta['corner']}: {polarity} pair {meta['first']} and "
-          f"{meta['second']}, input sigma {1e3 * figures['sigma_pair']:.2f} mV, {meta['samples']} samples, "
-          f"seed {meta['seed']}, {figures['differences']} paired differences", file=log)
+    counts = f"{meta['samples']} samples, seed {meta['seed']}, {figures['differences']} paired differences"
+    if meta["polarity"] == MIXED:
+        print(f"ring pair part of {meta['cell']} at {meta['corner']}: nMOS and pMOS swapped at once, "
+              f"{meta['first']} against {meta['second']}, left out of the recovery, {counts}", file=log)
+    else:
+        polarity = "pMOS" if meta["polarity"] == "p" else "nMOS"
+        print(f"ring pair part of {meta['cell']} at {meta['corner']}: {polarity} pair {meta['first']} and "
+              f"{meta['second']}, input sigma {1e3 * figures['sigma_pair']:.2f} mV, {counts}", file=log)
     print(f"  sigma_df {figures['sigma_df'] / 1e6:.4f} MHz, exact prediction "
           f"{figures['sigma_df_predicted'] / 1e6:.4f} MHz", file=log)
-    print(f"  pair part {figures['pair_part']:.3f} of the predicted variance"
-          f"{'' if separable else ', under half: not separable'}", file=log)
-    print(f"  Eq. 3.5 as written {1e3 * figures['recovered_written']:.2f} mV "
-          f"({100 * (figures['recovered_written'] / figures['sigma_pair'] - 1):+.1f}% against the input), "
-          f"k {figures['k_written'] / 1e9:.4f} GHz/V", file=log)
-    print(f"  Eq. 3.5 on the pair part {1e3 * figures['recovered_pair_part']:.2f} mV, k_rms "
-          f"{figures['k_rms'] / 1e9:.4f} GHz/V, remainder {figures['remainder'] / 1e6:.4f} MHz", file=log)
+    if separable is not None:
+        print(f"  pair part {figures['pair_part']:.3f} of the predicted variance"
+              f"{'' if separable else ', under half: not separable'}", file=log)
+        print(f"  Eq. 3.5 as written {1e3 * figures['recovered_written']:.2f} mV "
+              f"({100 * (figures['recovered_written'] / figures['sigma_pair'] - 1):+.1f}% against the input), "
+              f"k {figures['k_written'] / 1e9:.4f} GHz/V", file=log)
+        print(f"  Eq. 3.5 on the pair part {1e3 * figures['recovered_pair_part']:.2f} mV, k_rms "
+              f"{figures['k_rms'] / 1e9:.4f} GHz/V, remainder {figures['remainder'] / 1e6:.4f} MHz", file=log)
     for gate in gates:
         state = "pass" if gate["passed"] else "MISS"
         print(f"  {state}  {gate['name']}: {gate['error'] * 100:+.1f}% (bound 15%)", file=log)
