@@ -29,7 +29,7 @@ Review of the phase 1 plan
      - MAJIxp5's pair swaps an nMOS and a pMOS device, so Eq. 3.5 with the nMOS k reads 66% high.
      - medium
      - MAJIxp5 is left out of the recovery and compared with the two-polarity prediction.
-     - tests/unit/test_ring.py (the pair detection of MAJIxp5_ASAP7_75t_SL reports an nMOS and a pMOS pair swapped at once). Its ring study is not built yet (bench:ring_study).
+     - tests/unit/test_ring.py (the pair detection of MAJIxp5 in every flavour reports an nMOS and a pMOS device swapped at once, and a mixed pair is held on sigma_df against its exact prediction only). Its ring study is not built yet (bench:ring_study).
    * - 4
      - A polarity swap in a shared lookup scales linear and Monte Carlo sigma alike, so the Monte Carlo gate cannot catch it.
      - medium

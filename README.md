@@ -139,9 +139,11 @@ Every sensitivity comes from a +1 and a -1 sigma shift of one device, as for LVF
 | pair | stage 0 in each pair state, every device of the ring shifted in turn (182 rings), and 50 samples with every stage in each pair state in turn (700 rings) | sigma_df, its exact prediction, the pair part, Eq. 3.5 as written and on the pair part | sigma_df against its exact prediction, and Eq. 3.5 on the pair part against the input sigma of the pair device |
 | scan | the load search on the input node of stage 0, every device of every stage at the final load, and 50 samples with every stage made inhomogeneous in turn (350 rings) | stage sigmas, sigma_x, sigma_xs, m, the device gains, Eq. 2.3 as written, its shared-device form, the exact scan prediction and the scan spread | the scan spread against the exact prediction and against the shared-device form |
 
-The pair of a cell is found from its netlist. For each polarity, the bench follows the conducting paths from the rail to the output through the devices that each pair state turns on, and the pair is the one device that only the first state uses against the one that only the second uses. AOI21xp5 gives pMOS A2 and A1 for B switching, OAI22xp5 nMOS B1 and B2 for A1 switching, and MAJIxp5 swaps an nMOS and a pMOS pair at once, so it has no pair to recover. A gated pair whose pair part is under half of the predicted sigma_df^2 is not separable, and the gate fails.
+Each kind's switching pin, default state and pair states are in config/library.toml [cells.KIND.ring]. The pair of a cell is found from its netlist. For each polarity, the bench follows the conducting paths from the rail to the output through the devices that each pair state turns on, and the pair is the one device that only the first state uses against the one that only the second uses. AOI21xp5 gives pMOS A2 and A1 for B switching, and OAI22xp5 nMOS B1 and B2 for A1 switching with A2 low. MAJIxp5 swaps nMOS B against C and pMOS C against B at once for A switching, so its kind sets `recovery = false`, and its pair part holds sigma_df against its exact prediction with no recovery. INVx2, NAND2xp5 (B switching, A high) and XNOR2xp5 (B switching, A low, the state in which B inverts) list no pair states and have the scan part only, and `--part pair` on one of them stops with that reason. tests/cases/ring_pairs.toml holds the pairs of the three kinds in every flavour as read from the netlists, and the unit tests hold the detection to it. A gated pair whose pair part is under half of the predicted sigma_df^2 is not separable, and the gate fails.
 
 `make ring-gate` runs the pair part of AOI21xp5_ASAP7_75t_SL at ss_0p50 (config/sample.toml [ring_gate]) and is part of `make check`. Its ring has five stages, not the study's seven, because the cost of a ring grows with the square of its length: 122 rings of sensitivities and 500 of Monte Carlo, which give 250 paired differences. On that ring sigma_df reads 7.0% above its exact prediction and Eq. 3.5 on the pair part 9.5% above the input sigma, against 1.7% and 2.3% on seven stages, and the pair part is 0.733 (reports/costs.md). It stores the frequencies and sensitivities under build/ring, in a folder of their own (5_stages) so that a seven-stage pair part of the same cell and corner does not overwrite them, and `epoch-sentry ring --sample --recompute` recomputes both recoveries from them with no simulation. `epoch-sentry ring --part scan --cell CELL --corner CORNER` runs the scan part outside CI (reports/ring_scan.md).
+
+`make rings` (scripts/rings.sh) runs `epoch-sentry ring --part both` for each of the 18 built cells at each corner of [ring] `corners` (tt_0p70 and ss_0p50), one step per cell and corner: the pair part where the kind lists pair states, then the scan part, which runs even when the pair part failed. A failed step does not stop the later ones, and the run ends with the list of every failed step. Finished ring jobs are reused, so an interrupted run resumes where it stopped. It has not run yet. The watchdog has a committed cost per point only for AOI21xp5 rings (config/costs.toml), so until the other kinds' ring costs are measured, their ring jobs fail before they start.
 
 ## Drift against the baseline
 
