@@ -6,7 +6,7 @@ The check's jobs reproduce the grid. Run at the grid points 40 ps and 1.44 fF, 8
 
 ## The CI sample at ss_0p50
 
-Every pin of the four LVF cells misses at its fixed points, so CI writes no LVF. These are the figures of the between-point step of `make check` on the tree of commit d4bb019 (two workers pinned to two cores, while `make library` ran with six workers on the other six). It ran 216 point runs, the 18 fixed points of each of the 12 measured arcs, and took 135 s, which is what the check adds to `make check`. No flagged point ran, because no pin passed its fixed points. 32 of the 52 written sigma tables missed, and every miss reads high.
+Every pin of the four LVF cells misses at its fixed points, so CI writes no LVF. These are the figures of the between-point step of `make check` on the tree of commit d4bb019 (two workers pinned to two cores, while `make library` ran with six workers on the other six). It ran 216 point runs, the 18 fixed points of each of the 12 measured arcs, in 202 s of jobs. In the clean-clone `.ci/run` of commit 7a9d340 (the same pinning) the step took 258 s of `make check`'s 35 min 44 s, which is what the check adds. No flagged point ran, because no pin passed its fixed points. 32 of the 52 written sigma tables missed, and every miss reads high.
 
 | cell | pin | worst delay sigma | worst transition sigma |
 |---|---|---|---|
