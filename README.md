@@ -37,7 +37,7 @@ The project's sign-off is the `signoff` command installed on the machine (read `
 | signoff/*.limits.toml | corners and limits, locked copies that are never edited |
 | signoff/pending | every unmet figure and every part not built yet |
 
-The CI sample (config/sample.toml) is a fixed list: one cell of each kind (INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL), and INVx2_ASAP7_75t_L, INVx2_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_R and NAND2xp5_ASAP7_75t_SL with nominal tables only. The last four give each flavour's library an inverter and a NAND2, because ABC cannot map a library without them (INVx2, AOI21xp5 and MAJIxp5 alone fail). `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L. On a clean clone of commit 037ee68, pinned to two cores with two workers and an empty HOME, `make check` took 26 min 25 s while the host's other six cores ran `make library` with six workers, of which 805 s were the characterisation, 195 s the step check, 235 s the Monte Carlo gate, 22 s the state choice study, 194 s the ring gate, 17 s the timed paths and 8 s the mapping and SDF read-back. The costs of the earlier rules are in reports/costs.md. It must end within 50 minutes.
+The CI sample (config/sample.toml) is a fixed list: one cell of each kind (INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL, OAI22xp5_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL), and INVx2_ASAP7_75t_L, INVx2_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_R and NAND2xp5_ASAP7_75t_SL with nominal tables only. The last four give each flavour's library an inverter and a NAND2, because ABC cannot map a library without them (INVx2, AOI21xp5 and MAJIxp5 alone fail). `make check` writes their NLDM tables at tt_0p70 and ss_0p50, and LVF with the Monte Carlo gate at ss_0p50 for INVx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_L, AOI21xp5_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_L. On a clean clone of commit 7a9d340, pinned to two cores with two workers and an empty HOME, `make check` took 35 min 44 s while the host's other six cores ran `make library` with six workers, of which 938 s were the characterisation, 204 s the step check, 258 s the Monte Carlo gate, 258 s the between-point check of the LVF, 27 s the state choice study, 253 s the ring gate, 23 s the timed paths and 10 s the mapping and SDF read-back. The costs of the earlier rules are in reports/costs.md. It must end within 50 minutes.
 
 `make check` fails when signoff/pending holds a row under signoff's arcs or reference checks, or under an accuracy gate that the bench has built (config/gates.toml).
 
