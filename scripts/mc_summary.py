@@ -1,8 +1,9 @@
-# Monte Carlo gate figures per cell
+# Monte Carlo gate figures per corner and flavour
 import sys
+from collections import defaultdict
 from pathlib import Path
 
-from epoch_sentry import config, drift, montecarlo, ring
+from epoch_sentry import config, drift, kit, montecarlo, ring
 
 
 def entries_of(path):
@@ -14,23 +15,27 @@ def entries_of(path):
              "mc_shift": float(row["mc_mean_shift_ps"])} for row in rows]
 
 
-def main(corner, mc_dir="build/mc"):
+def main(mc_dir, *corners):
     library = config.Library()
     settings = library.monte_carlo
-    cells = library.cell_names(library.built)
-    print("| cell | classes | worst sigma figure | linear sigma there | worst mean-shift figure |")
-    print("|---|---|---|---|---|")
-    for cell in cells:
-        path = Path(mc_dir) / corner / f"{cell}.csv"
-        if not path.is_file():
-            print(f"| {cell} | no Monte Carlo figures | | | |")
-            continue
-        rows = montecarlo.figures_by_class(entries_of(path))
-        sigma = max(rows, key=lambda row: row["sigma"])
-        mean = max(rows, key=lambda row: row["mean"])
-        missed = ", missed" if sigma["sigma"] > settings["sigma_rms"] else ""
-        print(f"| {cell} | {len(rows)} | {100 * sigma['sigma']:.1f}% ({sigma['pin']} {sigma['table']}){missed} "
-              f"| {100 * sigma['linear']:.1f}% | {mean['mean']:.2f} ({mean['pin']} {mean['table']}) |")
+    print("| corner | flavour | classes | missed | worst sigma figure | worst mean-shift figure |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        groups = defaultdict(list)
+        for cell in library.cell_names(library.built):
+            path = Path(mc_dir) / corner / f"{cell}.csv"
+            if not path.is_file():
+                raise SystemExit(f"{path} does not exist: the Monte Carlo gate of {cell} at {corner} has not run")
+            groups[kit.flavour_of(cell)] += montecarlo.figures_by_class(entries_of(path))
+        for flavour in library.flavours:
+            rows = groups[flavour]
+            sigma = max(rows, key=lambda row: row["sigma"])
+            mean = max(rows, key=lambda row: row["mean"])
+            missed = sum(row["sigma"] > settings["sigma_rms"] or row["mean"] > settings["mean_rms"] for row in rows)
+            name = sigma["cell"].split("_ASAP7")[0]
+            print(f"| {corner} | {flavour} | {len(rows)} | {missed} | {100 * sigma['sigma']:.1f}% ({name} "
+                  f"{sigma['pin']} {sigma['table']}) | {mean['mean']:.2f} ({mean['cell'].split('_ASAP7')[0]} "
+                  f"{mean['pin']} {mean['table']}) |")
 
 
 if __name__ == "__main__":
