@@ -23,7 +23,7 @@ Three points of AOI21xp5_ASAP7_75t_SL B's unconditional arc lie in cells whose c
 
 ## Every point of every pin
 
-The first run of the check took every point of every pin in one pass, as `--all-points` does now, on the tree before commit d4bb019 with the same selection rules. It ran 1,360 point runs in 1,085 s on two workers, about 0.8 s of wall time each, and judged 6,057 points. 46 of the 52 tables missed.
+`epoch-sentry between --sample --all-points` on commit 187340f takes every point of every pin in one pass. It ran 1,360 point runs in 1,068 s on two workers, about 0.8 s of wall time each, and judged 6,057 points. 46 of the 52 tables missed. The first run of the check, on the tree before commit d4bb019, gave the same figures.
 
 | cell | table | points | over 5% | worst |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The first run of the check took every point of every pin in one pass, as `--all-
 | XNOR2xp5_ASAP7_75t_L | cell_rise, cell_fall | 318 each | 12, 3 | +7.2%, +8.4% |
 | XNOR2xp5_ASAP7_75t_L | rise_transition, fall_transition | 318 each | 148, 158 | +44.4%, +31.9% |
 
-The delay sigma misses by up to 13.5%, mostly at slews below 60 ps and the lightest loads. The transition sigma misses at about half of its points. Its device slopes change sign and bend inside the table cells, so sigma has valleys that a bilinear read of the corners cannot follow. The sigma predicted from bilinear device slopes and curvatures missed 5% at 1,288 of the same points, so the grid runs alone cannot place added points either.
+The delay sigma misses by up to 13.5%, mostly at slews below 60 ps and the lightest loads. The transition sigma misses at about half of its points. Its device slopes change sign and bend inside the table cells, so sigma has valleys that a bilinear read of the corners cannot follow. The sigma predicted from bilinear device slopes and curvatures missed 5% at 1,288 of the same points (computed from the first run's table by a one-off script), so the grid runs alone cannot place added points either.
 
 ## AOI21xp5_ASAP7_75t_SL B, A1 high and A2 low, fall_transition
 
