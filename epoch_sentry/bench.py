@@ -418,8 +418,8 @@ def characterise(library, cells, corners, lib_dir, lvf_cells, lvf_corners, worke
     file per flavour and corner.
 
     exclusions: {(cell, corner name): {(pin, table)}} of the classes that a gate left out, whose pins lose
-    their LVF groups. The cost report
-    is written unless cost_report is false (a caller that only reuses the jobs).
+    their LVF groups. The cost report is written unless cost_report is false (a caller that only reuses the
+    jobs).
     Returns the files written, the plans, the job results and the models by corner name.
     """
     unknown = [cell for cell in cells if not library.is_built(cell)]
