@@ -72,6 +72,11 @@ def direct_moments(library, plan, arc, points, results, keys):
     zero_stored = results[zero_key]
     check_points(zero_key, zero_stored, points, 1)
     zero = nldm.figures(zero_key, zero_stored, arc.sense, vdd, fraction)
+
+    # the slowest state at an added point is chosen on the nominal rule, as on the grid
+    nominal_stored = results[keys["nominal"]]
+    check_points(keys["nominal"], nominal_stored, points, 1)
+    nominal = nldm.figures(keys["nominal"], nominal_stored, arc.sense, vdd, fraction)
     devices = [device.name for device in plan.netlist.devices]
     singles = {}
     for name in devices:
@@ -111,7 +116,7 @@ def direct_moments(library, plan, arc, points, results, keys):
                 if not math.isfinite(value):
                     raise BetweenError(f"{plan.cell} {plan.corner.name} {arc.label} {name} at {point[0]:g} ps "
                                        f"{point[1]:g} fF: the direct {moment} is {value}")
-            found[(point, name)] = {**moments, "nominal": zero[index][name]}
+            found[(point, name)] = {**moments, "nominal": nominal[index][name]}
     return found
 
 

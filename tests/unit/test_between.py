@@ -198,19 +198,20 @@ ARC = SimpleNamespace(sense="negative_unate", label="A")
 
 def test_direct_sigma_against_a_hand_calculation(figures):
     points = [(120.0, 2.16)]
-    results = {"zero": canned(points, [10.0], 1), "m1": canned(points, [10.5, 9.7], 2),
-               "m2": canned(points, [10.2, 9.9], 2)}
+    results = {"zero": canned(points, [10.0], 1), "n": canned(points, [10.01], 1),
+               "m1": canned(points, [10.5, 9.7], 2), "m2": canned(points, [10.2, 9.9], 2)}
     found = offgrid.direct_moments(LIBRARY, fake_plan(["M1", "M2"]), ARC, points, results,
                                    {"zero": "zero", "nominal": "n", "M1": "m1", "M2": "m2"})
     # slopes 0.4 and 0.15, curvatures 0.1 and 0.05
     expected = math.sqrt(0.4 ** 2 + 2 * 0.1 ** 2 + 0.15 ** 2 + 2 * 0.05 ** 2)
     assert found[(points[0], "cell_fall")]["std_dev"] == pytest.approx(expected)
     assert found[(points[0], "cell_fall")]["mean_shift"] == pytest.approx(0.15)
+    assert found[(points[0], "cell_fall")]["nominal"] == 10.01
 
 
 def test_a_missing_run_fails(figures):
     points = [(120.0, 2.16), (240.0, 2.16)]
-    results = {"zero": canned(points, [10.0, 11.0], 1), "m1": canned(points, [10.5, 9.7, 11.5, 10.7], 2)}
+    results = {"zero": canned(points, [10.0, 11.0], 1), "n": canned(points, [10.0, 11.0], 1), "m1": canned(points, [10.5, 9.7, 11.5, 10.7], 2)}
     results["m1"]["cases"].pop()
     results["m1"]["results"].pop()
     with pytest.raises(between.BetweenError, match="m1"):
@@ -220,7 +221,7 @@ def test_a_missing_run_fails(figures):
 
 def test_a_nan_run_fails(figures):
     points = [(120.0, 2.16)]
-    results = {"zero": canned(points, [10.0], 1), "m1": canned(points, [math.nan, 9.7], 2)}
+    results = {"zero": canned(points, [10.0], 1), "n": canned(points, [10.0], 1), "m1": canned(points, [math.nan, 9.7], 2)}
     with pytest.raises(between.BetweenError, match="120 ps"):
         offgrid.direct_moments(LIBRARY, fake_plan(["M1"]), ARC, points, results,
                                {"zero": "zero", "nominal": "n", "M1": "m1"})
@@ -228,7 +229,7 @@ def test_a_nan_run_fails(figures):
 
 def test_runs_at_other_retries_fail(figures):
     points = [(120.0, 2.16)]
-    results = {"zero": canned(points, [10.0], 1), "m1": canned(points, [10.5, 9.7], 2)}
+    results = {"zero": canned(points, [10.0], 1), "n": canned(points, [10.0], 1), "m1": canned(points, [10.5, 9.7], 2)}
     results["m1"]["results"][0]["tries"] = 1
     results["m1"]["key"] = "m1"
     with pytest.raises(variation.VariationError):
