@@ -49,12 +49,6 @@ def fields_of(charges, cubic=False):
     return EDGE_FIELDS + (CHARGE_FIELDS if charges else []) + (crossing.sample_fields() if cubic else []) + RUN_FIELDS
 
 
-def crossing_levels(out_first, out_second):
-    """Name, level vector and edge of every output crossing whose samples a cubic deck prints."""
-    levels = {"m": "vhalf", "h": "vhigh", "l": "vlow"}
-    return [(name, levels[name[0]], out_first if name.endswith("1") else out_second) for name in crossing.CROSSINGS]
-
-
 def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, shift_params=(),
             calibration=None):
     """One arc deck whose control block runs every case in one session.
@@ -156,7 +150,7 @@ def arc_job(key, netlist, arc, output, corner, slews_ps, loads_ff, cases, rule, 
         out_first=out_first,
         out_second=out_second,
         cubic=cubic,
-        crossings=crossing_levels(out_first, out_second),
+        crossings=crossing.CROSSINGS,
     )
     markers = 2 * (rule["window_corners"] + rule["ramp_corners"]) if windowed else 0
     return jobs.Job(key=key, deck=deck, netlist=netlist.text, model=corner.model, cases=cases, fields=fields,

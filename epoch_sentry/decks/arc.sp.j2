@@ -1,18 +1,13 @@
 {%- from "transient.j2" import transient -%}
+{%- from "slew.j2" import final_slew -%}
 {%- macro edges(prefix, indent) -%}
 {{ indent }}meas tran {{ prefix }}d1 trig v({{ pin | lower }}) val=$&vhalf rise=1 targ v({{ output | lower }}) val=$&vhalf {{ out_first }}=1
 {{ indent }}meas tran {{ prefix }}d2 trig v({{ pin | lower }}) val=$&vhalf fall=1 targ v({{ output | lower }}) val=$&vhalf {{ out_second }}=1
-{%- if out_first == 'fall' %}
-{{ indent }}meas tran {{ prefix }}s1 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-{{ indent }}meas tran {{ prefix }}s2 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-{%- else %}
-{{ indent }}meas tran {{ prefix }}s1 trig v({{ output | lower }}) val=$&vlow rise=1 targ v({{ output | lower }}) val=$&vhigh rise=1
-{{ indent }}meas tran {{ prefix }}s2 trig v({{ output | lower }}) val=$&vhigh fall=1 targ v({{ output | lower }}) val=$&vlow fall=1
-{%- endif %}
+{{ final_slew(prefix ~ "s1", prefix ~ "x", "1", output | lower, out_first, indent) }}
+{{ final_slew(prefix ~ "s2", prefix ~ "x", "2", output | lower, out_second, indent) }}
 {%- endmacro -%}
 {%- macro samples(indent) -%}
-{%- for name, level, edge in crossings %}
-{{ indent }}meas tran x{{ name }} when v({{ output | lower }})=$&{{ level }} {{ edge }}=1
+{%- for name in crossings %}
 {{ indent }}let k_{{ name }} = floor(mean(time lt x{{ name }})*length(time) + 0.5) - 2
 {%- for index in range(4) %}
 {{ indent }}let x{{ name }}_t{{ index }} = time[$&k_{{ name }}]

@@ -1,4 +1,5 @@
 {%- from "transient.j2" import transient -%}
+{%- from "slew.j2" import final_slew -%}
 * epoch-sentry path deck {{ name }} {{ corner.name }}
 .include "{{ model }}"
 .include "cell.sp"
@@ -30,11 +31,7 @@ let tstop = {{ tstop }}
 {%- set before = launch.edges[loop.index0] %}
 {%- set after = launch.edges[loop.index] %}
 meas tran {{ launch.name }}_d{{ loop.index }} trig v(n{{ loop.index0 }}) val=$&vhalf {{ before }}=1 targ v(n{{ loop.index }}) val=$&vhalf {{ after }}=1
-{%- if after == 'rise' %}
-meas tran {{ launch.name }}_s{{ loop.index }} trig v(n{{ loop.index }}) val=$&vlow rise=1 targ v(n{{ loop.index }}) val=$&vhigh rise=1
-{%- else %}
-meas tran {{ launch.name }}_s{{ loop.index }} trig v(n{{ loop.index }}) val=$&vhigh fall=1 targ v(n{{ loop.index }}) val=$&vlow fall=1
-{%- endif %}
+{{ final_slew(launch.name ~ "_s" ~ loop.index, launch.name ~ "_x", loop.index, "n" ~ loop.index, after, "") }}
 {%- endfor %}
 {%- endfor %}
 {%- for stage in stages %}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from epoch_sentry import bench, config, jobs, physical, steps
+from epoch_sentry import bench, config, jobs, nldm, physical, steps
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = config.Library()
@@ -213,23 +213,17 @@ def report_rows(path):
         return list(csv.DictReader(handle))
 
 
-def test_known_fall_of_xnor2_is_confirmed(xnor_runs, tmp_path):
+def test_dip_of_xnor2_before_its_fall_is_no_fall_with_load(xnor_runs, tmp_path):
+    # the falling B dips the output below 90% and back before its edge at 5 ps and 0.36 fF
     library, plan, results, runs = xnor_runs
     log = io.StringIO()
     found = physical.check(library, [plan], results, runs, tmp_path / "physical.csv", workers=2, log=log)
     print(log.getvalue())
-    assert [(fall.table, fall.slew_ps, fall.light_ff, fall.heavy_ff, fall.confirmed) for fall in found] == [
-        ("fall_transition", 5, 0.36, 0.72, True)]
-    fall = found[0]
-    assert fall.first_light_ps == pytest.approx(39.15, abs=0.1) and fall.first_heavy_ps == pytest.approx(28.88,
-                                                                                                         abs=0.1)
-    assert fall.finer_light_ps - fall.finer_heavy_ps > 10
-    assert re.search(r"physical check: confirmed fall XNOR2xp5_ASAP7_75t_L ss_0p50 B_A1 fall_transition at slew 5 "
-                     r"ps, 39\.\d+ ps at 0.36 fF to 28\.\d+ ps at 0.72 fF", log.getvalue())
-    rows = report_rows(tmp_path / "physical.csv")
-    assert [(row["cell"], row["corner"], row["arc"], row["table"], row["slew_ps"], row["light_load_ff"],
-             row["heavy_load_ff"], row["status"]) for row in rows] == [
-        ("XNOR2xp5_ASAP7_75t_L", "ss_0p50", "B_A1", "fall_transition", "5", "0.36", "0.72", "confirmed")]
+    assert found == []
+    assert "physical check: 0 falls with load" in log.getvalue()
+    assert report_rows(tmp_path / "physical.csv") == []
+    rows = nldm.figures(plan.nominal["B_A1"], results[plan.nominal["B_A1"]], "positive_unate", 0.5, 0.02)
+    assert [round(row["fall_transition"], 1) for row in rows] == [21.6, 28.9]
 
 
 def test_fall_of_the_first_run_only_fails_naming_the_point(xnor_runs, tmp_path):
@@ -249,7 +243,7 @@ def test_fall_of_the_first_run_only_fails_naming_the_point(xnor_runs, tmp_path):
                      message)
     assert "fall_transition" not in message
     statuses = {row["table"]: row["status"] for row in report_rows(tmp_path / "physical.csv")}
-    assert statuses == {"cell_fall": "not confirmed", "fall_transition": "confirmed"}
+    assert statuses == {"cell_fall": "not confirmed"}
 
 
 # a stand-in simulator whose delays and slews are scaled per case
