@@ -357,12 +357,17 @@ A third review of the plan, whose reviewer saw only the specification and the pl
      - A rule that fails a job whenever a delay or slew falls with load fails a correct CI job. XNOR2xp5_ASAP7_75t_L B to Y at ss_0p50 and 5 ps has a fall_transition of 39.15 ps at 0.36 fF and 28.88 ps at 0.72 fF (38.73 and 28.84 ps at a 0.1 ps step), from a shelf in the lightly loaded waveform.
      - high
      - Both points of a fall beyond the step check's bound run again at the step check's finer step with the nominal stop times, and the run fails only where the finer run disagrees with the first. A confirmed fall is printed and written to build/report/physical.csv.
-     - tests/unit/test_physical.py: the XNOR2 case on a grid of 5 ps and 0.36 and 0.72 fF passes as a confirmed fall (39.140 and 28.875 ps, finer run 39.142 and 28.873 ps), the same results with the 0.72 fF cell_fall cut by 20% fail naming the point, and a stand-in that scales delays and slews fails the run. The check runs in every make check.
+     - tests/unit/test_physical.py: the XNOR2 case on a grid of 5 ps and 0.36 and 0.72 fF has no fall since row 91, the same results with the 0.72 fF cell_fall cut by 20% fail naming the point, a finer run that agrees confirms a fall, and a stand-in that scales delays and slews fails the run. The check runs in every make check.
    * - 49
      - Double quotes in .spiceinit break every run. With ``osdi "/path/bsimcmg.osdi"`` ngspice 45 keeps the quotes as part of the file name, so every job ends in "empty netlist".
      - low
      - The ``osdi`` line takes the absolute path in single quotes, which loads a plain path and one with a space, and a path with a single quote in it is refused.
      - tests/unit/test_survival.py: a kit under a path with a space and a relative PDK_ROOT both write their Liberty, and the preflight names an OSDI file that does not load.
+   * - 91
+     - XNOR2xp5_ASAP7_75t_L's output dips below 90% and back before its fall (B falling, A high, ss_0p50), so the first crossing gave 39.15 ps for a 21.58 ps edge.
+     - high
+     - Every slew is taken on the final transition.
+     - tests/unit/test_final_slew.py, tests/build/test_direct_slew.py
 
 Review of the cost of the CI sample
 -----------------------------------

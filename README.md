@@ -76,14 +76,16 @@ The slew index starts with the kit's 5 to 320 ps and keeps doubling at each corn
 | figure | definition |
 |---|---|
 | delay | 50% of the input to 50% of the output |
-| slew | 10% to 90%, with `slew_derate_from_library : 1` |
+| slew | 10% to 90% of the output's final transition, with `slew_derate_from_library : 1` |
 | input waveform | a straight ramp whose 10% to 90% time is the table slew |
 | pin capacitance | charge drawn through the input source over a settled edge, divided by the supply |
 | LVF | second-order moments from a +1 sigma and a -1 sigma threshold shift of each device in turn (see Variation) |
 
+The slew runs from the last crossing of its start level before the output's 50% crossing to the first crossing of its end level after it. An input edge can couple into the output and dip it past the start level and back before the output switches, as a falling B does on XNOR2xp5 with A high at ss_0p50, and a slew taken from the first crossing would then span the dip. The decks of the timed paths take their slews the same way.
+
 Each transient measures both edges. The stop time is set from a calibration transient at the largest slew and load, and each point checks that its output settled within 2% of the rail before the next edge. A transient that stops short is run again with a finer maximum step, at most twice. A failed measure, a missing value or an unparsed line fails the job, and nothing is written in its place. Values are printed with 12 significant digits (`set numdgt=12` and `print`). Note that ngspice's `meas` command stores its own result with seven significant digits, so a delay of 500 ps is known to about 0.05 fs.
 
-Every nominal table must rise with load at every slew, as a physical check of the simulator's numbers. Where a delay or slew at the next load lies below the one at the lighter load by more than the step check's bound, both points run again at the step check's finer step with the nominal stop times. The run fails only where the finer run disagrees with the first, naming the point and both values. A fall that the finer run confirms is physical, and it is printed and written to build/report/physical.csv. In the make check of commit aac7104 the check read 240 nominal tables of the CI sample and found one fall, XNOR2xp5_ASAP7_75t_L B to Y (A high) fall_transition at ss_0p50 and 5 ps, 39.148 ps at 0.36 fF and 28.876 ps at 0.72 fF, which the finer run confirmed (39.147 and 28.875 ps). It comes from a shelf in the lightly loaded output waveform.
+Every nominal table must rise with load at every slew, as a physical check of the simulator's numbers. Where a delay or slew at the next load lies below the one at the lighter load by more than the step check's bound, both points run again at the step check's finer step with the nominal stop times. The run fails only where the finer run disagrees with the first, naming the point and both values. A fall that the finer run confirms is physical, and it is printed and written to build/report/physical.csv. In the make check of commit 103a17b the check read 288 nominal tables of the CI sample and found no fall.
 
 ## Step rules
 

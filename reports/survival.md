@@ -51,7 +51,7 @@ A probe of 61 fault and bad-input cases at commit 3e701cd found 26 that ended in
 | `phig = 4.372meg` | passed the scan, failed later inside ngspice | the scan names the scale factor, which no card of the kit uses |
 | `phig = -0` | passed the scan, failed in the first job | a valid number, so the scan passes it; the preflight names ngspice's `Fatal: PHIG_i = 0.000000e+00 is not positive` |
 | a stand-in that scales every printed delay and slew by a factor between 0.5 and 40 | a Liberty with exit 0 | the physical check finds falls with load, runs those points again at a twentieth of the step, and the run fails on the points where the runs disagree, with no Liberty |
-| XNOR2xp5_ASAP7_75t_L B to Y at ss_0p50 and 5 ps, whose fall_transition falls from 0.36 fF to 0.72 fF | (not checked) | the finer run confirms the fall, which is printed and written to build/report/physical.csv, and the run passes |
+| XNOR2xp5_ASAP7_75t_L B to Y at ss_0p50 and 5 ps, whose output dips below 90% and back before it falls at 0.36 fF | (not checked) | the slew is taken on the final transition, so the fall_transition rises with load (21.6 ps at 0.36 fF, 28.9 ps at 0.72 fF) and no finer run is made (the unit tests of the make check of commit 103a17b) |
 | the same real results with the 0.72 fF cell_fall cut by 20% | (not checked) | the run fails naming the point and both runs' values |
 
 The tests still run as root, so a read-only folder cannot be made. A file size limit (RLIMIT_FSIZE) stands in for a full disk, because it cuts a write the same way and needs no privileges, and a unit test of the writer also gives it a file that fails with ENOSPC after 8,192 bytes.
