@@ -15,7 +15,7 @@ The wall times are those of each step, with six workers. Characterisation runs t
 | ss_0p50 | 951 | 2,084 s | 255 | 757 s | none |
 | ff_0p50 | 954 | 2,343 s | 252 | 663 s of jobs | 3 |
 
-The run took about 4.9 hours of wall time on the six cores, with 270 retry repairs of device runs whose steps differed from their zero-shift run (69 before the stop and 201 after it). The Monte Carlo gates of tt_0p50 and ff_0p50 failed on their misses, so their step times were not printed, and the table gives the time of their Monte Carlo jobs. The physical check found no nominal table that falls with load at any corner. `signoff run signoff/phase1.toml` took about 3 minutes. The drift report that ends the run compared the 1,384 figures of the CI sample's cells that the baseline holds (none moved) and named the other 19,139 figures as new, because the baseline holds the CI sample only.
+The run took about 4.9 hours of wall time on the six cores, with 270 retry repairs of device runs whose steps differed from their zero-shift run (69 before the stop and 201 after it). The Monte Carlo gates of tt_0p50 and ff_0p50 failed on their misses, so their step times were not printed, and the table gives the time of their Monte Carlo jobs. The slews of this run were taken from the first crossing of the start level. build/report/physical.csv is rewritten by the characterisation of each corner, so the run left only the physical check of ff_0p50, which found no fall. The same nominal decks, run again without LVF at commit 78bc030 for all 18 cells at the six corners, confirm three falls with load, all on XNOR2xp5 B to Y (A high) fall_transition at 5 ps from 0.36 to 0.72 fF: R at ss_0p63 (36.48 to 26.82 ps), R at ss_0p50 (59.48 to 41.96 ps) and L at ss_0p50 (39.15 to 28.88 ps). At those points the falling B dips the output below 90% and back before its edge. The slew is now taken on the output's final transition (README, Measurements), and the same run at commit 103a17b finds no fall in the 2,160 nominal tables and writes 19.94, 30.92 and 21.58 ps at the three points. Of the other 169,173 nominal values, 44 moved by more than 0.01% and none by more than 0.13%, all in the nine jobs whose calibration span rounded to another stop time. The Liberty of this run therefore holds the first-crossing slew at those three points. `signoff run signoff/phase1.toml` took about 3 minutes. The drift report that ends the run compared the 1,384 figures of the CI sample's cells that the baseline holds (none moved) and named the other 19,139 figures as new, because the baseline holds the CI sample only.
 
 ## Signoff of signoff/phase1.toml
 
