@@ -124,7 +124,7 @@ Each device is shifted by +1 and -1 of its own sigma at every grid point, with t
 | `ocv_mean_shift_*` | sum of c |
 | `ocv_skewness_*` | sum of (6 s^2 c + 8 c^3) plus, for each pair, 6 m (s_i s_j + m (c_i + c_j)), and 6 m_ij m_jk m_ik for three devices that are pairwise parallel, over the cube of the standard deviation |
 
-Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs cover the whole NLDM grid. A thinned grid, every second slew and load with the last of each, was studied and rejected: `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's slope and curvature, interpolated from the thinned grid, with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the interpolated terms missed it by far (reports/grid_study.md, table in build/report/grid_study.csv). Sigma itself is never interpolated between sensitivity points, because a delay can cross zero and a device's change can reverse its sign between two points. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc that has several sensitizing side states gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state.
+Each is written for cell_rise, cell_fall, rise_transition and fall_transition. The device runs cover the whole NLDM grid. A thinned grid, every second slew and load with the last of each, was studied and rejected: `make grid-study` runs the sample's LVF on the full grid at both sample corners and compares every device's slope and curvature, interpolated from the thinned grid, with its own value at every point, as a share of the standard deviation there. The bound is 5%, and the interpolated terms missed it by far (reports/grid_study.md, table in build/report/grid_study.csv). Sigma itself is never interpolated between sensitivity points, because a delay can cross zero and a device's change can reverse its sign between two points. The linear sigma sqrt(sum of s^2) goes to the Monte Carlo report. An arc whose sensitizing side states share one sense gets one conditional arc per state and an unconditional arc, which takes, at each point and for each table, the nominal value and every LVF moment of the slowest state there, because an arc without `when` must carry the delay of its slowest side state. A pin whose states have opposite senses (XNOR2xp5 A and B) gets its conditional arcs only.
 
 `make mc` is the Monte Carlo gate. For every LVF cell of the sample it draws 200 samples of every device's threshold from numpy's default generator with a fixed seed, and whitens them, so that each device's draws have a sample mean of exactly zero and the draws a sample covariance of exactly the identity. The linear part of the model is then reproduced exactly, and the gate measures the curvature, the interactions between devices and the higher orders. Each sample is one transient of the shifted decks. The checked points are an interior grid point and the middle of the last slew interval at the lightest load, where the written tables are interpolated as a Liberty reader would. Only the side states that the checked arcs read are sampled, which are the state of each checked conditional arc and, for an unconditional arc, the state whose nominal table is slowest at each checked point. For each cell, input pin, table and corner, the root mean square over the checked points of (written sigma / Monte Carlo sigma - 1) must be at most 15%, and that of (written mean shift - Monte Carlo mean shift) / Monte Carlo sigma at most 0.2. A class that misses has its LVF groups left out of that corner's Liberty, and the gate fails. The table, with the linear sigma's figure beside the written one and the skewness of both, goes to build/report/monte_carlo.csv.
 
@@ -177,6 +177,8 @@ The 0.5 ps floor hides small moves of the shortest edges. A 5 ps delay must move
 | each stage's load in OpenSTA against the net's capacitance plus the next pin's rise or fall capacitance | 0.1% |
 | each stage's slew and load inside its table | none outside |
 | every net of the deck at its rail before the second launch and at the end | 2% of the supply |
+
+The 10% bound holds on these paths, whose nets carry 2 fF of wire. A path whose nets are loaded by gate pins with little or no wire can miss it in OpenSTA, because the written pin capacitance is the charge over the whole edge and exceeds the load that a driver sees up to its 50% point. The slew that OpenSTA carries after an XNOR2 stage (see below) adds to the error.
 
 The report (build/report/paths.csv) splits each path's error by stage. The chain error compares OpenSTA's stage delay with the stage in the ngspice path, and the alone error compares it with the stage driven by itself with a ramp at OpenSTA's slew into a lumped capacitor of OpenSTA's load, which isolates the tables. A note names every stage whose output slew in OpenSTA is not the enabled arc's, because under case analysis OpenSTA takes the delay from the enabled arc but carries a slew of an arc that the side inputs disable. After an XNOR2 stage this doubles the slew, which makes the next stage slow by up to 37% and the worst path 9.2% slow at ss_0p50 (reports/paths.md). The path bound is held all the same.
 
