@@ -222,7 +222,9 @@ def test_dip_of_xnor2_before_its_fall_is_no_fall_with_load(xnor_runs, tmp_path):
     assert found == []
     assert "physical check: 0 falls with load" in log.getvalue()
     assert report_rows(tmp_path / "physical.csv") == []
-    rows = nldm.figures(plan.nominal["B_A1"], results[plan.nominal["B_A1"]], "positive_unate", 0.5, 0.02)
+    arc = plan.arcs[0]
+    key = plan.nominal[arc.label]
+    rows = nldm.figures(key, results[key], arc.sense, plan.corner.vdd, library.transient["settle_fraction"])
     assert [round(row["fall_transition"], 1) for row in rows] == [21.6, 28.9]
 
 
